@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := surge leakage knee step startup thresholds quiescent system stability
 CORNER ?= tt
 
-.PHONY: all system check-env $(BENCHES) signoff test test-measures crossings trim clean
+.PHONY: all system check-env $(BENCHES) signoff test test-measures crossings sensitivity knee-mismatch trim plots clean
 
 all: system
 
@@ -45,7 +45,7 @@ test: test-measures signoff
 
 # Crossings of the corner ranges, run outside CI; every run's output is kept in build/crossings
 CROSSINGS := slow_hot fast_cold tt_bcs tt_wcs slow_bcs fast_wcs
-CROSSING_BENCHES := leakage step surge thresholds startup
+CROSSING_BENCHES := knee leakage step surge thresholds startup
 
 crossings: check-env
 	@mkdir -p build/crossings; status=0; \
@@ -58,10 +58,30 @@ crossings: check-env
 	  done; \
 	done; exit $$status
 
+# Knee against one factor at a time and against mismatch at tt, outside CI
+# RUN names the folder under build/sensitivity, so that each attempt's runs are kept.
+RUN ?= latest
+SENSITIVITY_CORNERS := tt,ss_typical,ff_typical,tt_cold,tt_hot,tt_bcs,tt_wcs
+
+sensitivity: check-env
+	signoff sim crossings/outlim.toml knee --corner $(SENSITIVITY_CORNERS) \
+	  --samples 0 --out build/sensitivity/$(RUN)/corners
+	signoff sim crossings/outlim.toml knee --corner tt --samples 100 \
+	  --out build/sensitivity/$(RUN)/mismatch_tt
+
+# Knee over 100 mismatch samples at the slow and fast corners, outside CI
+knee-mismatch: check-env
+	signoff sim $(CONFIG) knee --corner slow,fast --samples 100 --out build/knee-mismatch/$(RUN)
+
 # Leakage and surge at each trim code, outside CI
 trim: check-env
 	signoff sim $(CONFIG) leakage surge --corner $(CORNER) --samples 0 \
 	  --at trim1=0,1 --at trim0=0,1 --out build/trim
+
+# Datasheet plots from signoff sim runs, outside CI
+plots: check-env
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

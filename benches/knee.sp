@@ -10,8 +10,8 @@ xlim rail gate gate trim1_pin trim0_pin 0 limiter
 .option method=gear reltol=1e-4
 
 .control
-echo "knee: rail swept 2.0 V to 3.8 V"
-dc vrail 2.0 3.8 2m
+echo "knee: rail swept 2.0 V to 4.5 V"
+dc vrail 2.0 4.5 2m
 let ilim = -i(vrail)
 
 * rail at 1 uA, at the 10 uA knee, at 1 mA and at 10 mA
@@ -29,6 +29,10 @@ print knee_v
 print rail_1ma_v
 print rail_10ma_v
 print knee_to_10ma_v
+
+* write the curve for the datasheet plot
+set wr_singlescale
+wrdata knee_iv.txt ilim
 .endc
 
 .end

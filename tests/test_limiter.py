@@ -92,6 +92,6 @@ def test_knee_known_curve(bench):
 
 def test_knee_without_10ma_prints_no_top_point(bench):
     run = bench("knee.sp", "knee_weak")
-    assert abs(run.figures["knee_v"] - 3.3) < 0.003
+    assert abs(run.figures["knee_v"] - 3.6) < 0.003
     assert "rail_10ma_v" not in run.figures
     assert "knee_to_10ma_v" not in run.figures

@@ -16,11 +16,13 @@ def test_surge_from_a_wrong_rail_prints_no_figure(bench):
 def test_system_known_waveform(bench):
     run = bench("system.sp", "system_good")
     assert abs(run.figures["surge_settled_v"] - 3.4) < 0.005
+    assert abs(run.figures["surge_peak_v"] - 3.42) < 0.005
 
 
 def test_system_rail_not_returned_prints_no_figure(bench):
     run = bench("system.sp", "system_no_return")
     assert "surge_settled_v" not in run.figures
+    assert "surge_peak_v" not in run.figures
 
 
 def test_system_power_good_lost_prints_no_figure(bench):

@@ -1,4 +1,4 @@
-* System stand-in: surge settles at 3.4 V, rail returns to 1.6 V
+* System stand-in: surge settles at 3.4 V with 20 mV of ripple, rail returns to 1.6 V
 
 .subckt outlim LA LB VSTORE VLOAD PGOOD VREF IBIAS TRIM1 TRIM0 VSS
 

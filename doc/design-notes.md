@@ -79,6 +79,10 @@ The bridge is 80 um NMOS and 200 um PMOS switches, wider than the planned 40 um 
 
 From the same rectifier-only decks: the rail falls from 3.2 V back to within 50 mV of its loaded value in 1.1 us (tt), 1.5 us (slow) and 1.1 us (fast). With the 2.0 V input running, the bridge draws 2.00 mA, 1.18 mA and 1.48 mA back from a rail held at 2.0 V, and 1.45 mA, 0.95 mA and 1.44 mA from a rail held at 3.5 V (tt, slow, fast). This back-current is what returns the rail within 5 us after a surge, and it is the defect that active diodes remove.
 
+### Later mode: active diodes
+
+The specification names a cross-coupled rectifier, and every row is met with it, so this version keeps the bridge. A later mode replaces the PMOS pair with active diodes: comparator-driven PMOS switches that conduct only while the coil terminal is above the rail. They would lift the unloaded rail from about pi/4 of the peak towards the peak and stop the back-draw from the rail into the coil. With them the rail no longer returns after a surge through back-conduction, so the system bench's 5 us return guard must then be revisited, because today the rail returns only through the bridge's 0.95 mA to 2.0 mA of back-current.
+
 ## Power-good path
 
 | Figure | tt | slow | fast | Run |
