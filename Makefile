@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := surge leakage knee step startup thresholds quiescent system stability
 CORNER ?= tt
 
-.PHONY: all system check-env $(BENCHES) signoff test test-measures crossings trim clean
+.PHONY: all system check-env gds $(BENCHES) signoff test test-measures crossings trim clean
 
 all: system
 
@@ -21,12 +21,21 @@ check-env:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
 	  { echo "error: IHP SG13G2 models not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
+# Draw the limiter from its KLayout script, every time, because a patched copy may keep an older GDS
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	@test -d "$(KLAYOUT_PATH)" || { echo "error: KLayout technology not found under $(KLAYOUT_PATH)"; exit 1; }
+	klayout -zz -r layout/limiter.py
+
 # Main job: the whole circuit through the coil at the typical corner
-system: check-env
+system: check-env gds
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 # One bench at one corner, for example: make surge CORNER=slow
-$(filter-out system,$(BENCHES)): check-env
+$(filter-out system,$(BENCHES)): check-env gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Tests of the benches' own measurements on signals with known answers
@@ -35,7 +44,7 @@ test-measures: check-env
 	python3 -m pytest -q tests
 
 # Whole sign-off on every configuration
-signoff: check-env
+signoff: check-env gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -47,7 +56,7 @@ test: test-measures signoff
 CROSSINGS := slow_hot fast_cold tt_bcs tt_wcs slow_bcs fast_wcs
 CROSSING_BENCHES := leakage step surge thresholds startup
 
-crossings: check-env
+crossings: check-env gds
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -59,7 +68,7 @@ crossings: check-env
 	done; exit $$status
 
 # Leakage and surge at each trim code, outside CI
-trim: check-env
+trim: check-env gds
 	signoff sim $(CONFIG) leakage surge --corner $(CORNER) --samples 0 \
 	  --at trim1=0,1 --at trim0=0,1 --out build/trim
 

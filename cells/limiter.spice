@@ -38,11 +38,4 @@ xr2 DRIVE VSS VSS rhigh w=0.5u l=1.7u $ 5.5 kOhm, gate pole above 100 MHz, holds
 * shunt
 xmsh VSTORE GATE VSS VSS sg13_hv_nmos w=44u l=0.6u ng=11 $ 10 mA at 2.2 V gate on the slow corner, L for the 3.8 V rating
 
-* estimated wire loads
-cw_det DET VSS 2f
-cw_n1 N1 VSS 2f
-cw_m3 M3 VSS 3f
-cw_drive DRIVE VSS 5f
-cw_gate GATE VSS 5f
-
 .ends limiter

@@ -1,0 +1,205 @@
+# OUTLIM limiter layout
+
+import os
+import pya
+
+# Transistors: name, PCell, total w, l, fingers, drain, gate, source (um)
+FIRST_STAGE = [
+    ("mp1", "pmosHV", 7.0, 0.45, 1, "N1", "DET", "VSTORE"),
+]
+MIRROR = [
+    ("mp4", "pmosHV", 20.0, 0.4, 10, "DRIVE", "M3", "VSTORE"),
+    ("mp3", "pmosHV", 2.0, 0.4, 1, "M3", "M3", "VSTORE"),
+]
+SECOND_STAGE = [
+    ("mn2", "nmosHV", 2.0, 0.45, 1, "M3", "N1", "S2"),
+]
+STACK = [
+    ("mst1", "nmosHV", 0.3, 11.3, 1, "DET", "DET", "MID"),
+    ("mst2", "nmosHV", 0.3, 11.3, 1, "MID", "MID", "FOOT"),
+]
+SWITCHES = [
+    ("mtrim0", "nmosHV", 0.3, 0.45, 1, "FOOT", "TRIM0", "F1"),
+    ("mtrim1", "nmosHV", 0.3, 0.45, 1, "F1", "TRIM1", "VSS"),
+]
+SHUNT = [
+    ("msh", "nmosHV", 44.0, 0.6, 11, "VSTORE", "GATE", "VSS"),
+]
+
+# Resistors: name, units in series, unit length, first net, last net (rhigh, um)
+RES_W = 0.5
+RESISTORS = [
+    ("rtrim1", 2, 34.0, "VSS", "F1"),
+    ("rtrim0", 1, 34.0, "F1", "FOOT"),
+    ("rs2", 1, 3.4, "S2", "VSS"),
+    ("r2", 1, 1.7, "DRIVE", "VSS"),
+    ("rdet", 8, 90.0, "VSTORE", "DET"),
+    ("r1", 1, 34.0, "N1", "VSS"),
+]
+
+# Routing channel, one Metal3 track a net from the top down
+# DET is kept next to VSTORE and away from VSS, because its capacitance to VSS slows the detector after a rail step.
+# A net that is not listed, such as the node under a third stack device, is placed with MID.
+TRACKS = ["VSTORE", "DET", "MID", "FOOT", "F1", "M3", "DRIVE", "GATE", "S2", "N1", "TRIM1", "TRIM0", "VSS"]
+TRACK_W = {"VSS": 2.0, "VSTORE": 2.0}
+TRACK_PITCH = 1.0
+PORTS = ["VSTORE", "DRIVE", "GATE", "TRIM1", "TRIM0", "VSS"]
+
+# Spacing (um)
+RES_PITCH = 2.0
+SLOT_GAP = 1.2
+RING_W = 1.0
+RING_MARGIN = 1.2
+GROUP_GAP = 3.0
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("limiter")
+LAYERS = {name: layout.layer(*spec) for name, spec in {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
+    "ThickGateOx": (44, 0)}.items()}
+drops = {}
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(LAYERS[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def shapes_of(cell, layer):
+    found = []
+    iterator = cell.begin_shapes_rec(layout.layer(*layer))
+    while not iterator.at_end():
+        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+def via1(x, y, height=0.0):
+    rows = max(1, int((height + 0.12) / 0.41))
+    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": rows}, x, y)
+
+
+# Note a Metal2 drop from a terminal at (x, y) to the net's track
+def drop(net, x, y):
+    drops.setdefault(net, []).append((x, y))
+
+
+# Draw one transistor slot and hand its strips and gate to the channel
+def slot(device, fingers, x):
+    name, pcell, width, length, total, drain, gate, source = device
+    finger_w = round(width / total, 3)
+    cell = place(pcell, {"w": um(finger_w * fingers), "l": um(length), "ng": str(fingers)}, x, 0)
+    strips = [b for b in shapes_of(cell, (8, 0)) if b.bottom >= 0]
+    for index, strip in enumerate(strips):
+        centre = x + strip.center().x
+        pad = max(finger_w, 0.36) / 2
+        box("Metal1", centre - 0.145, finger_w / 2 - pad, centre + 0.145, finger_w / 2 + pad)
+        via1(centre, finger_w / 2, finger_w)
+        drop(drain if index % 2 == 0 else source, centre, finger_w / 2)
+    gates = [b for b in shapes_of(cell, (5, 0)) if b.height() > finger_w]
+    for poly in gates:
+        box("GatPoly", x + poly.left, poly.bottom, x + poly.right, -0.53)
+        box("Cont", x + poly.center().x - 0.08, -0.46, x + poly.center().x + 0.08, -0.30)
+    box("Metal1", x - 0.65, -0.52, x + gates[-1].right, -0.24)
+    via1(x - 0.5, -0.38)
+    drop(gate, x - 0.5, -0.38)
+    return x + cell.dbbox().right
+
+
+# Spread each device's fingers about the centre of the row
+def centroid(devices):
+    left = [(d, d[4] // 2) for d in devices if d[4] // 2]
+    middle = [(d, 1) for d in devices if d[4] % 2]
+    return left + middle + left[::-1]
+
+
+# Draw a guard ring of tap PCells around a box
+def ring(inner, tap, net):
+    x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
+    x1, y1 = inner.right + RING_MARGIN + RING_W, inner.top + RING_MARGIN + RING_W
+    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
+    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
+    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)
+    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y1 - RING_W)
+    via1(x0 + RING_W / 2, y0 + RING_W / 2)
+    drop(net, x0 + RING_W / 2, y0 + RING_W / 2)
+    return pya.DBox(x0, y0, x1, y1)
+
+
+# Draw a row of transistor slots inside a guard ring
+def group(slots, x, tap, net):
+    start = x + RING_W + RING_MARGIN + 0.65
+    end = start
+    for device, fingers in slots:
+        end = slot(device, fingers, end) + SLOT_GAP
+    height = max(d[2] / d[4] for d, f in slots)
+    inner = pya.DBox(start - 0.65, -0.52, end - SLOT_GAP, height)
+    box("ThickGateOx", inner.left - 0.6, inner.bottom - 0.6, inner.right + 0.6, inner.top + 0.6)
+    return ring(inner, tap, net)
+
+
+# Draw the resistors as equal-width rhigh units side by side
+print("limiter: drawing")
+x = 0.0
+for name, units, length, first, last in RESISTORS:
+    heads = []
+    for unit in range(units):
+        place("rhigh", {"w": um(RES_W), "l": um(length)}, x, 0)
+        heads.append(x + RES_W / 2)
+        x += RES_PITCH
+    bottom, top_y = -0.28, length + 0.28
+    for unit in range(units - 1):
+        y = top_y if unit % 2 == 0 else bottom
+        box("Metal1", heads[unit] - 0.23, y - 0.13, heads[unit + 1] + 0.23, y + 0.13)
+    via1(heads[0], bottom)
+    drop(first, heads[0], bottom)
+    end_x = heads[-1]
+    if units % 2 == 0:
+        via1(end_x, bottom)
+        drop(last, end_x, bottom)
+    else:
+        side = end_x + RES_PITCH / 2
+        box("Metal1", end_x - 0.23, top_y - 0.13, side + 0.15, top_y + 0.13)
+        via1(side, top_y)
+        drop(last, side, top_y)
+
+# Draw the PMOS stages, the NMOS stage and detector, and the shunt
+x += GROUP_GAP
+pmos = group([(d, d[4]) for d in FIRST_STAGE] + centroid(MIRROR), x, "ntap1", "VSTORE")
+box("NWell", pmos.left, pmos.bottom, pmos.right, pmos.top)
+nmos = group([(d, d[4]) for d in SECOND_STAGE] + centroid(STACK) + [(d, d[4]) for d in SWITCHES],
+             pmos.right + GROUP_GAP, "ptap1", "VSS")
+shunt = group([(d, d[4]) for d in SHUNT], nmos.right + GROUP_GAP, "ptap1", "VSS")
+
+# Draw the channel, one Metal3 track a net with Metal2 drops onto it
+print(f"limiter: routing {len(drops)} nets")
+y = min(nmos.bottom, pmos.bottom, shunt.bottom) - 1.0
+for net in sorted(drops, key=lambda n: TRACKS.index(n) if n in TRACKS else TRACKS.index("MID")):
+    width = TRACK_W.get(net, 0.3)
+    y -= width / 2
+    xs = [p[0] for p in drops[net]]
+    box("Metal3", min(xs) - 0.5, y - width / 2, max(xs) + 0.5, y + width / 2)
+    for px, py in drops[net]:
+        box("Metal2", px - 0.1, y, px + 0.1, py)
+        place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}, px, y)
+    if net in PORTS:
+        box("Metal3.pin", min(xs) - 0.5, y - width / 2, min(xs) + 0.5, y + width / 2)
+        top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, min(xs), y))
+    y -= width / 2 + TRACK_PITCH - 0.3
+
+# Write the GDS
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/limiter.gds")
+print(f"limiter: wrote build/gds/limiter.gds, {top.dbbox().width():.1f} um by {top.dbbox().height():.1f} um")

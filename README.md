@@ -16,7 +16,7 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every figure below comes from the schematic, in the sign-off run `signoff run signoff/outlim.toml`, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. No block is drawn yet, so nothing comes from an extracted layout. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
+Every figure below comes from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/outlim.toml` made before the limiter was drawn. Per-corner values land in `build/signoff/outlim/spec/values.csv`. The configuration now simulates the limiter from its extracted layout, so the next sign-off run renews these figures. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from the schematic, in the sign-off run `signoff run si
 | Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | at least 45 deg | 59.9 deg | 55.4 deg | 68.2 deg |
 | Model against transistors, settled rail at 10 mA (model) | at most 50 mV | not built | not built | not built |
 
-The surge rows are specified on the extracted limiter. Until it is drawn they are met on the schematic only, and they stay on the list of open items. The real-number model is not built yet. At the crossings of the corner ranges, where rhigh's corner does not track the MOS corner (typical transistors with bcs or wcs passives, ss with bcs, ff with wcs), the first-cut limiter misses its surge, idle or step row. The design notes in `doc/design-notes.md` give the limiter's knee at each corner, the budgets of the plan that the first cut misses, and the crossings of the corner ranges.
+The surge rows are specified on the extracted limiter, which `signoff/outlim.toml` now simulates. They stay on the list of open items until a sign-off run has judged them on it at every corner. The real-number model is not built yet. At the crossings of the corner ranges, where rhigh's corner does not track the MOS corner (typical transistors with bcs or wcs passives, ss with bcs, ff with wcs), the first-cut limiter misses its surge, idle or step row. The design notes in `doc/design-notes.md` give the limiter's knee at each corner, the budgets of the plan that the first cut misses, and the crossings of the corner ranges.
 
 ## Ports
 
@@ -54,9 +54,19 @@ The shunt, the power-good switch, the rectifier PMOS and the power-good output i
 
 The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes from (Bourgeat et al., "Local ESD protection structure based on Silicon Controlled Rectifier achieving very low overshoot voltage", section II). The kit has no SCR model, and a latching device would hold the harvested rail down after the surge has passed.
 
+## Layout
+
+The limiter is drawn by `layout/limiter.py` from the kit's PCells (SG13_dev) and is 114.0 um by 110.0 um. The resistors are rhigh units of one width side by side, the NMOS sit in a ptap guard ring, the PMOS in an n-well with an ntap guard ring, and the shunt in a guard ring of its own. Every net has one Metal3 track in a channel below the devices, reached by straight Metal2 drops. DRIVE and GATE stay two labelled ports, which the top cell joins. Sizes, finger counts and resistor units are set in the tables at the top of the script, so a changed limiter is redrawn by editing them.
+
+`make gds` writes `build/gds/limiter.gds`, and `signoff run signoff/limiter.toml` runs DRC, LVS, capacitance extraction and the step row on the extracted limiter alone. That run gives zero DRC errors and an LVS match.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Limiter current 200 ns after a 1.0 V to 2.6 V step, extracted (step) | at most 1 uA | 0.683 uA | 0.711 uA | 0.844 uA |
+
 ## Set-up
 
-You need a machine with ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+You need a machine with ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 Run the main job, the whole circuit through the coil at the typical corner, which prints its figures:
 
@@ -73,6 +83,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block (`rectifier`, `limiter`, `pg_divider`, `pg_comparator`, `pg_switch`) and the top cell `outlim` that connects them |
+| `layout/` | KLayout Python scripts that draw the blocks from the kit's PCells (`limiter.py`) |
 | `benches/` | One ngspice deck a bench, with `fixture.inc` holding the coil network, storage capacitor, reference and bias shared by the whole-circuit benches |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs, outside CI |
@@ -85,6 +96,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 |---|---|
 | `make system` | The whole circuit through the coil at the typical corner (`CORNER=slow` for another) |
 | `make surge`, `make leakage`, ... | One bench at `CORNER` (default tt) |
+| `make gds` | Draws the limiter into `build/gds/limiter.gds`, run before every sign-off |
 | `make knee` | Limiter current against rail voltage, for the knee |
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | The shortest benches at the crossings of the corner ranges, outside CI |
