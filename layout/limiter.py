@@ -8,22 +8,27 @@ FIRST_STAGE = [
     ("mp1", "pmosHV", 7.0, 0.45, 1, "N1", "DET", "VSTORE"),
 ]
 MIRROR = [
-    ("mp4", "pmosHV", 20.0, 0.4, 10, "DRIVE", "M3", "VSTORE"),
+    ("mp4", "pmosHV", 16.0, 0.4, 8, "DRIVE", "M3", "VSTORE"),
     ("mp3", "pmosHV", 2.0, 0.4, 1, "M3", "M3", "VSTORE"),
 ]
 SECOND_STAGE = [
-    ("mn2", "nmosHV", 2.0, 0.45, 1, "M3", "N1", "S2"),
+    ("mn2", "nmosHV", 3.0, 0.45, 1, "M3", "N1", "S2"),
 ]
 STACK = [
-    ("mst1", "nmosHV", 0.3, 11.3, 1, "DET", "DET", "MID"),
-    ("mst2", "nmosHV", 0.3, 11.3, 1, "MID", "MID", "FOOT"),
+    ("mst1", "nmosHV", 0.3, 5.4, 1, "DET", "DET", "MID"),
+]
+STACK_WELL = [
+    ("mst2", "pmosHV", 0.3, 6.0, 1, "FOOT", "FOOT", "MID"),
 ]
 SWITCHES = [
     ("mtrim0", "nmosHV", 0.3, 0.45, 1, "FOOT", "TRIM0", "F1"),
     ("mtrim1", "nmosHV", 0.3, 0.45, 1, "F1", "TRIM1", "VSS"),
 ]
+BYPASS = [
+    ("mcs2", "nmosHV", 20.0, 20.0, 1, "VSS", "S2", "VSS"),
+]
 SHUNT = [
-    ("msh", "nmosHV", 44.0, 0.6, 11, "VSTORE", "GATE", "VSS"),
+    ("msh", "nmosHV", 32.0, 0.6, 8, "VSTORE", "GATE", "VSS"),
 ]
 
 # Resistors: name, units in series, unit length, first net, last net (rhigh, um)
@@ -31,10 +36,10 @@ RES_W = 0.5
 RESISTORS = [
     ("rtrim1", 2, 34.0, "VSS", "F1"),
     ("rtrim0", 1, 34.0, "F1", "FOOT"),
-    ("rs2", 1, 3.4, "S2", "VSS"),
+    ("rs2", 1, 3.0, "S2", "VSS"),
     ("r2", 1, 1.7, "DRIVE", "VSS"),
-    ("rdet", 8, 90.0, "VSTORE", "DET"),
-    ("r1", 1, 34.0, "N1", "VSS"),
+    ("r1", 2, 90.0, "VSS", "N1"),
+    ("rdet", 7, 90.0, "VSTORE", "DET"),
 ]
 
 # Routing channel, one Metal3 track a net from the top down
@@ -175,17 +180,20 @@ for name, units, length, first, last in RESISTORS:
         via1(side, top_y)
         drop(last, side, top_y)
 
-# Draw the PMOS stages, the NMOS stage and detector, and the shunt
+# Draw the PMOS stages, the stack PMOS in its own well, the NMOS stage and detector, and the shunt
 x += GROUP_GAP
 pmos = group([(d, d[4]) for d in FIRST_STAGE] + centroid(MIRROR), x, "ntap1", "VSTORE")
 box("NWell", pmos.left, pmos.bottom, pmos.right, pmos.top)
+well = group([(d, d[4]) for d in STACK_WELL], pmos.right + GROUP_GAP, "ntap1", "MID")
+box("NWell", well.left, well.bottom, well.right, well.top)
 nmos = group([(d, d[4]) for d in SECOND_STAGE] + centroid(STACK) + [(d, d[4]) for d in SWITCHES],
-             pmos.right + GROUP_GAP, "ptap1", "VSS")
-shunt = group([(d, d[4]) for d in SHUNT], nmos.right + GROUP_GAP, "ptap1", "VSS")
+             well.right + GROUP_GAP, "ptap1", "VSS")
+bypass = group([(d, d[4]) for d in BYPASS], nmos.right + GROUP_GAP, "ptap1", "VSS")
+shunt = group([(d, d[4]) for d in SHUNT], bypass.right + GROUP_GAP, "ptap1", "VSS")
 
 # Draw the channel, one Metal3 track a net with Metal2 drops onto it
 print(f"limiter: routing {len(drops)} nets")
-y = min(nmos.bottom, pmos.bottom, shunt.bottom) - 1.0
+y = min(block.bottom for block in (pmos, well, nmos, bypass, shunt)) - 1.0
 for net in sorted(drops, key=lambda n: TRACKS.index(n) if n in TRACKS else TRACKS.index("MID")):
     width = TRACK_W.get(net, 0.3)
     y -= width / 2
