@@ -37,7 +37,7 @@ xrs2 S2 VSS VSS rhigh w=0.5u l=3u $ 9.7 kOhm degeneration, sets the static gain
 xmcs2 VSS S2 VSS VSS sg13_hv_nmos w=20u l=20u $ about 0.5 pF, bypasses xrs2 near 30 MHz for phase at the crossover
 xmp3 M3 M3 VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u $ mirror input
 xmp4 DRIVE M3 VSTORE VSTORE sg13_hv_pmos w=16u l=0.4u ng=8 $ mirror output, ratio 8, its off-current counts in the step row
-xr2 DRIVE VSS VSS rhigh w=0.5u l=1.7u $ 5.5 kOhm, gate pole above 100 MHz, holds the gate low at rest
+xr2 DRIVE VSS VSS rhigh w=0.5u l=1.5u $ 5.0 kOhm, gate pole above 100 MHz, holds the gate low at rest
 
 * shunt
 xmsh VSTORE GATE VSS VSS sg13_hv_nmos w=32u l=0.6u ng=8 $ 10 mA at 2.5 V of gate on the slow corner, crossover near 30 MHz, L for the 3.8 V rating

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, and rows C7 to C11 from a reading of the changed plan by hand.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading it against the specification
      - A layout fault aimed at LVS cannot run in a configuration of kind models, so it would fail CI on every landing.
      - blocking for CI
      - The drawn limiter gets its own configuration of kind analog, where DRC, LVS and extraction run and where the layout fault lives.
-     - Not built yet. Covered by the faults of ``signoff/limiter.toml`` once the limiter is drawn (listed in ``signoff/pending``).
+     - Faults of ``signoff/limiter.toml``: ``tests/faults/shunt_source_contact.patch``, caught by ``lvs``
    * - R8
      - A narrow-shunt fault moves the model and the transistors together, so the model agreement still passes.
      - major
@@ -97,3 +97,43 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Held in part: the rise is 0.19 V, 0.14 V and 0.31 V at tt, slow and fast with crossovers of 22 MHz to 26 MHz at 10 mA, while the settled rail still meets 3.6 V at every corner (3.527 V at slow). A VSTORE-to-DET capacitor raised the slow surge peak to 3.61 V to 3.74 V and cut the slow phase margin to 40 degrees, so it was not kept. The 0.15 V budget stays open and listed.
      - ``knee`` (``knee_to_10ma_v``) and ``stability`` at tt, slow and fast
+   * - C4
+     - In a weak field the bridge carries the tank current into the rail during a surge. With the first-cut limiter the system bench at slow (2.0 V field, 10 mA bench surge) showed the rail between 3.37 V and 3.82 V and the shunt gate swinging at half the coil frequency, with 3.73 V peaks at tt and fast, while the settled average met its row.
+     - major
+     - The system bench prints the rail's peak during the surge (``surge_peak_v``) as an unjudged figure, and the datasheet states it. Active diodes, a later mode of the rectifier, would remove it.
+     - ``system`` at tt, slow and fast (``surge_peak_v``), with the stand-in case ``system_good`` in ``tests/test_surge.py``
+   * - C5
+     - The rail follows the field down: with the field stepped from 2.0 V to 1.5 V and no load, the rail falls from 1.56 V to 1.40 V within 5 us.
+     - major
+     - The specification names a cross-coupled rectifier, so this version keeps it. A fade bench gives the droop as a datasheet figure. Active diodes are recorded in the design notes as a later mode.
+     - Not built yet. The fade bench is listed in ``signoff/pending`` (``fade_bench``).
+   * - C6
+     - One device comment was repeated 31 times in the divider.
+     - minor
+     - One comment above each group of units.
+     - Reading of ``cells/pg_divider.spice``
+   * - C7
+     - A detector insensitive to rhigh would have to fit about 0.40 V of threshold spread from ss to ff plus temperature and mismatch into the locked window, and two weak-inversion stack devices reach only about 1.8 V.
+     - blocking
+     - The stack stays in strong inversion, so the resistor corner still opposes the MOS corner at the locked corners. The span was cut by a steeper transition from 1 uA to 10 mA (a trip current near 1 uA and a bypassed second stage), R1 built from R_det's own units, and an NMOS over PMOS stack. The crossings that remain out of reach are listed with their figures and the analysis.
+     - ``make sensitivity`` and ``make crossings``, recorded in the design notes
+   * - C8
+     - Once the limiter is drawn, sign-off simulates its extracted netlist, so a fault that patches the subcircuit alone changes nothing.
+     - blocking
+     - ``tests/faults/detector_stack_short.patch`` patches the subcircuit and the layout script alike, and its ``build`` redraws the limiter with ``make gds``.
+     - Faults of ``signoff/outlim.toml`` (``spec:step_leakage``)
+   * - C9
+     - Tian's injection needs the gate net cut, which it cannot be inside one extracted cell.
+     - major
+     - DRIVE and GATE are two labelled Metal3 ports of the drawn limiter, joined in the top cell.
+     - ``stability`` at tt, slow and fast on the extracted limiter
+   * - C10
+     - A configuration that lists the leaves and the top hides the leaves' layouts, and one that lists the top needs the leaf subcircuits for LVS.
+     - major
+     - The top cell's configuration will list ``outlim`` alone, extracted whole, with a schematic that brings the leaf subcircuits, while ``signoff/outlim.toml`` lists leaves only.
+     - Not built yet. The top cell's layout is listed in ``signoff/pending`` (``layout_outlim``).
+   * - C11
+     - rhigh puts about 0.044 fF per square on DET, so a 0.25 uA knee current gives 110 ns to 220 ns of recovery against a 100 ns budget, and a trip current of 2 uA from a larger R1 brings the N1 pole near the crossover.
+     - major
+     - The knee-current and R_det times C_DET budgets are replaced by the quiescent and step rows. The trip current was lowered to about 1 uA (R1 of 580 kOhm), and the phase lost at N1 is recovered by a MOS capacitor that bypasses the second stage's degeneration near the crossover. The margin is shown on the extracted limiter.
+     - ``quiescent`` at tt, ``step`` and ``stability`` at tt, slow and fast on the extracted limiter

@@ -36,7 +36,7 @@ RESISTORS = [
     ("rtrim1", 2, 34.0, "VSS", "F1"),
     ("rtrim0", 1, 34.0, "F1", "FOOT"),
     ("rs2", 1, 3.0, "S2", "VSS"),
-    ("r2", 1, 1.7, "DRIVE", "VSS"),
+    ("r2", 1, 1.5, "DRIVE", "VSS"),
 ]
 
 # Detector array: R_det and R1 in common centroid between VSS dummies, 90 um units
