@@ -10,7 +10,9 @@ rsup SUP VSTORE 100
 
 .control
 save vstore pgood
-tran 0.1u 360u
+* Cap the step at 100 ns, because longer steps on the slow ramp let the idle bridge
+* flip in one step and stopped one mismatch sample with "timestep too small".
+tran 0.1u 360u 0 100n
 
 * find the half-rail crossings of PGOOD
 let margin = v(pgood) - 0.5*v(vstore)
