@@ -27,7 +27,10 @@ def simulate(bench, corners):
     views = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off")]
     if not views:
         sys.exit(f"{bench}: signoff sim did not say which views it simulated")
-    return folder, " ".join(command[:6]), views[0].split(";")[0].removeprefix("Not a sign-off. ")
+    views = views[0].split(";")[0].removeprefix("Not a sign-off. ")
+    if views == "Configured netlists":
+        views = "limiter extracted from its layout, as signoff/outlim.toml configures it"
+    return folder, " ".join(command[:6]), views
 
 
 def read_columns(path):

@@ -16,24 +16,25 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/outlim.toml` made before the limiter was drawn. Per-corner values land in `build/signoff/outlim/spec/values.csv`. The configuration now simulates the limiter from its extracted layout, so the next sign-off run renews these figures. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
+The limiter is drawn, and every figure below that involves it comes from its extracted layout (capacitance only). The rectifier and the power-good blocks are still simulated from their schematics, so signoff labels the whole-circuit rows "met on the schematic". The figures come from the sign-off run `signoff run signoff/outlim.toml`, whose per-corner values land in `build/signoff/outlim/spec/values.csv`, except the thresholds, which come from `signoff sim signoff/outlim.toml thresholds --samples 100` on the same tree. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rail at the end of a 10 mA surge through the coil, loaded (system) | at most 3.6 V | 3.462 V | 3.550 V | 3.463 V |
-| Surge peak from a 2.5 V rail (surge) | at most 3.8 V | 3.437 V | 3.527 V | 3.445 V |
-| Surge settled rail (surge) | at most 3.6 V | 3.437 V | 3.527 V | 3.445 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | at most 1 uA | 0.176 uA | 0.121 uA | 0.401 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | at most 1 uA | 0.455 uA | 0.427 uA | 0.648 uA |
+| Rail at the end of a 10 mA surge through the coil, loaded (system) | at most 3.6 V | 3.333 V | 3.424 V | 3.310 V |
+| Rail peak during that surge, unjudged (system) | | 3.661 V | 3.746 V | 3.634 V |
+| Surge peak from a 2.5 V rail (surge) | at most 3.8 V | 3.221 V | 3.329 V | 3.191 V |
+| Surge settled rail (surge) | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | at most 1 uA | 0.191 uA | 0.135 uA | 0.346 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
 | Power-good rise from a discharged rail, 2.0 V input (startup) | at most 20 us | 5.96 us | 7.49 us | 4.44 us |
 | Rail with the 100 uA load on (startup) | at least 1.5 V | 1.553 V | 1.557 V | 1.551 V |
-| Power-good rise threshold, 100 samples (thresholds) | 1.2 V to 1.4 V | 1.316 V to 1.340 V | 1.320 V to 1.344 V | 1.312 V to 1.337 V |
-| Power-good fall threshold, 100 samples (thresholds) | 1.0 V to 1.2 V | 1.058 V to 1.076 V | 1.053 V to 1.071 V | 1.062 V to 1.080 V |
-| Quiescent current at 2.5 V, power-good high (quiescent) | at most 500 nA at tt, 1000 nA at fast (stretch) | 397 nA | not a row | 563 nA |
-| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | at least 45 deg | 59.9 deg | 55.4 deg | 68.2 deg |
+| Power-good rise threshold, 100 samples (thresholds) | 1.2 V to 1.4 V | 1.312 V to 1.346 V | 1.316 V to 1.350 V | 1.308 V to 1.343 V |
+| Power-good fall threshold, 100 samples (thresholds) | 1.0 V to 1.2 V | 1.055 V to 1.082 V | 1.050 V to 1.077 V | 1.059 V to 1.086 V |
+| Quiescent current at 2.5 V, power-good high (quiescent) | at most 500 nA at tt, 1000 nA at fast (stretch) | 412.9 nA | not a row | 558.6 nA |
+| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | at least 45 deg | 67.3 deg | 60.2 deg | 83.7 deg |
 | Model against transistors, settled rail at 10 mA (model) | at most 50 mV | not built | not built | not built |
 
-The surge rows are specified on the extracted limiter, which `signoff/outlim.toml` now simulates. They stay on the list of open items until a sign-off run has judged them on it at every corner. The real-number model is not built yet. At the crossings of the corner ranges, where rhigh's corner does not track the MOS corner (typical transistors with bcs or wcs passives, ss with bcs, ff with wcs), the first-cut limiter misses its surge, idle or step row. The design notes in `doc/design-notes.md` give the limiter's knee at each corner, the budgets of the plan that the first cut misses, and the crossings of the corner ranges.
+The real-number model is not built yet. The limiter's current against the rail is plotted in `doc/limiter-iv.png`. At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (1.56 uA), the surge row at ss, 0 C with bcs passives (3.685 V settled), and the idle and step rows at ff, 70 C with wcs passives. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, and the analysis of the crossings that stay out of reach.
 
 ## Ports
 
@@ -56,13 +57,13 @@ The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes
 
 ## Layout
 
-The limiter is drawn by `layout/limiter.py` from the kit's PCells (SG13_dev) and is 114.0 um by 110.0 um. The resistors are rhigh units of one width side by side, the NMOS sit in a ptap guard ring, the PMOS in an n-well with an ntap guard ring, and the shunt in a guard ring of its own. Every net has one Metal3 track in a channel below the devices, reached by straight Metal2 drops. DRIVE and GATE stay two labelled ports, which the top cell joins. Sizes, finger counts and resistor units are set in the tables at the top of the script, so a changed limiter is redrawn by editing them.
+The limiter is drawn by `layout/limiter.py` from the kit's PCells (SG13_dev) and is 154.7 um by 118.5 um. R_det and R1 are one array of nine equal rhigh units in common-centroid order, with a dummy unit at each end. The NMOS sit in a ptap guard ring, the PMOS in an n-well with an ntap guard ring, the stack PMOS in a small n-well of its own on MID, and the shunt in a guard ring of its own, drawn as eight single-finger devices whose drops and the VSTORE and VSS tracks beneath them are sized for 10 mA. Every net has one Metal3 track in a channel below the devices, reached by straight Metal2 drops. DRIVE and GATE stay two labelled ports, which the top cell joins. Sizes, finger counts and resistor units are set in the tables at the top of the script, so a changed limiter is redrawn by editing them.
 
-`make gds` writes `build/gds/limiter.gds`, and `signoff run signoff/limiter.toml` runs DRC, LVS, capacitance extraction and the step row on the extracted limiter alone. That run gives zero DRC errors and an LVS match.
+`make gds` writes `build/gds/limiter.gds`, and `signoff run signoff/limiter.toml` runs DRC, LVS, capacitance extraction and the step row on the extracted limiter alone. That run gives zero DRC errors, an LVS match and 343 fF of extracted wiring, catches the planted missing shunt-source contact in LVS, and ends SIGNOFF PASS.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Limiter current 200 ns after a 1.0 V to 2.6 V step, extracted (step) | at most 1 uA | 0.683 uA | 0.711 uA | 0.844 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step, extracted (step) | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
 
 ## Set-up
 
@@ -87,8 +88,8 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `benches/` | One ngspice deck a bench, with `fixture.inc` holding the coil network, storage capacitor, reference and bias shared by the whole-circuit benches |
 | `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs, outside CI |
-| `tests/` | Measurement tests on stand-in circuits with known answers (`tests/cases/`), and the planted fault (`tests/faults/`) |
-| `doc/` | Design notes and the review table |
+| `tests/` | Measurement tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
+| `doc/` | Design notes, the review table, the plot of the limiter's current against the rail and `plots.py`, which generates it |
 
 ## Make targets
 
@@ -99,7 +100,10 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make gds` | Draws the limiter into `build/gds/limiter.gds`, run before every sign-off |
 | `make knee` | Limiter current against rail voltage, for the knee |
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | The shortest benches at the crossings of the corner ranges, outside CI |
+| `make crossings` | The knee and the shortest benches at the crossings of the corner ranges, outside CI |
+| `make sensitivity RUN=NAME` | The knee against process, temperature and resistor corner alone, and over 100 samples at tt, kept in `build/sensitivity/NAME`, outside CI |
+| `make knee-mismatch RUN=NAME` | The knee over 100 samples at slow and fast, kept in `build/knee-mismatch/NAME`, outside CI |
+| `make plots` | Regenerates the datasheet plots in `doc/` from `signoff sim` runs (`doc/plots.py`), outside CI |
 | `make trim` | Leakage and surge at each trim code, outside CI |
 
 A missing tool or kit stops `make` and CI with a message naming it.

@@ -1,10 +1,10 @@
 # OUTLIM design notes
 
-These notes record the figures used for sizing, the limiter's corner spread, and each design failure with its cause and fix. Every figure comes from the schematic (no block is drawn yet). The run that made it is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`.
+These notes record the figures used for sizing, the limiter's corner spread and the attempts to narrow it, and each design failure with its cause and fix. The run that made each figure is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. The limiter is drawn, and every bench that contains it simulates its extracted layout. The rectifier and the power-good blocks are still simulated from their schematics, so signoff labels the whole-circuit rows "on the schematic".
 
 ## Kit figures used for sizing
 
-These come from a DC sweep of each device, diode-connected, at the size used in the limiter, run with the kit's corner libraries while the limiter was sized. That characterisation deck is not kept in the project. The threshold is the gate voltage at 100 nA times W/L, and the slope is the subthreshold slope in mV per decade.
+These come from a DC sweep of each device, diode-connected, at the size used in the first-cut limiter, run with the kit's corner libraries while it was sized. That characterisation deck is not kept in the project. The threshold is the gate voltage at 100 nA times W/L, and the slope is the subthreshold slope in mV per decade.
 
 | Device | tt, 27 C | slow (ss, 0 C) | fast (ff, 70 C) |
 |---|---|---|---|
@@ -16,52 +16,172 @@ These come from a DC sweep of each device, diode-connected, at the size used in 
 
 The zero-temperature-coefficient point of the two-device stack, where the 0 C and 70 C curves of the same process corner cross, is 464 nA at 2.74 V (tt), 451 nA at 2.86 V (ss) and 482 nA at 2.62 V (ff). A single stack device crosses at 495 nA and 1.24 V (tt).
 
+
 ## Limiter
 
-The knee and the other points below come from `signoff sim signoff/outlim.toml knee --corner tt,slow,fast` (benches/knee.sp, limiter alone, code 2'b10, DC sweep of the rail, nominal sample).
+The limiter is drawn by `layout/limiter.py`, and every bench that contains it simulates its extracted layout (capacitance only). The rectifier and the power-good blocks are still simulated from their schematics. Figures of the first cut and of the attempts made before the limiter was drawn come from the schematic with estimated wire loads, and each table says which.
 
-| Point | tt | slow | fast |
+### Circuit
+
+The topology is the first cut's: R_det and a stack of diode-connected devices, MP1 into R1, MN2 into a PMOS mirror against R2, and the NMOS shunt. The sizes and two parts changed, for the reasons below.
+
+| Part | First cut | Now | Reason |
 |---|---|---|---|
-| Rail at 1 uA | 3.013 V | 3.201 V | 2.808 V |
-| Knee, rail at 10 uA | 3.245 V | 3.386 V | 3.133 V |
-| Rail at 1 mA | 3.362 V | 3.469 V | 3.329 V |
-| Rail at 10 mA | 3.437 V | 3.527 V | 3.445 V |
-| Rise from knee to 10 mA | 0.192 V | 0.141 V | 0.313 V |
+| R_det | 8 rhigh units of 0.5/90 um, 2.3 MOhm | 7 units, 2.0 MOhm | With the lower trip current, DET must rise further after a rail step before the limiter lets go. Eight units gave 1.2 uA to 1.3 uA in the step row with wire loads sized from the first extraction. |
+| Stack | two sg13_hv_nmos 0.3/11.3 | sg13_hv_nmos 0.3/5.4 over sg13_hv_pmos 0.3/6 in its own n-well on MID | The PMOS has no body effect and rises with temperature above its zero-TC current, so the knee's drift at 10 mA and the span over the nine corners fall a little. |
+| R1 | 110 kOhm (0.5/34) | two R_det units, 580 kOhm | MN2 now takes over near 1 uA of MP1 current, so MP1 stays in weak inversion and the stretch from 1 uA to 10 uA shrinks. Built from R_det's own unit, the trip current tracks the detector current over the resistor corner. |
+| MN2 and Rs2 | 2/0.45 over 11 kOhm | 3/0.45 over 9.7 kOhm (0.5/3) | A little more gain in the second stage. |
+| S2 bypass | none | sg13_hv_nmos 20/20 used as a capacitor on S2, about 0.5 pF | The larger R1 moves the N1 pole down to about 25 MHz. Bypassing Rs2 near the crossover returns that phase, and the node forgets a surge within about 10 ns. |
+| Mirror | 1:10 | 1:8 | Its off-current counts in the step row. |
+| R2 | 5.5 kOhm (0.5/1.7) | 5.0 kOhm (0.5/1.5) | 2 degrees of phase margin at slow, lost to the drawn DRIVE and GATE wiring. |
+| Shunt | 44/0.6, 11 fingers | 32/0.6, drawn as 8 single-finger devices | Holds the phase margin with the steeper amplifier. The gate reaches 2.66 V at 10 mA on the slow corner. L stays 0.6 um for the rating. |
 
-The span of review row R14, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 3.527 V minus 2.808 V, 0.719 V, against a 1.0 V limit and a 0.9 V budget. It is taken on the nominal sample. The knee bench has no mismatch run, so the worst fast sample's 1 uA point was not measured; the worst of 100 fast samples draws 0.40 uA at 2.6 V in the sign-off run, so its 1 uA point lies above 2.6 V.
+R_det and R1 are one array of nine equal rhigh units in common-centroid order (D D D R D R D D D) with a dummy at each end. The stack is one NMOS and one PMOS in separate wells, so it has no pair to place about a common centroid. The mirror is interdigitated with MP3 in the middle of MP4's fingers.
 
-The detector is 2.3 MOhm of rhigh in eight segments with two 0.3/11.3 NMOS. The next three figures come from limiter-only decks run while sizing, which are not kept in the project. The resistor is split into segments because the single-device model hid the line's distributed capacitance and overstated the slow phase margin by about 10 degrees (62.6 against 52.8 degrees). R_det times the capacitance at DET is 117 ns from the kit's lumped terminal capacitance of a single 720 um device, and about 92 ns from the segmented line at 1 MHz. The knee moves about -0.8 mV/K at tt (3.267 V at 0 C, 3.209 V at 70 C). The trim switches sit at the foot of the stack and every code acts. `make trim` at tt gives a surge settled rail of 3.551 V, 3.495 V, 3.437 V and 3.381 V for codes 00, 01, 10 and 11 (about 57 mV a step), and an idle current at 2.6 V of 0.157 uA, 0.163 uA, 0.170 uA and 0.178 uA.
+### Knee
 
-Sign-off run figures for the limiter:
+From `make crossings` for the six crossings and `make plots` for the three corners (knee bench, limiter alone, extracted, code 2'b10, nominal sample), in volts.
 
-| Figure | tt | slow | fast | Limit |
+| Corner | 1 uA | 10 uA | 1 mA | 10 mA | 1 uA to 10 mA |
+|---|---|---|---|---|---|
+| tt | 3.028 | 3.072 | 3.152 | 3.221 | 0.192 |
+| slow (ss, 0 C, wcs) | 3.193 | 3.219 | 3.277 | 3.329 | 0.136 |
+| fast (ff, 70 C, bcs) | 2.857 | 2.946 | 3.079 | 3.191 | 0.334 |
+| ss, 70 C, wcs | 3.114 | 3.162 | 3.255 | 3.365 | 0.251 |
+| ff, 0 C, bcs | 2.935 | 2.987 | 3.067 | 3.129 | 0.194 |
+| tt, bcs | 3.184 | 3.265 | 3.360 | 3.437 | 0.253 |
+| tt, wcs | 2.908 | 2.940 | 3.010 | 3.077 | 0.169 |
+| ss, 0 C, bcs | 3.457 | 3.542 | 3.621 | 3.685 | 0.228 |
+| ff, 70 C, wcs | 2.560 | 2.609 | 2.707 | 2.862 | 0.302 |
+
+The span of review row R14 on the locked corners, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 0.472 V on the nominal sample and 0.527 V with the worst samples of `make knee-mismatch` (against 0.9 V). Over the three corners and the six crossings it is 1.125 V, against 1.0 V. The first cut had 0.719 V and 1.373 V.
+
+### Sign-off figures
+
+From the sign-off run, limiter extracted, except where a row names another run.
+
+| Figure | tt | slow | fast | Limit or target |
 |---|---|---|---|---|
-| Idle current at 2.6 V, worst of 100 samples | 0.176 uA | 0.121 uA | 0.401 uA | 1 uA |
-| Current 200 ns after the 1.0 V to 2.6 V step | 0.455 uA | 0.427 uA | 0.648 uA | 1 uA |
-| Phase margin, worst of 1 mA and 10 mA | 59.9 deg | 55.4 deg | 68.2 deg | 45 deg |
-| Surge peak and settled rail | 3.437 V | 3.527 V | 3.445 V | 3.8 V and 3.6 V |
+| Idle current at 2.6 V, worst of 100 samples | 0.191 uA | 0.135 uA | 0.346 uA | limit 1 uA |
+| Idle current at 2.6 V, worst of 300 samples (`signoff sim signoff/outlim.toml leakage --samples 300`) | 0.193 uA | 0.137 uA | 0.352 uA | target 0.5 uA |
+| Current 200 ns after the 1.0 V to 2.6 V step | 0.526 uA | 0.504 uA | 0.652 uA | limit 1 uA |
+| Phase margin at 1 mA, crossover | 67.3 deg, 9.2 MHz | 60.2 deg, 10.0 MHz | 83.7 deg, 7.1 MHz | |
+| Phase margin at 10 mA, crossover | 77.3 deg, 16.1 MHz | 70.1 deg, 18.6 MHz | 90.1 deg, 10.7 MHz | |
+| Phase margin, worst of the two | 67.3 deg | 60.2 deg | 83.7 deg | limit 45 deg, target 60 deg |
+| Surge peak and settled rail (no overshoot) | 3.221 V | 3.329 V | 3.191 V | limits 3.8 V and 3.6 V, target 3.5 V |
+| Shunt gate at the end of the surge | 2.57 V | 2.66 V | 2.53 V | |
+| Quiescent current of the whole IP | 412.9 nA | | 558.6 nA | limit 500 nA at tt, target 400 nA |
+| System bench, settled rail | 3.333 V | 3.424 V | 3.310 V | limit 3.6 V |
+| System bench, rail peak during the surge (unjudged) | 3.661 V | 3.746 V | 3.634 V | |
 
-The stability bench also prints the crossover: 10.9 MHz (1 mA) and 24.6 MHz (10 mA) at tt, 12.7 MHz and 25.6 MHz at slow, 7.4 MHz and 21.8 MHz at fast. The surge rail rises with no overshoot and settles within about 1 us, so the peak equals the settled rail.
+The quiescent target of 400 nA is missed by 13 nA. The detector's seven units draw 162 nA at 2.5 V on the typical corner (knee bench curve), against 150 nA in the plan's budget, and eight units fail the step row.
 
-### Budgets of the plan that the first cut misses
+### Sensitivity
 
-The locked rows are met at the three corners. These intermediate budgets are not, and each stays in `signoff/pending`.
+From `make sensitivity RUN=NAME` (knee bench on `crossings/outlim.toml`, one factor at a time against tt, and 100 mismatch samples at tt). Each factor row gives the difference in volts; the mismatch row gives one sigma. The first cut and the attempts were run on the schematic with estimated wire loads, the final limiter on its extracted layout.
 
-- Detector current at the knee is 0.31 uA at tt against 0.25 uA. A 0.25 uA knee current with about 0.66 V across R_det needs 2.6 MOhm, whose own terminal capacitance already gives 110 ns. R_det of 2.4 MOhm raised the step current to 0.89 uA and 2.5 MOhm to 1.23 uA, so 2.3 MOhm is the most the step allows.
-- R_det times C_DET is 117 ns against 100 ns, for the same reason.
-- The stack runs below its zero-coefficient point (0.31 uA against 0.46 uA), not above it. A zero-coefficient knee would sit near 3.45 V at tt, too high for the slow surge limit.
-- The slow knee is 3.386 V against 3.35 V. It was moved up on purpose to give the fast idle and step currents margin; the slow 10 mA point still leaves 73 mV below 3.6 V.
-- The rise from knee to 10 mA is 0.19 V, 0.14 V and 0.31 V against 0.15 V. Attempts to raise the gain, each judged by the slow phase margin:
-  1. Mirror ratio 15 with R2 of 3.4 kOhm: span 0.04 V smaller, phase margin 10 degrees lower.
-  2. R1 of 150 kOhm: span 0.09 V smaller, phase margin 46 degrees (7 degrees lower).
-  3. Mirror ratio 20 with R1 of 150 kOhm: phase margin 47.4 degrees.
-  The gain that holds the phase margin was kept, because the span already closes at 0.72 V.
-- The 60 degree phase margin target is missed at slow (55.4 degrees). Attempts:
-  1. Shunt width 60 um, then 50 um, then 44 um: 7 degrees gained.
-  2. R1 shortened from 41 um to 34 um: 3 degrees gained.
-  3. A 10 fF capacitor from DET to VSS: 5 degrees gained, but the step current rose by 0.1 uA to 0.2 uA, so it was removed.
+| Run | Factor | 1 uA | 10 uA | 1 mA | 10 mA |
+|---|---|---|---|---|---|
+| first cut | rail at tt | 3.013 | 3.245 | 3.362 | 3.437 |
+| | process, ss minus ff at 27 C | +0.500 | +0.548 | +0.550 | +0.553 |
+| | temperature, 0 C minus 70 C at tt | +0.129 | +0.057 | 0.000 | -0.037 |
+| | resistor corner, bcs minus wcs at tt | +0.241 | +0.352 | +0.402 | +0.424 |
+| | mismatch, sigma at tt | 9.0 mV | 9.4 mV | 11.4 mV | 13.2 mV |
+| detector attempt (NMOS over PMOS stack, first-cut amplifier) | rail at tt | 2.970 | 3.199 | 3.313 | 3.388 |
+| | process | +0.501 | +0.547 | +0.549 | +0.552 |
+| | temperature | +0.080 | +0.005 | -0.053 | -0.091 |
+| | resistor corner | +0.237 | +0.348 | +0.398 | +0.420 |
+| | mismatch | 10.1 mV | 10.4 mV | 12.2 mV | 13.9 mV |
+| amplifier attempt (first-cut stack, R1 530 kOhm, S2 bypass) | rail at tt | 3.007 | 3.052 | 3.125 | 3.183 |
+| | process | +0.521 | +0.533 | +0.531 | +0.531 |
+| | temperature | +0.137 | +0.110 | +0.072 | +0.034 |
+| | resistor corner | +0.265 | +0.314 | +0.338 | +0.349 |
+| | mismatch | 9.0 mV | 9.0 mV | 9.6 mV | 10.4 mV |
+| final, extracted (`make sensitivity RUN=final`) | rail at tt | 3.028 | 3.072 | 3.152 | 3.221 |
+| | process | +0.534 | +0.545 | +0.542 | +0.541 |
+| | temperature | +0.079 | +0.051 | +0.009 | -0.042 |
+| | resistor corner | +0.276 | +0.325 | +0.350 | +0.360 |
+| | mismatch | 8.8 mV | 8.9 mV | 10.1 mV | 11.6 mV |
 
-A capacitor from VSTORE to DET, to equalise static and crossover gain, was tried and not kept: 55 fF raised the slow surge peak to 3.61 V and 70 fF to 3.74 V, and the added detector lag near crossover took the slow phase margin to 40 to 41 degrees. Degeneration in MP1 (30 kOhm) collapsed the gain and pushed the 10 mA point past 3.8 V, so MP1 has none.
+The process corner moves every point by about 0.53 V and does not change with the detector, because the three threshold voltages in the knee (the stack's two and MP1's) all move the same way from ss to ff. The resistor corner moves the 10 mA point by 0.36 V to 0.42 V, and the detector attempts moved it by no more than 0.02 V: a stack in weaker inversion follows rhigh less, but its threshold drift with temperature returns by about the same amount, as review case C7 predicted. A fit of the knee over the nine corners gave 0.28 V for half the process spread, 0.18 V to 0.21 V for half the resistor spread plus half the temperature spread in every stack that was tried, and a 0.01 V to 0.03 V fit error. What did change is the width of the transition, from 0.42 V to 0.18 V at tt, so the span fell by the same amount. Mismatch is about 10 mV at one sigma and matters little beside the corners.
+
+### Attempts on the span and the crossings
+
+Detector, on the first-cut amplifier (schematic with the first cut's estimated wire loads; knee on the nine corners, locked rows at tt, slow and fast):
+
+| Stack | Span over nine corners | Surge settled, tt / slow / fast | Idle, worst of 100 at fast | Step at fast | Phase margin at slow |
+|---|---|---|---|---|---|
+| first cut, 2 x NMOS 0.3/11.3 | 1.373 V | 3.437 / 3.527 / 3.445 V | 0.401 uA | 0.648 uA | 55.4 deg |
+| 2 x NMOS 0.5/6, R_det 0.86 MOhm | 1.424 V | 3.445 / 3.539 / 3.454 V | 0.854 uA | 0.889 uA | 60.6 deg |
+| 3 x NMOS 1.59/2, a stiffer DET | 1.307 V | 3.393 / 3.656 / 3.133 V | 0.696 uA | 0.811 uA | 51.1 deg |
+| 2 x PMOS 0.3/6, each in its own well | 1.340 V | 3.444 / 3.476 / 3.558 V | 0.332 uA | 0.662 uA | 57.7 deg |
+| NMOS 0.3/5.4 over PMOS 0.3/6, well on MID | 1.312 V | 3.388 / 3.460 / 3.431 V | 0.428 uA | 0.706 uA | 52.1 deg |
+
+The wide two-device stack drew 403 nA at 2.5 V on its own and would break the quiescent row. The three-device stack missed the slow surge row. A PMOS with its well on DET moved the step current from 0.74 uA to 1.65 uA as the well capacitance went from 8 fF to 16 fF, so the well went to MID.
+
+Amplifier, on the first-cut stack (schematic with the first cut's estimated wire loads). Transition is the rail rise from 1 uA to 10 mA at tt / slow / fast.
+
+| Change | Transition | Phase margin at 1 mA / 10 mA, tt, slow, fast | Step at fast |
+|---|---|---|---|
+| first cut | 0.424 / 0.326 / 0.637 V | 75/60, 66/55, 92/68 deg | 0.65 uA |
+| R1 385 kOhm with a 150 kOhm and 0.7 pF lag on N1 | 0.201 / 0.141 / 0.337 V | 80/65, 72/59, 87/76 deg | 180 uA |
+| R1 385 kOhm alone (review case C11) | 0.201 / 0.141 / 0.337 V | 57/39, 47/33, 76/51 deg | 0.81 uA |
+| R1 227 kOhm | 0.284 / 0.210 / 0.448 V | 66/50, 57/44, 84/60 deg | 0.72 uA |
+| R1 385 kOhm, 32 um shunt | 0.218 / 0.154 / 0.365 V | 61/53, 51/45, 81/70 deg | 0.79 uA |
+| R1 385 kOhm, 20/20 bypass on S2 | 0.201 / 0.141 / 0.337 V | 72/62, 67/55, 84/71 deg | 0.80 uA |
+| R1 480 kOhm with the bypass | 0.172 / 0.119 / 0.297 V | 66/57, 61/51, 80/66 deg | 0.87 uA |
+| 20 kOhm source resistor on MP1, R1 530 kOhm | 0.297 / 0.229 / 0.460 V | 78/74, 70/68, 94/88 deg | 0.74 uA |
+| MP1 14 um or 10 um wide | 0.158 / 0.110 / 0.283 V (14 um) | above 60 deg | 4.90 or 1.43 uA |
+| mirror 1:15 with R2 3.6 kOhm | 0.179 / 0.127 / 0.309 V | above 63 deg | 1.28 uA |
+| mirror 1:10, 24/24 bypass, 32 um shunt | 0.167 / 0.117 / 0.294 V | 67/71, 61/64, 81/89 deg | 0.92 uA |
+| mirror 1:8, 44 um shunt | 0.167 / 0.117 / 0.287 V | 67/51, 62/49, 80/60 deg | 0.81 uA |
+| R1 530 kOhm, MN2 3/0.45, Rs2 9.7 kOhm, 20/20 bypass, mirror 1:8, 36 um shunt | 0.176 / 0.125 / 0.304 V | 66/67, 60/62, 80/82 deg | 0.79 uA |
+
+Only a larger R1 steepened the stretch from 1 uA to 10 uA. A slow path for the static gain failed the step row, because the 10 mA burst during the rail step charges the slow node, which then holds N1 up for about 375 ns. A source resistor on MP1 costs gain in weak inversion, and a wider MP1 shifts the whole curve down into the step row. Review case C3 does not appear in this circuit: an open-loop probe gives a source-gate to rail ratio of about 0.58 at DC and 0.5 to 0.7 up to 50 MHz, because MP1's gate-source capacitance couples DET to the rail.
+
+Both together, then sized for the drawn limiter (the first three rows on the schematic with wire loads sized from the first extraction, the last three on the extracted limiter):
+
+| Step | Span over nine corners | Step, tt / slow / fast | Phase margin at slow |
+|---|---|---|---|
+| NMOS over PMOS stack with the last amplifier above | 1.087 V | 1.20 / 1.33 / 1.32 uA | 50.3 deg |
+| R_det of 7 units | 1.113 V | 0.57 / 0.56 / 0.69 uA | 51.5 deg |
+| R1 from two R_det units | 1.108 V | 0.58 / 0.57 / 0.70 uA | 51.3 deg |
+| drawn and extracted | 1.108 V | 0.67 / 0.67 / 0.78 uA | 59.0 deg |
+| 32 um shunt | 1.115 V | 0.66 / 0.66 / 0.77 uA | 60.1 deg |
+| common-centroid resistor array, shunt wiring for 10 mA, R2 5.0 kOhm | 1.124 V | 0.53 / 0.50 / 0.65 uA | 60.2 deg |
+
+Raising the knee did not help the step row: with the stack NMOS at 7 um and 9 um long, the slow step current stayed at 1.29 uA and 1.31 uA, because the shunt is fully on for about 150 ns after the step and the row reads the tail of its turn-off, which the recovery of DET sets.
+
+### Knee mismatch
+
+From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted):
+
+| Corner | 1 uA, range | 1 uA, sigma | 10 mA, range | 10 mA, sigma |
+|---|---|---|---|---|
+| slow (ss, 0 C, wcs) | 3.167 V to 3.217 V | 8.4 mV | 3.305 V to 3.353 V | 10.5 mV |
+| fast (ff, 70 C, bcs) | 2.826 V to 2.886 V | 9.9 mV | 3.157 V to 3.220 V | 14.2 mV |
+
+### Budgets of the plan
+
+| Budget | Limit | Figure | Run |
+|---|---|---|---|
+| Rail at 10 mA (slow) minus rail at 1 uA (fast, worst sample) | at most 0.9 V | 0.527 V | `make knee-mismatch` |
+| The same over the three corners and six crossings, nominal | at most 1.0 V | 1.125 V, missed | `make crossings` and `make plots` (knee) |
+| Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.192 V, 0.136 V and 0.334 V at tt, slow and fast, missed at fast | `make plots` (knee) |
+| Knee (10 uA), fast, worst of 100 samples | at least 2.9 V | 2.914 V | `make knee-mismatch` |
+| Knee, slow | at most 3.35 V | 3.219 V | `make plots` (knee) |
+| Rail rise from knee to 10 mA | at most 0.15 V | 0.149 V, 0.110 V and 0.245 V at tt, slow and fast, missed at fast | `make plots` (knee) |
+| Limiter current at 2.6 V, fast, worst sample | at most 0.6 uA | 0.346 uA | sign-off run |
+| Limiter current at 2.5 V, typical | at most 150 nA | 162 nA, missed | knee bench curve at tt |
+| Phase margin | at least 45 deg, 60 targeted | 60.2 deg at slow | sign-off run |
+
+The knee-current and R_det times C_DET budgets were replaced by the quiescent and step rows (review case C11).
+
+### Extraction
+
+The extracted DET carries 10.7 fF, 3.7 fF of it to VSS, and the step row is sensitive to it: in the first floorplan DET had 21 fF and the fast step read 1.17 uA. The MID n-well's junction to the substrate (14.1 um2, 21.4 um of perimeter) is not in the extracted netlist. Adding 5 fF, 10 fF and 20 fF from MID to VSS to the extracted step decks gave 0.57, 0.63 and 0.79 uA at tt, 0.55, 0.62 and 0.81 uA at slow, and 0.69, 0.74 and 0.88 uA at fast, so the row holds with that junction.
+
+Every trim code acts. `make trim` on the final limiter at tt gives a surge settled rail of 3.303 V, 3.263 V, 3.221 V and 3.181 V for codes 00, 01, 10 and 11 (about 41 mV a step), and an idle current at 2.6 V of 0.175 uA, 0.180 uA, 0.187 uA and 0.193 uA.
 
 ## Rectifier
 
@@ -87,11 +207,11 @@ The specification names a cross-coupled rectifier, and every row is met with it,
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rise threshold, 100 samples | 1.316 V to 1.340 V | 1.320 V to 1.344 V | 1.312 V to 1.337 V | sign-off run, thresholds |
-| Fall threshold, 100 samples | 1.058 V to 1.076 V | 1.053 V to 1.071 V | 1.062 V to 1.080 V | sign-off run, thresholds |
-| Quiescent current of the whole IP | 397 nA | | 563 nA | sign-off run, quiescent |
+| Rise threshold, 100 samples | 1.312 V to 1.346 V | 1.316 V to 1.350 V | 1.308 V to 1.343 V | `signoff sim signoff/outlim.toml thresholds --samples 100` |
+| Fall threshold, 100 samples | 1.055 V to 1.082 V | 1.050 V to 1.077 V | 1.059 V to 1.086 V | the same run |
+| Quiescent current of the whole IP | 412.9 nA | | 558.6 nA | sign-off run, quiescent |
 
-The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 12 below it and a 5-unit hysteresis section, so its DC thresholds are 1.300 V rising and 1.094 V falling. On the 5 mV/us ramp the thresholds sit about 28 mV above 1.3 V and 30 mV below 1.1 V: about 10 mV to 13 mV from the tap lagging the rail (about 2.6 us) and 15 mV to 18 mV from comparator delay. Attempts to centre them, all rows being met:
+The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 12 below it and a 5-unit hysteresis section, so its DC thresholds are 1.300 V rising and 1.094 V falling. On the 5 mV/us ramp the thresholds of the first cut sat about 28 mV above 1.3 V and 30 mV below 1.1 V: about 10 mV to 13 mV from the tap lagging the rail (about 2.6 us) and 15 mV to 18 mV from comparator delay. Attempts to centre them, all rows being met:
 1. A MIM capacitor from VSTORE to TAP (9, 12 and 15 um square): best 1.319 V and 1.072 V at tt, but the tap then ran ahead of the rail on fast ramps (56 mV at 5 V/us) and PGOOD rose early. Dropped.
 2. An output mirror of 1:4 in place of 1:2: 1.320 V and 1.071 V, no gain. Reverted.
 3. A 4.8-unit hysteresis section, for a DC fall at exactly 1.100 V: dropped, because a 1.1 V rail would then sit on the threshold.
@@ -100,18 +220,34 @@ From the power-good decks run while sizing (power-good path with stand-ins for t
 
 ## Crossings
 
-These come from `make crossings`, which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
+These come from `make crossings`, which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI, with the limiter extracted. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
 
 | Crossing | Idle at 2.6 V | Step | Surge settled | Thresholds | Loaded rail, power-good rise |
 |---|---|---|---|---|---|
-| ss, 70 C, wcs passives | 0.148 uA | 0.544 uA | 3.543 V | 1.331 V, 1.064 V | 1.556 V, 6.47 us |
-| ff, 0 C, bcs passives | 0.217 uA | 0.422 uA | 3.373 V | 1.325 V, 1.071 V | 1.553 V, 5.09 us |
-| tt, 27 C, bcs passives | 0.190 uA | 0.350 uA | **3.689 V** | 1.326 V, 1.071 V | 1.553 V, 4.99 us |
-| tt, 27 C, wcs passives | 0.163 uA | **1.156 uA** | 3.266 V | 1.332 V, 1.064 V | 1.554 V, 6.92 us |
-| ss, 0 C, bcs passives | 0.150 uA | 0.292 uA | **3.941 V** (peak too) | 1.326 V, 1.070 V | 1.557 V, 5.43 us |
-| ff, 70 C, wcs passives | **1.259 uA** | **59.2 uA** | 2.990 V | 1.331 V, 1.065 V | 1.551 V, 6.19 us |
+| ss, 70 C, wcs passives | 0.155 uA | 0.627 uA | 3.365 V | 1.331 V, 1.064 V | 1.556 V, 6.47 us |
+| ff, 0 C, bcs passives | 0.246 uA | 0.484 uA | 3.129 V | 1.325 V, 1.071 V | 1.553 V, 5.09 us |
+| tt, 27 C, bcs passives | 0.209 uA | 0.377 uA | 3.437 V | 1.326 V, 1.071 V | 1.553 V, 4.99 us |
+| tt, 27 C, wcs passives | 0.176 uA | **1.558 uA** | 3.077 V | 1.332 V, 1.064 V | 1.554 V, 6.92 us |
+| ss, 0 C, bcs passives | 0.168 uA | 0.307 uA | **3.685 V** (peak the same, within 3.8 V) | 1.326 V, 1.070 V | 1.557 V, 5.43 us |
+| ff, 70 C, wcs passives | **6.04 uA** | **3350 uA** | 2.862 V | 1.331 V, 1.065 V | 1.551 V, 6.19 us |
 
-The power-good path and the rectifier hold at every crossing. The limiter does not. Its knee follows the rhigh corner more than the MOS corner: the detector current is about MP1's source-gate voltage over R_det, and the 0.3/11.3 stack devices run near strong inversion (0.31 uA at a W/L of 0.027, about 12 uA per square), where the stack voltage grows with the square root of that current. The stack was put there for its small temperature coefficient, and the cost is that bcs rhigh lifts the 10 mA point by about 0.25 V at tt and wcs lowers it by about 0.17 V. With bcs passives the rail at 10 mA then passes 3.6 V, and with wcs passives the knee falls so close to 2.6 V that the idle and step currents exceed 1 uA. Each of these crossings stays on the list of open items until the detector is changed so that its current no longer follows the resistor corner.
+The first-cut limiter, on its schematic with estimated wire loads, gave 3.689 V of surge at tt with bcs passives, 1.156 uA of step current at tt with wcs, 3.941 V of surge at ss, 0 C with bcs, and 1.259 uA of idle and 59.2 uA of step current at ff, 70 C with wcs. The power-good path and the rectifier hold at every crossing.
+
+Three crossings stay out of reach of this topology, and each is listed in `signoff/pending`:
+
+- The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.125 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
+- The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.53 uA, 0.31 V at tt with wcs reads 1.56 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
+- Raising the knee helps the wcs crossings and lowering it helps the bcs crossings. The knee is placed for the margins of the locked rows (slow surge 3.329 V, fast step 0.652 uA).
+
+Attempts on the step at tt with wcs passives, each a capacitor added from VSTORE to DET in the extracted step, stability and surge decks:
+
+| Capacitor | Step at tt, wcs | Step, tt / slow / fast | Phase margin at slow | Surge peak at slow |
+|---|---|---|---|---|
+| 20 fF | 1.167 uA | 0.484 / 0.375 / 0.713 uA | 55.4 deg | 3.329 V |
+| 40 fF | 0.662 uA | 0.396 / 0.268 / 0.699 uA | 53.3 deg | 3.447 V |
+| sg13_hv_pmos 5/5 as a capacitor, gate on DET | 0.631 uA | 0.388 / 0.251 / 0.719 uA | 52.1 deg | 3.485 V |
+
+A capacitor of 40 fF meets the crossing, but it takes the phase margin at the locked slow corner from 60.2 to 53 degrees, as the VSTORE-to-DET capacitor did in the first cut, so it was not kept. The attempts on the span itself are recorded in the Limiter section.
 
 ## Design failures
 
@@ -131,3 +267,8 @@ The power-good path and the rectifier hold at every crossing. The limiter does n
 | surge, system and startup benches | A guard did not stop the figure | `meas` prints its result under its own name, so a guarded figure was printed by the measure itself | Measures write to other names, and the figure is set and printed only inside the guard |
 | startup bench | A flag glitch near a 0 V rail could be read as the power-good rise | Half the rail is near zero there | The flag counts only once the rail is above 1 V |
 | measurement tests | ngspice crashed on a stand-in | An initial condition on a node driven by an ideal source, and a bias pin left floating | Stand-ins drive the rail through a small resistor and tie every pin |
+| limiter | Step current of 1.2 uA to 1.3 uA once the trip current was lowered to about 1 uA | DET must rise further after the step before MP1 lets go, and the wire loads of the first extraction slowed it | R_det cut from eight units to seven |
+| limiter | A lag network on N1 for more static gain held the shunt on after a rail step (180 uA at 200 ns) | The 10 mA burst during the step charges the slow node, which then holds N1 up for about 375 ns | Dropped, with the S2 bypass capacitor in its place |
+| limiter layout | Fast step current of 1.17 uA on the first floorplan | DET carried 21 fF of wiring, much of it to VSS | DET end of R_det beside the PMOS group and the DET track beside VSTORE, 10.7 fF in all |
+| limiter layout | 2 degrees of slow phase margin lost with the shunt wired for 10 mA | DRIVE and GATE picked up about 2.5 fF each | R2 from 5.5 kOhm to 5.0 kOhm |
+| thresholds bench | "timestep too small" at node LA on one slow mismatch sample, so the sample gave no threshold | Long time steps on the slow ramp let the idle bridge flip within one step when PGOOD rose | Time step capped at 100 ns |
