@@ -16,7 +16,7 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-The limiter is drawn, and every figure below that involves it comes from its extracted layout (capacitance only). The rectifier and the power-good blocks are still simulated from their schematics, so signoff labels the whole-circuit rows "met on the schematic". The figures come from the sign-off run `signoff run signoff/outlim.toml`, whose per-corner values land in `build/signoff/outlim/spec/values.csv`, except the thresholds, which come from `signoff sim signoff/outlim.toml thresholds --samples 100` on the same tree. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
+The limiter is drawn, and every figure below that involves it comes from its extracted layout (capacitance only). The rectifier and the power-good blocks are still simulated from their schematics, so signoff labels the whole-circuit rows "met on the schematic". The figures come from the sign-off run `signoff run signoff/outlim.toml`, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`. On a clean clone with 8 cores it took 263 s of wall time, most of it in the 300 mismatch runs of the thresholds bench and the six start-up and system runs through the coil (about 65 s to 100 s each).
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`. On a clean clone with 8 cores it took 730 s of wall time, most of it in the 300 mismatch runs of the thresholds bench (about 5 s each) and the six start-up and system runs through the coil (about 65 s to 100 s each).
 
 ## Tree
 

@@ -28,7 +28,7 @@ The topology is the first cut's: R_det and a stack of diode-connected devices, M
 | Part | First cut | Now | Reason |
 |---|---|---|---|
 | R_det | 8 rhigh units of 0.5/90 um, 2.3 MOhm | 7 units, 2.0 MOhm | With the lower trip current, DET must rise further after a rail step before the limiter lets go. Eight units gave 1.2 uA to 1.3 uA in the step row with wire loads sized from the first extraction. |
-| Stack | two sg13_hv_nmos 0.3/11.3 | sg13_hv_nmos 0.3/5.4 over sg13_hv_pmos 0.3/6 in its own n-well on MID | The PMOS has no body effect and rises with temperature above its zero-TC current, so the knee's drift at 10 mA and the span over the nine corners fall a little. |
+| Stack | two sg13_hv_nmos 0.3/11.3 | sg13_hv_nmos 0.3/5.4 over sg13_hv_pmos 0.3/6 in its own n-well on MID | The PMOS has no body effect and rises with temperature above its zero-TC current. The knee's drift at 10 uA over 0 C to 70 C falls from 57 mV to 5 mV, and the span over the nine corners from 1.373 V to 1.312 V. |
 | R1 | 110 kOhm (0.5/34) | two R_det units, 580 kOhm | MN2 now takes over near 1 uA of MP1 current, so MP1 stays in weak inversion and the stretch from 1 uA to 10 uA shrinks. Built from R_det's own unit, the trip current tracks the detector current over the resistor corner. |
 | MN2 and Rs2 | 2/0.45 over 11 kOhm | 3/0.45 over 9.7 kOhm (0.5/3) | A little more gain in the second stage. |
 | S2 bypass | none | sg13_hv_nmos 20/20 used as a capacitor on S2, about 0.5 pF | The larger R1 moves the N1 pole down to about 25 MHz. Bypassing Rs2 near the crossover returns that phase, and the node forgets a surge within about 10 ns. |
@@ -36,7 +36,7 @@ The topology is the first cut's: R_det and a stack of diode-connected devices, M
 | R2 | 5.5 kOhm (0.5/1.7) | 5.0 kOhm (0.5/1.5) | 2 degrees of phase margin at slow, lost to the drawn DRIVE and GATE wiring. |
 | Shunt | 44/0.6, 11 fingers | 32/0.6, drawn as 8 single-finger devices | Holds the phase margin with the steeper amplifier. The gate reaches 2.66 V at 10 mA on the slow corner. L stays 0.6 um for the rating. |
 
-R_det and R1 are one array of nine equal rhigh units in common-centroid order (D D D R D R D D D) with a dummy at each end. The stack is one NMOS and one PMOS in separate wells, so it has no pair to place about a common centroid. The mirror is interdigitated with MP3 in the middle of MP4's fingers.
+R_det and R1 are one array of nine equal rhigh units in common-centroid order (D D D R D R D D D) with a dummy at each end. R2, Rs2 and the trim units are short rhigh units of the same width beside it. The stack is one NMOS and one PMOS in separate wells, so it has no pair to place about a common centroid. The mirror is interdigitated with MP3 in the middle of MP4's fingers.
 
 ### Knee
 
@@ -54,7 +54,7 @@ From `make crossings` for the six crossings and `make plots` for the three corne
 | ss, 0 C, bcs | 3.457 | 3.542 | 3.621 | 3.685 | 0.228 |
 | ff, 70 C, wcs | 2.560 | 2.609 | 2.707 | 2.862 | 0.302 |
 
-The span of review row R14 on the locked corners, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 0.472 V on the nominal sample and 0.527 V with the worst samples of `make knee-mismatch` (against 0.9 V). Over the three corners and the six crossings it is 1.125 V, against 1.0 V. The first cut had 0.719 V and 1.373 V.
+The span of review row R14 on the locked corners, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 0.472 V on the nominal sample and 0.527 V with the worst samples of `make knee-mismatch` (against 0.9 V). Over the three corners and the six crossings it is 1.124 V, against 1.0 V. The first cut had 0.719 V and 1.373 V.
 
 ### Sign-off figures
 
@@ -78,7 +78,7 @@ The quiescent target of 400 nA is missed by 13 nA. The detector's seven units dr
 
 ### Sensitivity
 
-From `make sensitivity RUN=NAME` (knee bench on `crossings/outlim.toml`, one factor at a time against tt, and 100 mismatch samples at tt). Each factor row gives the difference in volts; the mismatch row gives one sigma. The first cut and the attempts were run on the schematic with estimated wire loads, the final limiter on its extracted layout.
+From `make sensitivity RUN=NAME` (knee bench on `crossings/outlim.toml`, one factor at a time against tt, and 100 mismatch samples at tt). Each factor row gives the difference in volts; the mismatch row gives one sigma. The first cut and the attempts were run the same way on the schematic with estimated wire loads (`signoff sim crossings/outlim.toml knee --schematic`), the final limiter on its extracted layout.
 
 | Run | Factor | 1 uA | 10 uA | 1 mA | 10 mA |
 |---|---|---|---|---|---|
@@ -97,6 +97,16 @@ From `make sensitivity RUN=NAME` (knee bench on `crossings/outlim.toml`, one fac
 | | temperature | +0.137 | +0.110 | +0.072 | +0.034 |
 | | resistor corner | +0.265 | +0.314 | +0.338 | +0.349 |
 | | mismatch | 9.0 mV | 9.0 mV | 9.6 mV | 10.4 mV |
+| both together (the last two attempts, R_det of 8 units; wire loads from the first extraction) | rail at tt | 2.964 | 3.008 | 3.080 | 3.138 |
+| | process | +0.521 | +0.533 | +0.531 | +0.530 |
+| | temperature | +0.087 | +0.060 | +0.022 | -0.017 |
+| | resistor corner | +0.260 | +0.309 | +0.332 | +0.343 |
+| | mismatch | 10.0 mV | 10.0 mV | 10.5 mV | 11.2 mV |
+| R_det of 7 units, R1 from two R_det units (wire loads from the first extraction) | rail at tt | 3.028 | 3.072 | 3.145 | 3.202 |
+| | process | +0.534 | +0.545 | +0.542 | +0.542 |
+| | temperature | +0.079 | +0.051 | +0.012 | -0.024 |
+| | resistor corner | +0.276 | +0.325 | +0.349 | +0.361 |
+| | mismatch | 9.9 mV | 10.0 mV | 10.1 mV | 10.6 mV |
 | final, extracted (`make sensitivity RUN=final`) | rail at tt | 3.028 | 3.072 | 3.152 | 3.221 |
 | | process | +0.534 | +0.545 | +0.542 | +0.541 |
 | | temperature | +0.079 | +0.051 | +0.009 | -0.042 |
@@ -166,7 +176,7 @@ From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted):
 | Budget | Limit | Figure | Run |
 |---|---|---|---|
 | Rail at 10 mA (slow) minus rail at 1 uA (fast, worst sample) | at most 0.9 V | 0.527 V | `make knee-mismatch` |
-| The same over the three corners and six crossings, nominal | at most 1.0 V | 1.125 V, missed | `make crossings` and `make plots` (knee) |
+| The same over the three corners and six crossings, nominal | at most 1.0 V | 1.124 V, missed | `make crossings` and `make plots` (knee) |
 | Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.192 V, 0.136 V and 0.334 V at tt, slow and fast, missed at fast | `make plots` (knee) |
 | Knee (10 uA), fast, worst of 100 samples | at least 2.9 V | 2.914 V | `make knee-mismatch` |
 | Knee, slow | at most 3.35 V | 3.219 V | `make plots` (knee) |
@@ -179,7 +189,7 @@ The knee-current and R_det times C_DET budgets were replaced by the quiescent an
 
 ### Extraction
 
-The extracted DET carries 10.7 fF, 3.7 fF of it to VSS, and the step row is sensitive to it: in the first floorplan DET had 21 fF and the fast step read 1.17 uA. The MID n-well's junction to the substrate (14.1 um2, 21.4 um of perimeter) is not in the extracted netlist. Adding 5 fF, 10 fF and 20 fF from MID to VSS to the extracted step decks gave 0.57, 0.63 and 0.79 uA at tt, 0.55, 0.62 and 0.81 uA at slow, and 0.69, 0.74 and 0.88 uA at fast, so the row holds with that junction.
+The extracted DET carries 10.7 fF, 3.7 fF of it to VSS, and the step row is sensitive to it: in the first floorplan of the first-cut limiter DET had 21 fF and the fast step read 1.17 uA. The MID n-well's junction to the substrate (14.1 um2, 21.4 um of perimeter) is not in the extracted netlist. Adding 5 fF, 10 fF and 20 fF from MID to VSS to the extracted step decks gave 0.57, 0.63 and 0.79 uA at tt, 0.55, 0.62 and 0.81 uA at slow, and 0.69, 0.74 and 0.88 uA at fast, so the row holds with that junction.
 
 Every trim code acts. `make trim` on the final limiter at tt gives a surge settled rail of 3.303 V, 3.263 V, 3.221 V and 3.181 V for codes 00, 01, 10 and 11 (about 41 mV a step), and an idle current at 2.6 V of 0.175 uA, 0.180 uA, 0.187 uA and 0.193 uA.
 
@@ -207,8 +217,8 @@ The specification names a cross-coupled rectifier, and every row is met with it,
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rise threshold, 100 samples | 1.312 V to 1.346 V | 1.316 V to 1.350 V | 1.308 V to 1.343 V | `signoff sim signoff/outlim.toml thresholds --samples 100` |
-| Fall threshold, 100 samples | 1.055 V to 1.082 V | 1.050 V to 1.077 V | 1.059 V to 1.086 V | the same run |
+| Rise threshold, 100 samples | 1.312 V to 1.346 V | 1.316 V to 1.350 V | 1.308 V to 1.343 V | sign-off run, thresholds |
+| Fall threshold, 100 samples | 1.055 V to 1.082 V | 1.050 V to 1.077 V | 1.059 V to 1.086 V | sign-off run, thresholds |
 | Quiescent current of the whole IP | 412.9 nA | | 558.6 nA | sign-off run, quiescent |
 
 The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 12 below it and a 5-unit hysteresis section, so its DC thresholds are 1.300 V rising and 1.094 V falling. On the 5 mV/us ramp the thresholds of the first cut sat about 28 mV above 1.3 V and 30 mV below 1.1 V: about 10 mV to 13 mV from the tap lagging the rail (about 2.6 us) and 15 mV to 18 mV from comparator delay. Attempts to centre them, all rows being met:
@@ -235,7 +245,7 @@ The first-cut limiter, on its schematic with estimated wire loads, gave 3.689 V 
 
 Three crossings stay out of reach of this topology, and each is listed in `signoff/pending`:
 
-- The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.125 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
+- The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.124 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
 - The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.53 uA, 0.31 V at tt with wcs reads 1.56 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
 - Raising the knee helps the wcs crossings and lowering it helps the bcs crossings. The knee is placed for the margins of the locked rows (slow surge 3.329 V, fast step 0.652 uA).
 
