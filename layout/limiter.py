@@ -51,7 +51,7 @@ LANE = 0.7
 
 # Routing channel, one Metal3 track a net from the top down
 # DET is kept next to VSTORE and away from VSS, because its capacitance to VSS slows the detector after a rail step.
-# A net that is not listed, such as the node under a third stack device, is placed with MID.
+# Every net that has a drop needs its track here, or the script stops.
 # GATE goes above VSTORE, so that VSTORE can widen down to VSS under the shunt.
 TRACKS = ["GATE", "VSTORE", "DET", "MID", "FOOT", "F1", "M3", "DRIVE", "S2", "N1", "TRIM1", "TRIM0", "VSS"]
 TRACK_W = {"VSS": 2.0, "VSTORE": 2.0}
@@ -281,7 +281,7 @@ pmos = group([(d, d[4]) for d in FIRST_STAGE] + centroid(MIRROR), x, "ntap1", "V
 box("NWell", pmos.left, pmos.bottom, pmos.right, pmos.top)
 well = well_slot(STACK_WELL, pmos.right + GROUP_GAP)
 print(f"limiter: MID well {well.area():.1f} um2, {well.perimeter():.1f} um around")
-nmos = group(centroid(STACK) + [(d, d[4]) for d in SECOND_STAGE + SWITCHES],
+nmos = group([(d, d[4]) for d in STACK + SECOND_STAGE + SWITCHES],
              well.right + GROUP_GAP, "ptap1", "VSS")
 bypass = group([(d, d[4]) for d in BYPASS], nmos.right + GROUP_GAP, "ptap1", "VSS")
 shunt = enclose(shunt_row(SHUNT, bypass.right + GROUP_GAP), "ptap1", "VSS")
@@ -290,7 +290,7 @@ shunt = enclose(shunt_row(SHUNT, bypass.right + GROUP_GAP), "ptap1", "VSS")
 print(f"limiter: routing {len(drops)} nets")
 y = min(block.bottom for block in (pmos, well, nmos, bypass, shunt)) - 1.0
 tracks = {}
-for net in sorted(drops, key=lambda n: TRACKS.index(n) if n in TRACKS else TRACKS.index("MID")):
+for net in sorted(drops, key=TRACKS.index):
     width = TRACK_W.get(net, 0.3)
     y -= width / 2
     tracks[net] = y
