@@ -21,14 +21,18 @@ check-env:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
 	  { echo "error: IHP SG13G2 models not found under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
-# Draw the limiter from its KLayout script, every time, because a patched copy may keep an older GDS
+# Draw every block from its KLayout script, every time, because a patched copy may keep an older GDS
+# The leaves come first, because the top cell reads their GDS.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+LAYOUTS := limiter
 
 gds:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
 	@test -d "$(KLAYOUT_PATH)" || { echo "error: KLayout technology not found under $(KLAYOUT_PATH)"; exit 1; }
-	klayout -zz -r layout/limiter.py
+	@for cell in $(LAYOUTS); do \
+	  klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 
 # Main job: the whole circuit through the coil at the typical corner
 system: check-env gds
