@@ -15,7 +15,7 @@ all: system
 
 # Check the tools and the kit before anything runs
 check-env:
-	@for tool in signoff ngspice python3; do \
+	@for tool in signoff ngspice python3 iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
@@ -25,7 +25,7 @@ check-env:
 # The leaves come first, because the top cell reads their GDS.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-LAYOUTS := limiter
+LAYOUTS := limiter pg_divider pg_comparator
 
 gds:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }

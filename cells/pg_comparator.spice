@@ -34,14 +34,4 @@ xm14 PGOOD PGOODB VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls the pin low
 xm15 PGI PGOODB VSS VSS sg13_hv_nmos w=0.3u l=10u $ weak, so xm9 overrides it once OUT2 falls
 xm16 PGOODB PGOOD VSTORE VSTORE sg13_hv_pmos w=0.3u l=10u $ weak, so xm12 overrides it
 
-* estimated wire loads
-cw_tail TAIL VSS 2f
-cw_d1 D1 VSS 2f
-cw_d2 D2 VSS 2f
-cw_dn DN VSS 2f
-cw_out2 OUT2 VSS 2f
-cw_pgi PGI VSS 2f
-cw_pgood PGOOD VSS 3f
-cw_pgoodb PGOODB VSS 5f
-
 .ends pg_comparator

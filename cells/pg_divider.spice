@@ -43,8 +43,4 @@ xrh05 nh04 VSS VSS rhigh w=0.5u l=250u
 * short the section while PGOOD is low
 xmh HYS PGOODB VSS VSS sg13_hv_nmos w=1u l=0.45u $ 8 kOhm against 4 MOhm at a 1 V rail, slow corner
 
-* estimated wire loads
-cw_tap TAP VSS 3f
-cw_hys HYS VSS 2f
-
 .ends pg_divider

@@ -1,0 +1,126 @@
+# Rail model and model bench
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+MODEL = ROOT / "model"
+
+
+def run_testbench(folder):
+    """Compile and run the rail model's own testbench from FOLDER."""
+    binary = folder / "tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(folder / "outlim_rail.sv"),
+                               str(folder / "tb_outlim_rail.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+
+
+def test_rail_model_passes_its_testbench(tmp_path):
+    shutil.copytree(MODEL, tmp_path / "model")
+    print("running tb_outlim_rail on the model")
+    result = run_testbench(tmp_path / "model")
+    assert result.returncode == 0, result.stdout
+    assert "tb_outlim_rail: PASS" in result.stdout
+
+
+@pytest.mark.parametrize("bug", ["model_double_capacitor", "model_load_sign", "model_nan_current"])
+def test_rail_model_testbench_catches_planted_bug(tmp_path, bug):
+    shutil.copytree(MODEL, tmp_path / "model")
+    print(f"running tb_outlim_rail on the model with {bug}")
+    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / f"{bug}.patch")], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout
+    result = run_testbench(tmp_path / "model")
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+
+
+def test_drive_limit_of_a_known_bent_curve():
+    # 1/i = A exp(-(v - 3.1)/20 mV) + 1/5 mA
+    slope, i_max = 0.02, 5e-3
+    a = 1 / 1e-3 - 1 / i_max
+    v_10ua = 3.1 - slope * math.log((1 / 10e-6 - 1 / i_max) / a)
+    r_1ma = slope / (1e-3 ** 2 * a)
+    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_drive_limit_of_a_steepening_curve_is_infinite():
+    assert model.drive_limit(3.0, 3.1, 15.0) == math.inf
+
+
+@pytest.mark.parametrize("points", [(3.1, 3.0, 20.0), (3.0, 3.1, 0.0), (3.0, 3.1, float("nan"))])
+def test_drive_limit_refuses_a_garbled_curve(points):
+    with pytest.raises(RuntimeError):
+        model.drive_limit(*points)
+
+
+def test_lag_of_a_known_crossover():
+    assert model.lag_s(1.0) == pytest.approx(159.155e-9, rel=1e-4)
+    with pytest.raises(RuntimeError):
+        model.lag_s(0.0)
+
+
+def test_settled_error_in_both_orders():
+    assert model.settled_error_mv(3.20, 3.15) == pytest.approx(50.0)
+    assert model.settled_error_mv(3.15, 3.20) == pytest.approx(50.0)
+
+
+def test_figures_refuse_missing_or_garbled_values():
+    assert model.figures("a_v = 3.1\nb_v = 2e-3\n", ["a_v", "b_v"]) == {"a_v": 3.1, "b_v": 2e-3}
+    with pytest.raises(RuntimeError):
+        model.figures("a_v = 3.1\n", ["a_v", "b_v"])
+    with pytest.raises(RuntimeError):
+        model.figures("a_v = nan\n", ["a_v"])
+
+
+def test_model_surge_on_a_known_curve(tmp_path):
+    # The exponential through 3.0 V at 10 uA and 3.1 V at 1 mA gives 10 mA at 3.15 V
+    figures = model.model_surge(tmp_path, 3.0, 3.1, math.inf, 10e-9)
+    assert figures["settled_v"] == pytest.approx(3.15, abs=0.001)
+
+
+def test_model_surge_past_the_drive_limit_runs_away(tmp_path):
+    # A curve bent towards 5 mA leaves 5 mA of a 10 mA surge on 1 nF for 2 us
+    figures = model.model_surge(tmp_path, 3.0, 3.1, 5e-3, 10e-9)
+    assert figures["settled_v"] > 10.0
+
+
+def run_bench(tmp_path, case):
+    """Run benches/model.py on the stand-in limiter of tests/cases/CASE."""
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=2.5\n")
+    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(CASES / case / "limiter.spice")}
+    print(f"running the model bench on case {case}")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_model_bench_on_an_exponential_limiter(tmp_path):
+    result = run_bench(tmp_path, "model_exponential")
+    assert result.returncode == 0, result.stderr
+    found = model.figures(result.stdout, ["v_10ua_v", "v_1ma_v", "r_1ma_ohm", "fc_1ma_mhz", "settled_v",
+                                          "transistor_settled_v", "settled_error_mv"])
+    assert found["v_10ua_v"] == pytest.approx(3.0, abs=0.001)
+    assert found["v_1ma_v"] == pytest.approx(3.1, abs=0.001)
+    assert found["r_1ma_ohm"] == pytest.approx(21.71, rel=0.005)
+    assert found["fc_1ma_mhz"] == pytest.approx(7.33, rel=0.03)
+    assert found["settled_v"] == pytest.approx(3.15, abs=0.002)
+    assert found["transistor_settled_v"] == pytest.approx(3.15, abs=0.002)
+    assert found["settled_error_mv"] < 3.0
+
+
+def test_model_bench_fails_on_a_broken_limiter(tmp_path):
+    result = run_bench(tmp_path, "model_broken")
+    assert result.returncode != 0
+    assert "settled_error_mv" not in result.stdout
