@@ -6,10 +6,11 @@ export PDK_ROOT
 
 CONFIG := signoff/outlim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := surge leakage knee step startup thresholds quiescent system stability
+BENCHES := surge leakage knee step startup thresholds quiescent system stability model fade
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds $(BENCHES) signoff test test-measures crossings sensitivity knee-mismatch trim plots clean
+.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings sensitivity knee-mismatch trim plots clean
 
 all: system
 
@@ -25,7 +26,7 @@ check-env:
 # The leaves come first, because the top cell reads their GDS.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-LAYOUTS := limiter pg_divider pg_comparator
+LAYOUTS := rectifier limiter pg_divider pg_comparator pg_switch outlim
 
 gds:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
@@ -47,12 +48,14 @@ test-measures: check-env
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-# Whole sign-off on every configuration
+# Whole sign-off on every configuration, all at once, because the short ones would otherwise leave cores idle
+# Each run's output is printed whole when it ends.
+
 signoff: check-env gds
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 test: test-measures signoff
 
@@ -94,6 +97,7 @@ trim: check-env gds
 # Datasheet plots from signoff sim runs, outside CI
 plots: check-env gds
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	rm -rf build/plots
 	python3 doc/plots.py
 
 clean:

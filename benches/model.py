@@ -87,6 +87,8 @@ meas tran rail_before_v avg v(rail) from=0.8u to=1u
 meas tran transistor_peak_v max v(rail) from=1u to=3.01u
 meas tran transistor_settled_v avg v(rail) from=2.91u to=3.01u
 print rail_before_v transistor_peak_v transistor_settled_v
+set wr_singlescale
+wrdata surge_rail.txt v(rail)
 .endc
 .end
 """

@@ -48,6 +48,8 @@ foreach isink 1m 10m
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  set wr_singlescale
+  wrdata loop_$isink loop_db loop_deg
 
   * crossover, and the gain above it must stay below 0 dB
   let fc = -1

@@ -42,5 +42,9 @@ if pg_rise_us < 20.5 & pg_low_margin > 0
 else
   echo "power-good did not rise before the load, or fell under it; loaded_rail_v not printed"
 end
+
+* write the rail and flag for the datasheet plot
+set wr_singlescale
+wrdata startup_rail.txt v(VSTORE) v(PGOOD)
 .endc
 .end

@@ -27,5 +27,9 @@ if abs(rail_before_v - 2.5) < 0.05
 else
   echo "rail did not start at 2.5 V; surge figures not printed"
 end
+
+* write the rail for the datasheet plot
+set wr_singlescale
+wrdata surge_rail.txt v(VSTORE)
 .endc
 .end

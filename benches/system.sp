@@ -29,6 +29,8 @@ meas tran pg_low_margin min pg_margin from=20.5u to=32.1u
 meas tran rail_before_v avg v(VSTORE) from=24.4103u to=24.9997u
 meas tran settled_rail avg v(VSTORE) from=26.8625u to=27.01u
 meas tran peak_rail max v(VSTORE) from=25u to=27.01u
+meas tran ripple_high max v(VSTORE) from=26.8625u to=27.01u
+meas tran ripple_low min v(VSTORE) from=26.8625u to=27.01u
 meas tran rail_after_v avg v(VSTORE) from=31.9475u to=32.0212u
 meas tran gate_after_v find v(xdut.gate) at=32.02u
 let return_error_v = abs(rail_after_v - rail_before_v)
@@ -37,7 +39,8 @@ print pg_rise_s pg_low_margin rail_before_v rail_after_v gate_after_v
 if pg_rise_s < 25u & pg_low_margin > 0 & return_error_v <= 0.05 & gate_after_v < 0.2
   let surge_settled_v = settled_rail
   let surge_peak_v = peak_rail
-  print surge_settled_v surge_peak_v
+  let surge_ripple_mv = (ripple_high - ripple_low) * 1000
+  print surge_settled_v surge_peak_v surge_ripple_mv
 else
   echo "power-good, rail return or limiter release failed; surge_settled_v not printed"
 end

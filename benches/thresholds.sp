@@ -30,6 +30,10 @@ if down_rail > 0
   let fall_v = down_rail
   print fall_v
 end
+
+* write the flag against the rail for the datasheet plot
+set wr_singlescale
+wrdata thresholds_ramp.txt v(vstore) v(pgood)
 .endc
 
 .end

@@ -5,8 +5,4 @@
 * connect the load
 xmsw VLOAD PGOODB VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12 $ 37 mV at 100 uA from a 1.1 V rail, slow corner
 
-* estimated wire loads
-cw_gate PGOODB VSS 3f
-cw_load VLOAD VSS 5f
-
 .ends pg_switch

@@ -12,9 +12,4 @@ xmn_b LB LA VSS VSS sg13_hv_nmos w=80u l=0.45u ng=16 $ matches xmn_a
 xmp_a LA LB VSTORE VSTORE sg13_hv_pmos w=200u l=0.4u ng=40 $ 120 um chatters at slow, so 200 um leaves a margin
 xmp_b LB LA VSTORE VSTORE sg13_hv_pmos w=200u l=0.4u ng=40 $ matches xmp_a
 
-* wire loads
-cw_la LA VSS 5f
-cw_lb LB VSS 5f
-cw_vstore VSTORE VSS 5f
-
 .ends rectifier

@@ -41,8 +41,14 @@ module tb_surge;
     end
   end
 
+  // Write the rail every nanosecond for the datasheet plot
+  integer waveform;
+  initial waveform = $fopen("tb_surge_rail.txt", "w");
+  always #1 $fwrite(waveform, "%e %e\n", $realtime * 1.0e-9, v_rail);
+
   initial begin
     #3500;
+    $fclose(waveform);
     if (settled_count == 0 || settled_sum != settled_sum || peak != peak || peak - peak != 0.0)
       $fatal(1, "tb_surge: no finite rail over the surge");
     $display("peak_v = %.6f", peak);

@@ -21,3 +21,15 @@ def test_quiescent_known_current(bench):
 def test_quiescent_with_flag_low_prints_nothing(bench):
     run = bench("quiescent.sp", "quiescent_pgood_low")
     assert "rail_na" not in run.figures
+
+
+def test_fade_known_droop(bench):
+    run = bench("fade.sp", "fade_good")
+    assert abs(run.figures["unloaded_rail_v"] - 1.6) < 0.002
+    assert abs(run.figures["droop_mv"] - 150.0) < 1.0
+    assert abs(run.figures["faded_rail_v"] - 1.45) < 0.002
+
+
+def test_fade_with_flag_lost_prints_no_droop(bench):
+    run = bench("fade.sp", "fade_pgood_drops")
+    assert "droop_mv" not in run.figures

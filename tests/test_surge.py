@@ -17,6 +17,7 @@ def test_system_known_waveform(bench):
     run = bench("system.sp", "system_good")
     assert abs(run.figures["surge_settled_v"] - 3.4) < 0.005
     assert abs(run.figures["surge_peak_v"] - 3.42) < 0.005
+    assert abs(run.figures["surge_ripple_mv"] - 40.0) < 1.0
 
 
 def test_system_rail_not_returned_prints_no_figure(bench):
