@@ -62,10 +62,14 @@ ac dec 40 10k 10g
 set iplot = $curplot
 let tv = -{{$vplot}}.v(drive) / {{$vplot}}.v(gate)
 let ti = {{$iplot}}.i(vinj) / (1 - {{$iplot}}.i(vinj))
-let loop_db = db((tv * ti - 1) / (tv + ti + 2))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
 meas ac fc when loop_db=0 fall=1
+meas ac phase find loop_deg at=fc
 let fc_1ma_mhz = fc / 1e6
-print fc_1ma_mhz
+let pm_1ma_deg = 180 + phase
+print fc_1ma_mhz pm_1ma_deg
 .endc
 .end
 """
@@ -146,11 +150,15 @@ def drive_limit(v_10ua, v_1ma, r_1ma, low=10e-6, high=1e-3):
     return 1.0 / (1 / high - slope / (r_1ma * high ** 2))
 
 
-def lag_s(fc_mhz):
-    """Time constant of the first-order lag whose corner is the loop's crossover."""
-    if not fc_mhz > 0:
-        raise RuntimeError(f"crossover {fc_mhz} MHz is not positive")
-    return 1.0 / (2.0 * math.pi * fc_mhz * 1e6)
+def lag_s(fc_mhz, margin_deg):
+    """Time constant of the first-order lag that gives the model's loop the limiter's crossover and margin.
+
+    The rail capacitor already gives 90 degrees at the crossover, so the lag supplies the rest of the phase,
+    and none when the margin is 90 degrees or more.
+    """
+    if not fc_mhz > 0 or not 0 < margin_deg < 180:
+        raise RuntimeError(f"crossover {fc_mhz} MHz with {margin_deg} degrees of margin is not a loop")
+    return max(0.0, math.tan(math.radians(90.0 - margin_deg))) / (2.0 * math.pi * fc_mhz * 1e6)
 
 
 def model_surge(folder, v_10ua, v_1ma, i_max, lag, quiescent=0.0):
@@ -188,14 +196,15 @@ def main():
 
     # Simulate the limiter's parameters, never its 10 mA point
     static = ngspice(folder, "static", STATIC.format(**paths), ["v_10ua_v", "v_1ma_v", "r_1ma_ohm"])
-    crossover = ngspice(folder, "crossover", CROSSOVER.format(**paths), ["fc_1ma_mhz"])
-    lag = lag_s(crossover["fc_1ma_mhz"])
+    crossover = ngspice(folder, "crossover", CROSSOVER.format(**paths), ["fc_1ma_mhz", "pm_1ma_deg"])
+    lag = lag_s(crossover["fc_1ma_mhz"], crossover["pm_1ma_deg"])
     i_max = drive_limit(static["v_10ua_v"], static["v_1ma_v"], static["r_1ma_ohm"])
     print(f"v_10ua_v = {static['v_10ua_v']:.6f}")
     print(f"v_1ma_v = {static['v_1ma_v']:.6f}")
     print(f"r_1ma_ohm = {static['r_1ma_ohm']:.4f}")
     print(f"i_max_ma = {i_max * 1e3:.4f}" if math.isfinite(i_max) else "model: static curve has no bend")
     print(f"fc_1ma_mhz = {crossover['fc_1ma_mhz']:.4f}")
+    print(f"pm_1ma_deg = {crossover['pm_1ma_deg']:.3f}")
     print(f"lag_ns = {lag * 1e9:.4f}")
 
     # Run the surge on the model and on the transistors

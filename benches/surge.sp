@@ -28,8 +28,8 @@ else
   echo "rail did not start at 2.5 V; surge figures not printed"
 end
 
-* write the rail for the datasheet plot
+* write the rail and shunt gate for the datasheet plot
 set wr_singlescale
-wrdata surge_rail.txt v(VSTORE)
+wrdata surge_rail.txt v(VSTORE) v(xdut.gate)
 .endc
 .end

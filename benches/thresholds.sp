@@ -3,8 +3,8 @@ OUTLIM power-good thresholds
 .param coil_peak=0
 .include fixture.inc
 
-* ramp the rail 0.8 to 1.6 V and back at 5 mV/us, through 100 Ohm
-vsup SUP 0 pwl(0 0.8 10u 0.8 170u 1.6 190u 1.6 350u 0.8 360u 0.8)
+* ramp the rail 1.0 to 1.5 V and back to 0.95 V at 5 mV/us, through 100 Ohm
+vsup SUP 0 pwl(0 1.0 10u 1.0 110u 1.5 120u 1.5 230u 0.95 240u 0.95)
 rsup SUP VSTORE 100
 
 
@@ -12,7 +12,7 @@ rsup SUP VSTORE 100
 save vstore pgood
 * Cap the step at 100 ns, because longer steps on the slow ramp let the idle bridge
 * flip in one step and stopped one mismatch sample with "timestep too small".
-tran 0.1u 360u 0 100n
+tran 0.1u 240u 0 100n
 
 * find the half-rail crossings of PGOOD
 let margin = v(pgood) - 0.5*v(vstore)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, and rows C7 to C11 from a reading of the changed plan by hand.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, and rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
      - The rail follows the field down: with the field stepped from 2.0 V to 1.5 V and no load, the rail falls from 1.56 V to 1.40 V within 5 us.
      - major
      - The specification names a cross-coupled rectifier, so this version keeps it. A fade bench gives the droop as a datasheet figure. Active diodes are recorded in the design notes as a later mode.
-     - Not built yet. The fade bench is listed in ``signoff/pending`` (``fade_bench``).
+     - ``fade`` at tt, slow and fast (``droop_mv``), a datasheet figure, with the stand-in cases ``fade_good`` and ``fade_pgood_drops``
    * - C6
      - One device comment was repeated 31 times in the divider.
      - minor
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading it against the specification
      - Once the limiter is drawn, sign-off simulates its extracted netlist, so a fault that patches the subcircuit alone changes nothing.
      - blocking
      - ``tests/faults/detector_stack_short.patch`` patches the subcircuit and the layout script alike, and its ``build`` redraws the limiter with ``make gds``.
-     - Faults of ``signoff/outlim.toml`` (``spec:step_leakage``)
+     - Faults of ``signoff/outlim.toml``: ``detector_stack_short.patch`` (``spec:step_leakage``) and ``narrow_shunt.patch`` (``spec:model_settled``), both patching the subcircuit and the layout script
    * - C9
      - Tian's injection needs the gate net cut, which it cannot be inside one extracted cell.
      - major
@@ -130,10 +130,25 @@ The plan was reviewed before design work by reading it against the specification
    * - C10
      - A configuration that lists the leaves and the top hides the leaves' layouts, and one that lists the top needs the leaf subcircuits for LVS.
      - major
-     - The top cell's configuration will list ``outlim`` alone, extracted whole, with a schematic that brings the leaf subcircuits, while ``signoff/outlim.toml`` lists leaves only.
-     - Not built yet. The top cell's layout is listed in ``signoff/pending`` (``layout_outlim``).
+     - ``signoff/outlim_top.toml`` lists ``outlim`` alone, extracted whole against ``cells/outlim_top.spice``, which brings the leaf subcircuits, while ``signoff/outlim.toml`` lists leaves only.
+     - DRC, LVS and ``surge`` at tt, slow and fast in ``signoff/outlim_top.toml``
    * - C11
      - rhigh puts about 0.044 fF per square on DET, so a 0.25 uA knee current gives 110 ns to 220 ns of recovery against a 100 ns budget, and a trip current of 2 uA from a larger R1 brings the N1 pole near the crossover.
      - major
      - The knee-current and R_det times C_DET budgets are replaced by the quiescent and step rows. The trip current was lowered to about 1 uA (R1 of 580 kOhm), and the phase lost at N1 is recovered by a MOS capacitor that bypasses the second stage's degeneration near the crossover. The margin is shown on the extracted limiter.
      - ``quiescent`` at tt, ``step`` and ``stability`` at tt, slow and fast on the extracted limiter
+   * - M1
+     - The bend of the model's curve never acts on the nominal limiter, whose slope at 1 mA is steeper than the exponential through its two points at every corner, while the transistor curve steepens above about 3 mA. The model reads 29, 23 and 45 mV low at tt, slow and fast, and at a 12 mA surge it would read at least 47 mV low at tt.
+     - major
+     - None in the model's parameters: a slope taken near 7 mA would sit within the steepening that the 10 mA figure belongs to, and the plan keeps every parameter at or below 1 mA so that the agreement stays a prediction. The datasheet gives the error at each corner and limits the model's use to 10 mA.
+     - ``model`` at tt, slow and fast (``spec:model_agreement``), recorded in the design notes
+   * - M2
+     - A lag of 1/(2 pi f_c) counts the storage capacitor's pole twice, because the crossover is mostly set by the rail pole. The model's loop then has about 52 degrees at 1 mA and 18 degrees at 10 mA, and rings at the onset of a surge.
+     - major
+     - The lag takes the limiter's phase margin at 1 mA from the same injection run, tan(90 deg - PM) / (2 pi f_c), which gives 7.2 ns, 9.1 ns and 2.5 ns at tt, slow and fast.
+     - ``model`` prints the model's and the transistors' peaks, and ``tests/test_model.py`` checks the lag on known crossovers and margins
+   * - M3
+     - A curve with no bend has an infinite I_MAX, which SystemVerilog cannot take as a literal.
+     - minor
+     - The bench passes 1e9 A, which the model's parameter list gives as the value for no bend.
+     - ``tests/test_model.py`` runs the model on a curve with no bend

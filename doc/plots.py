@@ -17,14 +17,14 @@ CORNERS = ["tt", "slow", "fast"]
 LABELS = {"tt": "tt, 27 C", "slow": "slow (ss, 0 C, wcs)", "fast": "fast (ff, 70 C, bcs)"}
 
 
-def simulate(bench, corners):
+def simulate(bench, corners, samples=0, jobs=3):
     """Run one bench through signoff sim and return its folder and what it said of the views."""
     folder = OUT / bench
     command = ["signoff", "sim", "signoff/outlim.toml", bench, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "3", "--out", str(folder)]
+               "--samples", str(samples), "-j", str(jobs), "--out", str(folder)]
     if (folder / "done").is_file():
         print(f"{bench}: reusing {folder.relative_to(ROOT)}")
-        return folder, " ".join(command[:6]), (folder / "done").read_text().strip()
+        return folder, " ".join(command[:8]), (folder / "done").read_text().strip()
     print("running", " ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -36,7 +36,7 @@ def simulate(bench, corners):
     if views == "Configured netlists":
         views = "every block extracted from its layout, as signoff/outlim.toml configures it"
     (folder / "done").write_text(views + "\n")
-    return folder, " ".join(command[:6]), views
+    return folder, " ".join(command[:8]), views
 
 
 def read_columns(path, count=2):
@@ -46,6 +46,17 @@ def read_columns(path, count=2):
     if not rows or any(len(row) < count for row in rows):
         sys.exit(f"empty or short simulation output {path}")
     return [[float(row[index]) for row in rows] for index in range(count)]
+
+
+def read_values(path):
+    """Collect signoff's per-sample row values by row and corner."""
+    if not path.is_file():
+        sys.exit(f"missing {path}")
+    values = {}
+    for line in path.read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        values.setdefault((row, where.split()[0]), []).append(float(value))
+    return values
 
 
 def footnote(figure, run, views):
@@ -93,12 +104,14 @@ def save(figure, name, run):
 def surge():
     folder, run, views = simulate("surge", CORNERS)
     model_folder, model_run, model_views = simulate("model", CORNERS)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    figure, (axes, gate_axes) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True,
+                                             gridspec_kw={"height_ratios": [2, 1]})
 
-    # plot the transistor rail at each corner, and the model on the same parameters
+    # plot the transistor rail and shunt gate at each corner, and the model on the same parameters
     for index, corner in enumerate(CORNERS):
-        time, rail = read_columns(folder / "spec" / "surge" / corner / "surge_rail.txt")
+        time, rail, gate = read_columns(folder / "spec" / "surge" / corner / "surge_rail.txt", 3)
         axes.plot([t * 1e6 for t in time], rail, color=f"C{index}", label=f"{LABELS[corner]}, circuit")
+        gate_axes.plot([t * 1e6 for t in time], gate, color=f"C{index}", linewidth=0.9)
         time, rail = read_columns(model_folder / "spec" / "model" / corner / "tb_surge_rail.txt")
         axes.plot([t * 1e6 for t in time], rail, color=f"C{index}", linestyle="--", linewidth=0.9,
                   label=f"{LABELS[corner]}, model")
@@ -106,7 +119,9 @@ def surge():
     axes.text(0.1, 3.62, "3.6 V settled limit", fontsize=7, color="0.35")
 
     axes.set_xlim(0, 3.5)
-    axes.set_xlabel("Time (us)")
+    gate_axes.set_xlabel("Time (us)")
+    gate_axes.set_ylabel("Shunt gate (V)")
+    gate_axes.grid(True, linewidth=0.4)
     axes.set_ylabel("Rail VSTORE (V)")
     axes.set_title("10 mA surge from 2.5 V, 10 ns edges, 1 us to 3 us")
     axes.grid(True, linewidth=0.4)
@@ -117,22 +132,40 @@ def surge():
 
 
 def thresholds():
-    folder, run, views = simulate("thresholds", CORNERS)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    folder, run, views = simulate("thresholds", CORNERS, samples=100, jobs=6)
+    figure, (axes, spread_axes) = plt.subplots(1, 2, figsize=(8.4, 4.2), gridspec_kw={"width_ratios": [3, 2]})
 
-    # plot the flag against the rail on the slow ramp up and down
+    # plot the flag against the rail on the slow ramp up and down, first mismatch sample
     for corner in CORNERS:
-        time, rail, flag = read_columns(folder / "spec" / "thresholds" / corner / "thresholds_ramp.txt", 3)
+        ramp = folder / "spec" / "thresholds" / f"{corner}_sample_1" / "thresholds_ramp.txt"
+        time, rail, flag = read_columns(ramp, 3)
         axes.plot(rail, flag, label=LABELS[corner], linewidth=0.9)
     for rail_v in (1.0, 1.2, 1.4):
         axes.axvline(rail_v, color="0.6", linestyle="--", linewidth=0.7)
-
-    axes.set_xlim(0.8, 1.6)
+    axes.set_xlim(0.9, 1.55)
     axes.set_xlabel("Rail VSTORE (V), ramped at 5 mV/us")
     axes.set_ylabel("PGOOD (V)")
-    axes.set_title("Power-good thresholds: rises in 1.2 V to 1.4 V, falls in 1.0 V to 1.2 V")
+    axes.set_title("PGOOD on the ramp, sample 1", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8, loc="upper left")
+
+    # plot every sample's rise and fall threshold at each corner
+    values = read_values(folder / "spec" / "values.csv")
+    for index, corner in enumerate(CORNERS):
+        for row, marker in (("pg_rise_threshold", "^"), ("pg_fall_threshold", "v")):
+            found = values.get((row, corner), [])
+            if len(found) != 100:
+                sys.exit(f"thresholds: {len(found)} samples of {row} at {corner}, expected 100")
+            spread_axes.plot([index + 0.15 * (marker == "^") - 0.075] * len(found), found, marker,
+                             color=f"C{index}", markersize=3, alpha=0.5)
+    for limit in (1.0, 1.2, 1.4):
+        spread_axes.axhline(limit, color="0.6", linestyle="--", linewidth=0.7)
+    spread_axes.set_xticks(range(len(CORNERS)), CORNERS)
+    spread_axes.set_ylim(0.95, 1.45)
+    spread_axes.set_ylabel("Threshold (V), rise up, fall down")
+    spread_axes.set_title("100 mismatch samples", fontsize=10)
+    spread_axes.grid(True, axis="y", linewidth=0.4)
+    figure.suptitle("Power-good rises in 1.2 V to 1.4 V and falls in 1.0 V to 1.2 V")
     footnote(figure, run, views)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, "thresholds.png", run)

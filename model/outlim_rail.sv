@@ -7,7 +7,7 @@ module outlim_rail #(
   parameter real V_10UA      = 3.07,     // rail at 10 uA of limiter current (V)
   parameter real V_1MA       = 3.15,     // rail at 1 mA of limiter current (V)
   parameter real I_MAX       = 1.0e9,    // current that the shunt's gate drive bends towards (A), 1e9 for none
-  parameter real T_LAG       = 7.0e-9,   // limiter lag (s)
+  parameter real T_LAG       = 7.0e-9,   // limiter lag (s), 0 for none
   parameter real I_QUIESCENT = 0.4e-6,   // detector and power-good draw (A)
   parameter real V_START     = 0.0,      // rail at time zero (V)
   parameter real T_STEP      = 10.0e-12  // integration step (s)
@@ -22,7 +22,7 @@ module outlim_rail #(
   //   1 / i_static(v) = A * exp(-(v - V_1MA) / V_SLOPE) + 1 / I_MAX
   localparam real A       = 1.0 / 1.0e-3 - 1.0 / I_MAX;
   localparam real V_SLOPE = (V_1MA - V_10UA) / $ln((1.0 / 10.0e-6 - 1.0 / I_MAX) / A);
-  localparam real LAG     = 1.0 - $exp(-T_STEP / T_LAG);
+  localparam real LAG     = (T_LAG > 0.0) ? 1.0 - $exp(-T_STEP / T_LAG) : 1.0;
 
   function automatic real i_static(input real v);
     i_static = 1.0 / (A * $exp(-(v - V_1MA) / V_SLOPE) + 1.0 / I_MAX);

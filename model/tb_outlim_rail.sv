@@ -51,10 +51,17 @@ module tb_outlim_rail;
   outlim_rail #(.C_STORE(1.0), .V_10UA(3.0), .V_1MA(3.1), .T_LAG(10.0e-9), .I_QUIESCENT(0.0), .V_START(3.1))
     lag (.i_in(lag_in), .i_load(lag_load), .v_rail(lag_v), .i_limit(lag_i));
 
+  // Hold the rail at the 1 mA point with no lag: the limiter current is there at once
+  real prompt_in = 0.0, prompt_load = 0.0, prompt_v, prompt_i;
+  outlim_rail #(.C_STORE(1.0), .V_10UA(3.0), .V_1MA(3.1), .T_LAG(0.0), .I_QUIESCENT(0.0), .V_START(3.1))
+    prompt (.i_in(prompt_in), .i_load(prompt_load), .v_rail(prompt_v), .i_limit(prompt_i));
+
   initial begin
     $display("tb_outlim_rail: running");
+    #1;
+    check("limiter current with no lag", prompt_i, 1.0e-3, 0.001e-3);
 
-    #10;
+    #9;
     check("lag current after one time constant", lag_i, 0.632e-3, 0.005e-3);
     #40;
     check("lag current after five time constants", lag_i, 0.993e-3, 0.005e-3);

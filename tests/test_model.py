@@ -65,9 +65,14 @@ def test_drive_limit_refuses_a_garbled_curve(points):
 
 
 def test_lag_of_a_known_crossover():
-    assert model.lag_s(1.0) == pytest.approx(159.155e-9, rel=1e-4)
+    assert model.lag_s(1.0, 45.0) == pytest.approx(159.155e-9, rel=1e-4)
+    assert model.lag_s(1.0, 60.0) == pytest.approx(91.888e-9, rel=1e-4)
+    assert model.lag_s(2.0, 60.0) == pytest.approx(45.944e-9, rel=1e-4)
+    assert model.lag_s(1.0, 95.0) == 0.0
     with pytest.raises(RuntimeError):
-        model.lag_s(0.0)
+        model.lag_s(0.0, 60.0)
+    with pytest.raises(RuntimeError):
+        model.lag_s(1.0, float("nan"))
 
 
 def test_settled_error_in_both_orders():
@@ -109,12 +114,13 @@ def run_bench(tmp_path, case):
 def test_model_bench_on_an_exponential_limiter(tmp_path):
     result = run_bench(tmp_path, "model_exponential")
     assert result.returncode == 0, result.stderr
-    found = model.figures(result.stdout, ["v_10ua_v", "v_1ma_v", "r_1ma_ohm", "fc_1ma_mhz", "settled_v",
+    found = model.figures(result.stdout, ["v_10ua_v", "v_1ma_v", "r_1ma_ohm", "fc_1ma_mhz", "pm_1ma_deg", "settled_v",
                                           "transistor_settled_v", "settled_error_mv"])
     assert found["v_10ua_v"] == pytest.approx(3.0, abs=0.001)
     assert found["v_1ma_v"] == pytest.approx(3.1, abs=0.001)
     assert found["r_1ma_ohm"] == pytest.approx(21.71, rel=0.005)
     assert found["fc_1ma_mhz"] == pytest.approx(7.33, rel=0.03)
+    assert found["pm_1ma_deg"] > 85.0
     assert found["settled_v"] == pytest.approx(3.15, abs=0.002)
     assert found["transistor_settled_v"] == pytest.approx(3.15, abs=0.002)
     assert found["settled_error_mv"] < 3.0

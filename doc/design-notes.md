@@ -228,6 +228,53 @@ The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 1
 
 From the power-good decks run while sizing (power-good path with stand-ins for the rectifier and limiter): the offset referred to the rail is 6.0 mV (rising) and 4.8 mV (falling) at one sigma; the switch drops 29 mV (tt), 37 mV (slow) and 25 mV (fast) at 100 uA from a 1.1 V rail with its gate held low; with 20 mV of overdrive the comparator decides correctly down to a 0.78 V rail at the slow corner.
 
+## Layout of the other blocks and the top cell
+
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (a box, a PCell placement, a via array) repeat from script to script. Figures from each configuration's own `signoff run` while drawing:
+
+| Block | Size | Extracted wiring | Row | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| rectifier | 156.6 um x 55.3 um | 957.9 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5528 V | 1.5557 V | 1.5501 V |
+| pg_divider | 75.7 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
+| pg_comparator | 163.5 um x 33.4 um | 221.5 fF | offset on a 1 mV/us tap ramp, within 30 mV | 9.06 mV | 9.23 mV | 9.13 mV |
+| pg_switch | 29.9 um x 22.0 um | 46.0 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
+
+The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. LA and LB carry 489 fF and 487 fF. Its LA, LB, VSTORE and VSS tracks are 10 um wide, but the drop above each finger is limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS), so at the 20 mA peak of a latch flip an NMOS drain strip carries about 2.5 mA, above the 1 mA per um guide. The rectifier's unloaded rail, from its own bench with the load switched off, is 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast.
+
+The divider's 31 units and two end dummies are one array in the order `-ULULUHLULULUHLU H ULHLULULUHLULUL-` (U upper leg, L lower leg, H hysteresis section), mirrored about the centre unit, so all three legs have their centroid on unit 16. Of its 1041.7 fF of extracted wiring, 1002.5 fF sits on the 33 rhigh bodies, which Magic extracts as floating nets that load nothing, so only 39.2 fF loads the chain. The limiter has the same effect on 137 fF of its 343 fF.
+
+The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: at 0.1 mV/us it falls to 2.34 mV rising and 1.90 mV falling, extracted.
+
+The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 608.4 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
+
+Drawing the rectifier made every whole-circuit bench slower, because Magic extracts each of its 112 fingers as its own device. The thresholds bench went from about 5 s to 17 s of ngspice time a run at tt, and startup from 2 min 25 s to 7 min 53 s.
+
+## Model
+
+The rail model (`model/outlim_rail.sv`) takes five parameters of the extracted limiter from the model bench at each corner: the rail at 10 uA and at 1 mA, the curve's slope at 1 mA, and the loop's crossover and phase margin at 1 mA, which set the lag. The storage capacitor already gives the model's loop 90 degrees at the crossover, so the lag supplies only the rest of the limiter's phase there, tan(90 deg - PM) / (2 pi f_c). The settled rail at 10 mA is a prediction. Figures of the model bench on the extracted limiter (`signoff sim signoff/outlim.toml model`, run by `make plots`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Rail at 10 uA | 3.0718 V | 3.2190 V | 2.9461 V |
+| Rail at 1 mA | 3.1519 V | 3.2770 V | 3.0794 V |
+| Slope at 1 mA | 14.70 Ohm | 10.54 Ohm | 24.97 Ohm |
+| Slope of the exponential through both points, at 1 mA | 17.4 Ohm | 12.6 Ohm | 28.9 Ohm |
+| Crossover and phase margin at 1 mA | 9.22 MHz, 67.3 deg | 10.01 MHz, 60.2 deg | 7.14 MHz, 83.7 deg |
+| Lag | 7.22 ns | 9.09 ns | 2.47 ns |
+| Model's peak, transistors' peak | 3.2093 V, 3.2209 V | 3.3241 V, 3.3290 V | 3.1499 V, 3.1911 V |
+| Model's settled rail | 3.1920 V | 3.3060 V | 3.1461 V |
+| Transistors' settled rail | 3.2209 V | 3.3290 V | 3.1911 V |
+| Error | 29.0 mV | 23.1 mV | 45.1 mV |
+
+The limiter's curve is steeper at 1 mA than the exponential through its two points at every corner, so the model's curve has no bend and is the plain exponential. The model reads low at every corner, because the limiter's curve steepens in rail voltage above about 3 mA as its gate drive nears its limit (at tt, dV/dI is 6.3 Ohm at 7 mA, 10.7 Ohm at 10 mA and 43 Ohm at 12 mA). The fast corner keeps 5 mV of margin to the 50 mV row. No parameter above 1 mA is taken, so the model cannot see that steepening, and the agreement row would fail first on a limiter with less drive to spare.
+
+Attempts on the model's form, on the knee-bench curves of the extracted limiter:
+1. Exponential through the rail at 10 uA and 1 mA: 29.0, 23.1 and 45.1 mV. The narrow-shunt fault was not caught, because the faulty limiter's rail at 1 mA moved only 42 mV and the model settled at 3.25 V, while the transistors rose to 9.2 V.
+2. Exponential plus a series resistance fitted to the slope at 1 mA: 58, 46 and 89 mV, because the fitted resistance is negative on a curve that is steeper at 1 mA than on average. Dropped.
+3. Exponential through both points bent over towards a current I_MAX set by the slope at 1 mA (the final form): the same 29.0, 23.1 and 45.1 mV on the healthy limiter, which needs no bend. The narrow shunt's slope at 1 mA is 51.3 Ohm against 26.5 Ohm for its exponential, which gives I_MAX of 1.78 mA, and the model's rail runs away to 18.8 V. `model_settled` catches it.
+
+The first lag was 1/(2 pi f_c) alone (17.3 ns, 15.9 ns and 22.3 ns). It counted the storage capacitor's pole twice, so the model's loop had about 52 degrees at 1 mA and 18 degrees at 10 mA, and its rail rang at the onset of a surge (3.33 V peak at slow). The settled figures did not change when the lag took the phase margin into account. A bend taken from the crossover in place of the slope was worked through from the figures above and dropped: the crossover reads the limiter's conductance only within a factor of about 1.5, and at slow it would have bent the healthy curve below 10 mA.
+
 ## Crossings
 
 These come from `make crossings`, which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI, with the limiter extracted. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
@@ -282,3 +329,8 @@ A capacitor of 40 fF meets the crossing, but it takes the phase margin at the lo
 | limiter layout | Fast step current of 1.17 uA on the first floorplan | DET carried 21 fF of wiring, much of it to VSS | DET end of R_det beside the PMOS group and the DET track beside VSTORE, 10.7 fF in all |
 | limiter layout | 2 degrees of slow phase margin lost with the shunt wired for 10 mA | DRIVE and GATE picked up about 2.5 fF each | R2 from 5.5 kOhm to 5.0 kOhm |
 | thresholds bench | "timestep too small" at node LA on one slow mismatch sample, so the sample gave no threshold | Long time steps on the slow ramp let the idle bridge flip within one step when PGOOD rose | Time step capped at 100 ns |
+| model | The narrow-shunt fault left the model's settled rail at 3.25 V | An exponential through 10 uA and 1 mA cannot see a shunt running out of gate drive | Curve bent over towards a current set by the limiter's slope at 1 mA |
+| model bench | The slope at 1 mA of an exact exponential stand-in read 1% high | Linear differences across 1 mA, and the default tolerance on a 1 mV difference | Slope taken in ln(i) from points 10% either side, with reltol of 1e-6 on the operating points |
+| model bench | Middlebrook's current injection divided by zero on the stand-in | An ideal voltage source on DRIVE takes all the injected current | Stand-in given 1 kOhm of output resistance |
+| fade bench | The whole run took 6.5 minutes at tt | The rail was charged from 0 V for 30 us before the fade | Rail started near its unloaded level (1.55 V), fade at 12 us |
+| rectifier layout | Whole-circuit benches ran about 3.3 times longer (startup 7 min 53 s against 2 min 25 s at tt) | Magic extracts each finger as its own device, 112 in the rectifier against 4 in the schematic | Configurations in `make signoff` run all at once, so the short ones fill the idle cores |

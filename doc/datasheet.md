@@ -1,0 +1,156 @@
+# OUTLIM datasheet
+
+OUTLIM rectifies a 13.56 MHz coil voltage onto a storage rail, keeps that rail below 3.6 V while it sinks a 10 mA surge, and connects a load once the rail is high enough to run it. It is built on IHP SG13G2 from sg13_hv MOS devices and rhigh resistors only, and it needs an external coil with its tuning capacitor, a 1 nF storage capacitor, a 0.6 V reference and a 50 nA bias current.
+
+```
+        LA ──┐                                   ┌── VLOAD (to load)
+             │  rectifier         VSTORE         │
+        LB ──┴──(cross-coupled)───┬──────┬───────┴─ pg_switch ◄── PGOODB
+                                  │      │
+                    limiter ◄─────┤      ├── pg_divider ── TAP ──► pg_comparator ──► PGOOD
+       TRIM[1:0] ──► detector     │      │        ▲                  ▲      ▲
+                     amplifier    │    1 nF       └── PGOOD/PGOODB ──┘      │
+                     shunt        │   (ext.)                         VREF, IBIAS
+                                 VSS
+```
+
+## Operation
+
+The cross-coupled bridge charges VSTORE from the coil. Its four switches are driven by the coil terminals themselves, so the bridge needs no supply of its own and starts from a discharged rail.
+
+The limiter is a static-triggered clamp. A detector made of a 2.0 MOhm rhigh resistor over a stack of two long diode-connected devices draws under 0.2 uA below its knee. Above the knee, a two-stage amplifier drives the gate of a 32 um NMOS shunt, which sinks the surge current from VSTORE to VSS. The limiter has no latch, so the shunt turns off as soon as the rail falls back below the knee. The trim pins move the knee in steps and are held at code 2'b10 at every corner.
+
+The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises when the rail crosses 1.3 V, and then a hysteresis section of the divider is switched in, so PGOOD falls only when the rail drops below 1.1 V. While PGOOD is high, the power-good switch connects VLOAD to VSTORE.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| LA, LB | inout | Coil terminals, series-tuned coil (1.5 uH, Q of 20, 91.8 pF) |
+| VSTORE | inout | Storage rail, external 1 nF to VSS |
+| VLOAD | output | Switched rail for the load |
+| PGOOD | output | Power-good flag, CMOS level referred to VSTORE |
+| VREF | input | 0.6 V reference, through 10 kOhm or less |
+| IBIAS | input | 50 nA bias, sourced from VSTORE into the pin |
+| TRIM1, TRIM0 | input | Limiter trim, static, referred to VSTORE; tie to code 2'b10 (TRIM1 to VSTORE, TRIM0 to VSS) |
+| VSS | ground | Ground and substrate |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Rail VSTORE in operation | 1.0 | | 2.5 | V |
+| Coil open-circuit peak at 13.56 MHz | 2.0 | | | V |
+| Temperature | 0 | 27 | 70 | C |
+| Storage capacitor |  | 1 | | nF |
+| Load on VLOAD | | 100 | | uA |
+| Surge current into VSTORE | | | 10 | mA for 2 us |
+
+## Electrical characteristics
+
+Every row is judged by `signoff run` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures below come from the sign-off run of CI_RUN. Transistor figures are simulated on the extracted layout of every block (capacitance only). The model row compares the SystemVerilog model with the extracted limiter.
+
+ROWS_TABLE
+
+The surge rows are met with margin at every locked corner. The quiescent row misses its 400 nA design target (it meets the specification's 500 nA). The span of the limiter over process, temperature and resistor corner is its weak point, covered in the next section.
+
+## Crossings of the corner ranges
+
+The three corners above pair the slow MOS corner with wcs passives and the fast MOS corner with bcs passives. The limiter's detector is a resistor over a MOS stack, so the resistor corner partly cancels the MOS corner there. At the crossings, where the two add, the limiter misses rows. These runs are made by `make crossings` outside CI, with only the limiter extracted, and were not repeated after the other blocks were drawn.
+
+| Crossing | Row missed | Figure | Limit |
+|---|---|---|---|
+| tt, 27 C, wcs passives | step | 1.558 uA | 1 uA |
+| ss, 0 C, bcs passives | surge settled | 3.685 V | 3.6 V |
+| ff, 70 C, wcs passives | idle and step | 6.04 uA and 3350 uA | 1 uA |
+
+Every other bench passes at all six crossings. If your product can see ff transistors with wcs rhigh at 70 C, the limiter conducts at 2.6 V, so you must trim it towards code 2'b00 or keep the rail lower. Each step of the code moves the knee by about 41 mV at tt (`make trim`), and 2'b00 sets it highest. The analysis and the attempts to close these are in the design notes.
+
+## Typical curves
+
+![Limiter current against rail](limiter-iv.png)
+
+The limiter draws under 1 uA up to about 2.85 V at every locked corner and reaches 10 mA between 3.19 V and 3.33 V.
+
+![Surge transient](surge.png)
+
+A 10 mA surge from 2.5 V settles within about 0.5 us with no overshoot. The dashed lines are the real-number model on the parameters of the same corner.
+
+![Power-good thresholds](thresholds.png)
+
+![Start-up through the coil](startup.png)
+
+![Loop gain and phase](loop.png)
+
+![Rail when the field fades](fade.png)
+
+## Rectifier behaviour
+
+The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: UNLOADED_RAIL at a 2.0 V peak against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by FADE_DROOP within 5 us (fade bench), towards pi/4 of the new peak. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
+
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of SYSTEM_RIPPLE peak to peak, and its peak reaches SYSTEM_PEAK (system bench, unjudged). The settled average is the judged figure.
+
+## Ratings
+
+During a 10 mA surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see 3.6 V to 3.8 V for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us at most, and do not apply a surge more often than the rail can recover (about 5 us). A negative-surge path is not part of this version, so LA, LB and VSTORE must not be driven below VSS.
+
+## Why an NMOS shunt
+
+The limiter comes from the static-triggered clamp of Bourgeat et al., "Local ESD protection structure based on Silicon Controlled Rectifier achieving very low overshoot voltage", section II, where a detector and an amplifier trigger a silicon-controlled rectifier. OUTLIM keeps the detector and the amplifier and replaces the SCR with an sg13_hv NMOS shunt, for two reasons. The kit has no SCR model, so an SCR could not be simulated or signed off. An SCR also latches, and on a harvested rail it would hold VSTORE near its holding voltage after the surge has passed, with the coil unable to lift it again. The NMOS shunt conducts only while the amplifier drives it, so the limiter is non-latching.
+
+## Real-number model
+
+`model/outlim_rail.sv` is a SystemVerilog real-number model of the rail for your chip-level simulations. The 1 nF storage capacitor integrates the current you feed in minus the limiter current, the load and the quiescent draw:
+
+    C_STORE dv_rail/dt = i_in - i_limit - i_load - i_quiescent
+
+The limiter current follows a static curve through a first-order lag:
+
+    T_LAG di_limit/dt = i_static(v_rail) - i_limit
+    1 / i_static(v) = A exp(-(v - V_1MA) / V_SLOPE) + 1 / I_MAX
+
+The static curve is the exponential through the limiter's rail voltages at 10 uA and at 1 mA, bent over towards I_MAX when the limiter's slope at 1 mA shows its shunt running out of gate drive. T_LAG gives the model's loop the crossover f_c and phase margin PM of the limiter's loop at 1 mA, tan(90 deg - PM) / (2 pi f_c), because the storage capacitor already supplies 90 degrees of it. The model does not contain the rectifier: you supply the rectified current as i_in.
+
+| Port | Direction | Unit | Description |
+|---|---|---|---|
+| i_in | input real | A | Current into the rail (rectifier, surge) |
+| i_load | input real | A | Current drawn through the power-good switch |
+| v_rail | output real | V | Storage rail |
+| i_limit | output real | A | Limiter current |
+
+The model bench (`signoff sim signoff/outlim.toml model --corner CORNER`) simulates these parameters on the extracted limiter at each corner:
+
+MODEL_TABLE
+
+Instantiate it with the parameters of the corner you want, for example tt:
+
+```systemverilog
+outlim_rail #(
+  .V_10UA(3.0718), .V_1MA(3.1519), .T_LAG(7.22e-9),
+  .I_QUIESCENT(250e-9), .V_START(0.0)
+) rail (.i_in(i_rectifier), .i_load(i_load), .v_rail(vstore), .i_limit(i_limit));
+```
+
+I_QUIESCENT is the draw of everything but the limiter, which the static curve already holds. About 250 nA at tt is the quiescent row's figure less the limiter's own current at 2.5 V. The model's settled rail at 10 mA is a prediction: the 10 mA point is never one of its parameters. It reads MODEL_ERRORS below the transistors at tt, slow and fast, because the limiter's curve steepens above about 3 mA as its gate drive nears its limit, and the exponential does not. The model's peak at the onset of a surge is not a compared figure. It lies within 42 mV of the transistors' peak at the three corners. Use the model for the rail's energy balance and its settled level. Use the transistors for anything that depends on the limiter's behaviour above 10 mA.
+
+`model/tb_outlim_rail.sv` is the model's self-checking testbench (`iverilog -g2012 model/outlim_rail.sv model/tb_outlim_rail.sv`). It checks the charge and discharge slopes, the quiescent draw, the clamped rail at 10 mA on a known curve, the bend and the lag, and fails on any output that is not a finite number.
+
+## Layout
+
+Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells, and the top cell `outlim` places the five blocks in a row and joins their pins on Metal4 drops to a Metal5 channel beneath them. `make gds` writes every GDS under `build/gds/`.
+
+LAYOUT_TABLE
+
+The top cell's pins are labelled on Metal5 at the left end of their channel tracks. LA, LB, VSTORE and VSS are 10 um wide tracks, because the coil current at a latch flip and the 10 mA surge run through them. Metal5 above the blocks is free, so you can route over OUTLIM on Metal5 only outside the channel, and on TopMetal1 and TopMetal2 anywhere.
+
+![Top cell](layout-outlim.png)
+
+![Rectifier](layout-rectifier.png)
+
+![Limiter](layout-limiter.png)
+
+![Power-good divider](layout-pg_divider.png)
+
+![Power-good comparator](layout-pg_comparator.png)
+
+![Power-good switch](layout-pg_switch.png)
