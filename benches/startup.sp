@@ -22,6 +22,10 @@ let pg_margin = v(PGOOD) - 0.5*v(VSTORE) - 0.5*(v(VSTORE) lt 1.0)
 meas tran pg_rise_s when pg_margin=0 rise=1
 let pg_rise_us = pg_rise_s*1e6
 
+* flag held from its rise to the load, so that a start-up glitch is not taken as the rise
+let pg_hold_from = pg_rise_s + 0.1u
+meas tran pg_hold_margin min pg_margin from=$&pg_hold_from to=20.5u
+
 * loaded rail over 27 coil cycles
 meas tran loaded_rail avg v(VSTORE) from=26.0u to=27.9912u
 meas tran pg_low_margin min pg_margin from=20.5u to=28u
@@ -35,12 +39,17 @@ let late = time[1,points-1] gt 27.2626u
 let in_window = late * flip
 let zero_crossings_per_cycle = mean(in_window)*length(in_window)/10
 
-print pg_rise_us zero_crossings_per_cycle
-if pg_rise_us < 20.5 & pg_low_margin > 0
+print zero_crossings_per_cycle
+if pg_hold_margin > 0
+  print pg_rise_us
+else
+  echo "power-good fell again before the load; pg_rise_us not printed"
+end
+if pg_rise_us < 20.5 & pg_hold_margin > 0 & pg_low_margin > 0
   let loaded_rail_v = loaded_rail
   print loaded_rail_v
 else
-  echo "power-good did not rise before the load, or fell under it; loaded_rail_v not printed"
+  echo "power-good did not rise and hold before the load, or fell under it; loaded_rail_v not printed"
 end
 
 * write the rail and flag for the datasheet plot

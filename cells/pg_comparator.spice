@@ -33,5 +33,6 @@ xm14 PGOOD PGOODB VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls the pin low
 * hold off during start-up
 xm15 PGI PGOODB VSS VSS sg13_hv_nmos w=0.3u l=10u $ weak, so xm9 overrides it once OUT2 falls
 xm16 PGOODB PGOOD VSTORE VSTORE sg13_hv_pmos w=0.3u l=10u $ weak, so xm12 overrides it
+xmc VSTORE OUT2 VSTORE VSTORE sg13_hv_pmos w=3u l=3u $ gate capacitor that holds OUT2 at the rail on a fast ramp, against about 18 fF of wiring to VSS and DN
 
 .ends pg_comparator

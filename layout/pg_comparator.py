@@ -1,5 +1,6 @@
 # OUTLIM power-good comparator layout
 
+import math
 import os
 import pya
 
@@ -15,6 +16,7 @@ PMOS_LOGIC = [
     ("xm11", "pmosHV", 4.0, 0.4, 1, "PGOODB", "PGI", "VSTORE"),
     ("xm13", "pmosHV", 2.0, 0.4, 1, "PGOOD", "PGOODB", "VSTORE"),
     ("xm16", "pmosHV", 0.3, 10.0, 1, "PGOODB", "PGOOD", "VSTORE"),
+    ("xmc", "pmosHV", 3.0, 3.0, 1, "VSTORE", "OUT2", "VSTORE"),
 ]
 BIAS = [
     ("xmb", "nmosHV", 4.0, 4.0, 1, "IBIAS", "IBIAS", "VSS"),
@@ -139,9 +141,12 @@ def centroid(devices):
 
 
 # Draw a guard ring of tap PCells around a box
+# The sides are rounded up to whole contact pitches, because contacts of two taps that meet at a corner
+# otherwise come closer than 0.18 um.
 def ring(inner, tap, net):
     x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1, y1 = inner.right + RING_MARGIN + RING_W, inner.top + RING_MARGIN + RING_W
+    x1 = x0 + 2 * RING_W + 0.34 * math.ceil((inner.width() + 2 * RING_MARGIN - 0.22) / 0.34) + 0.22
+    y1 = y0 + 2 * RING_W + 0.34 * math.ceil((inner.height() + 2 * RING_MARGIN - 0.22) / 0.34) + 0.22
     place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
     place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
     place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)

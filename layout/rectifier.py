@@ -7,8 +7,8 @@ import pya
 # Cross-coupled rows: PCell, finger w, l, fingers a device, source, tap, Metal2 drop width (um)
 # Each row is one PCell with twice the fingers, so that both devices of the pair share its sources.
 ROWS = [
-    ("nmosHV", 5.0, 0.45, 16, "VSS", "ptap1", 0.56),
-    ("pmosHV", 5.0, 0.4, 40, "VSTORE", "ntap1", 0.5),
+    ("nmosHV", 20.0, 0.45, 4, "VSS", "ptap1", 0.56),
+    ("pmosHV", 25.0, 0.4, 8, "VSTORE", "ntap1", 0.5),
 ]
 
 # Pair devices: drain, gate
@@ -86,6 +86,7 @@ def drop(net, x, y, width=0.2, top_y=None):
 # Draw one cross-coupled row: sources and drains alternate, the drains in common-centroid order
 def pair_row(row, x):
     pcell, finger_w, length, fingers, source, tap, drop_w = row
+    assert fingers % 4 == 0, f"{pcell}: {fingers} fingers a device, the drain order needs a multiple of 4"
     half = "AB" * (fingers // 4)
     order = half + half[::-1]
     start = x + RING_W + RING_MARGIN + 1.5

@@ -24,3 +24,9 @@ def test_startup_flag_falling_under_load_prints_no_rail(bench):
     run = bench("startup.sp", "startup_pgood_drops")
     assert abs(run.figures["pg_rise_us"] - 3.0) < 0.02
     assert "loaded_rail_v" not in run.figures
+
+
+def test_startup_flag_falling_before_the_load_prints_no_figure(bench):
+    run = bench("startup.sp", "startup_pgood_falls_early")
+    assert "pg_rise_us" not in run.figures
+    assert "loaded_rail_v" not in run.figures

@@ -334,3 +334,6 @@ A capacitor of 40 fF meets the crossing, but it takes the phase margin at the lo
 | model bench | Middlebrook's current injection divided by zero on the stand-in | An ideal voltage source on DRIVE takes all the injected current | Stand-in given 1 kOhm of output resistance |
 | fade bench | The whole run took 6.5 minutes at tt | The rail was charged from 0 V for 30 us before the fade | Rail started near its unloaded level (1.55 V), fade at 12 us |
 | rectifier layout | Whole-circuit benches ran about 3.3 times longer (startup 7 min 53 s against 2 min 25 s at tt) | Magic extracts each finger as its own device, 112 in the rectifier against 4 in the schematic | Configurations in `make signoff` run all at once, so the short ones fill the idle cores |
+| pg_comparator layout | PGOOD rose at 0.25 us and 0.31 us (tt, slow) as the rail came up, fell at about 1 us and rose for good at about 7 us, and the startup row read the glitch as the rise | The drawn comparator put about 18 fF of wiring on OUT2 towards VSS, DN and TAIL, so OUT2 lagged the fast rail and xm9 pulled PGI up before the bias was established | A 3/3 um PMOS gate capacitor from OUT2 to VSTORE (xmc), and the startup bench takes the rise only if the flag then holds until the load |
+| rectifier layout | CI took 1990 s, over its 30 minute aim, with the system runs starting 19 minutes in | Magic extracts each finger as its own device, and the rows' run order puts the system bench last | Rectifier fingers of 20 um (NMOS, 4 a device) and 25 um (PMOS, 8 a device) in place of 5 um, 24 extracted devices in place of 112 |
+
