@@ -3,16 +3,20 @@ OUTLIM power-good thresholds
 .param coil_peak=0
 .include fixture.inc
 
-* ramp the rail 1.0 to 1.5 V and back to 0.95 V at 5 mV/us, through 100 Ohm
-vsup SUP 0 pwl(0 1.0 10u 1.0 110u 1.5 120u 1.5 230u 0.95 240u 0.95)
+* ramp the rail 1.05 to 1.5 V and back to 0.95 V at 5 mV/us, through 100 Ohm
+vsup SUP 0 pwl(0 1.05 5u 1.05 95u 1.5 100u 1.5 210u 0.95 215u 0.95)
 rsup SUP VSTORE 100
+
+* Start the idle bridge latched, one coil terminal on the rail and the other on VSS, as the surge
+* bench does, so that the operating point never leaves the latch undecided.
+.ic v(LA)=1.05 v(LB)=0
 
 
 .control
 save vstore pgood
 * Cap the step at 100 ns, because longer steps on the slow ramp let the idle bridge
 * flip in one step and stopped one mismatch sample with "timestep too small".
-tran 0.1u 240u 0 100n
+tran 0.1u 215u 0 100n
 
 * find the half-rail crossings of PGOOD
 let margin = v(pgood) - 0.5*v(vstore)

@@ -1,9 +1,9 @@
-* Thresholds stand-in: flag rises at 70 us and falls at 200 us
+* Thresholds stand-in: flag rises at 55 us and falls at 180 us
 
 .subckt outlim LA LB VSTORE VLOAD PGOOD VREF IBIAS TRIM1 TRIM0 VSS
 
-* The bench ramp puts the rail at 1.3 V at 70 us going up and at 1.1 V at 200 us going down.
-vstate state VSS pwl(0 0 70u 0 70.01u 1 200u 1 200.01u 0)
+* The bench ramp puts the rail at 1.3 V at 55 us going up and at 1.1 V at 180 us going down.
+vstate state VSS pwl(0 0 55u 0 55.01u 1 180u 1 180.01u 0)
 bpgood PGOOD VSS v = v(VSTORE)*v(state)
 
 rcoil LA LB 100

@@ -336,4 +336,5 @@ A capacitor of 40 fF meets the crossing, but it takes the phase margin at the lo
 | rectifier layout | Whole-circuit benches ran about 3.3 times longer (startup 7 min 53 s against 2 min 25 s at tt) | Magic extracts each finger as its own device, 112 in the rectifier against 4 in the schematic | Configurations in `make signoff` run all at once, so the short ones fill the idle cores |
 | pg_comparator layout | PGOOD rose at 0.25 us and 0.31 us (tt, slow) as the rail came up, fell at about 1 us and rose for good at about 7 us, and the startup row read the glitch as the rise | The drawn comparator put about 18 fF of wiring on OUT2 towards VSS, DN and TAIL, so OUT2 lagged the fast rail and xm9 pulled PGI up before the bias was established | A 3/3 um PMOS gate capacitor from OUT2 to VSTORE (xmc), and the startup bench takes the rise only if the flag then holds until the load |
 | rectifier layout | CI took 1990 s, over its 30 minute aim, with the system runs starting 19 minutes in | Magic extracts each finger as its own device, and the rows' run order puts the system bench last | Rectifier fingers of 20 um (NMOS, 4 a device) and 25 um (PMOS, 8 a device) in place of 5 um, 24 extracted devices in place of 112 |
+| thresholds bench | One of 300 samples (tt, sample 50) stopped with "timestep too small" at node LB at 77.6 us, when PGOOD rose, once the rectifier was drawn in wide fingers | The idle bridge flipped within one step; a 50 ns step cap cleared that sample but left eight others crawling for over 15 minutes | Ramp started at 1.05 V and the bridge latch resolved by an initial condition, with the 100 ns cap kept; all 300 samples then ran in 6 s to 8 s each |
 
