@@ -185,13 +185,13 @@ def startup():
         axes.axvline(20.5, color="0.5", linestyle="--", linewidth=0.8)
         axes.grid(True, linewidth=0.4)
     rail_axes.axhline(1.5, color="0.6", linestyle=":", linewidth=0.8)
-    rail_axes.text(20.7, 0.3, "100 uA load on", fontsize=7, color="0.35")
+    rail_axes.text(20.7, 1.0, "100 uA load on", fontsize=7, color="0.35")
 
     rail_axes.set_ylabel("Rail VSTORE (V)")
     flag_axes.set_ylabel("PGOOD (V)")
     flag_axes.set_xlabel("Time (us)")
     rail_axes.set_title("Start-up through the coil, 2.0 V open-circuit peak")
-    rail_axes.legend(fontsize=8, loc="lower right")
+    rail_axes.legend(fontsize=8, loc="center")
     footnote(figure, run, views)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, "startup.png", run)
@@ -262,16 +262,17 @@ def layouts():
         view.max_hier()
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
-        view.zoom_fit()
-        box = view.box()
-        width = 900
-        height = max(200, min(900, int(width * box.height() / box.width())))
+        view.set_config("cell-box-visible", "false")
+        box = view.active_cellview().cell.dbbox()
+        view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+        width = 800 if name == "outlim" else 560
+        height = max(160, min(560, int(width * box.height() / box.width())))
         picture = OUT / f"layout-{name}.png"
         picture.parent.mkdir(parents=True, exist_ok=True)
         view.save_image(str(picture), width, height)
 
         # frame the picture with its size and source
-        figure, axes = plt.subplots(figsize=(width / 110, height / 110 + 0.5))
+        figure, axes = plt.subplots(figsize=(width / 100, height / 100 + 0.5))
         axes.imshow(plt.imread(str(picture)))
         axes.set_axis_off()
         axes.set_title(f"{name}, {box.width():.1f} um by {box.height():.1f} um", fontsize=9)

@@ -16,7 +16,7 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml` on the five extracted leaf blocks, and the model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of CI_COMMIT (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml` on the five extracted leaf blocks, and the model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit 2499591 (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
 | Power-good rise from a discharged rail, 2.0 V input (startup) | extracted | at most 20 us | 6.96 us | 8.63 us | 5.41 us |
 | Rail with the 100 uA load on (startup) | extracted | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| Power-good rise threshold, 100 samples (thresholds) | extracted | 1.2 V to 1.4 V | THR_RISE |
-| Power-good fall threshold, 100 samples (thresholds) | extracted | 1.0 V to 1.2 V | THR_FALL |
+| Power-good rise threshold, 100 samples (thresholds) | extracted | 1.2 V to 1.4 V | 1.336 V to 1.363 V | 1.340 V to 1.367 V | 1.333 V to 1.360 V |
+| Power-good fall threshold, 100 samples (thresholds) | extracted | 1.0 V to 1.2 V | 1.040 V to 1.067 V | 1.034 V to 1.061 V | 1.045 V to 1.071 V |
 | Quiescent current at 2.5 V, power-good high (quiescent) | extracted | at most 500 nA at tt, 1000 nA at fast (stretch) | 413.2 nA | not a row | 558.6 nA |
 | Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted | at least 45 deg | 67.3 deg | 60.2 deg | 83.7 deg |
 | Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 29.0 mV | 23.1 mV | 45.1 mV |
@@ -68,7 +68,7 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 | pg_divider | `layout/pg_divider.py` | 75.7 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
 | pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | offset on a 1 mV/us ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
-| outlim | `layout/outlim.py` | 543.9 um x 330.3 um | 2819 fF | surge settled, at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
+| outlim | `layout/outlim.py` | 544.1 um x 330.3 um | 2819 fF | surge settled, at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -84,7 +84,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took CI_WALL s of wall time, most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 1085 s of wall time, most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
 
 ## Tree
 

@@ -197,10 +197,12 @@ Every trim code acts. `make trim` on the final limiter at tt gives a surge settl
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rail at 100 uA from a 2.0 V input | 1.553 V | 1.557 V | 1.551 V | sign-off run, startup |
-| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | sign-off run, startup |
-| Power-good rise from a discharged rail | 5.96 us | 7.49 us | 4.44 us | sign-off run, startup |
-| Rail before and 5 us after the 10 mA surge | 1.5535 V, 1.5535 V | 1.5566 V, 1.5567 V | 1.5507 V, 1.5507 V | sign-off run, system |
+| Rail at 100 uA from a 2.0 V input | 1.554 V | 1.558 V | 1.551 V | CI run of commit 2499591, startup |
+| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | CI run of commit 2499591, startup |
+| Power-good rise from a discharged rail | 6.96 us | 8.63 us | 5.41 us | CI run of commit 2499591, startup |
+| Rail before and 5 us after the 10 mA surge | 1.5540 V, 1.5541 V | 1.5577 V, 1.5579 V | 1.5510 V, 1.5510 V | CI run of commit 2499591, system |
+
+Every block is extracted in these runs. With only the limiter extracted, power-good rose at 5.96 us, 7.49 us and 4.44 us.
 
 The bridge is 80 um NMOS and 200 um PMOS switches, wider than the planned 40 um to 80 um. The fast loaded rail clears the 1.55 V budget by 1 mV. A fully cross-coupled bridge cannot give much more, because the clean rail is capped just below pi/4 times 2.0 V (1.571 V) and the rest is lost to harmonic current through the switch resistance. Loaded-rail attempts at the fast corner, from a rectifier-only deck with a 100 uA current load while sizing:
 1. The planned 40 um to 80 um: 1.62 V to 1.84 V, but only by chattering at 6 to 10 crossings per cycle, so counted as failed.
@@ -217,9 +219,11 @@ The specification names a cross-coupled rectifier, and every row is met with it,
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rise threshold, 100 samples | 1.312 V to 1.346 V | 1.316 V to 1.350 V | 1.308 V to 1.343 V | sign-off run, thresholds |
-| Fall threshold, 100 samples | 1.055 V to 1.082 V | 1.050 V to 1.077 V | 1.059 V to 1.086 V | sign-off run, thresholds |
-| Quiescent current of the whole IP | 412.9 nA | | 558.6 nA | sign-off run, quiescent |
+| Rise threshold, 100 samples | 1.336 V to 1.363 V | 1.340 V to 1.367 V | 1.333 V to 1.360 V | CI run of commit 2499591, thresholds, every block extracted |
+| Fall threshold, 100 samples | 1.040 V to 1.067 V | 1.034 V to 1.061 V | 1.045 V to 1.071 V | CI run of commit 2499591, thresholds, every block extracted |
+| Quiescent current of the whole IP | 413.2 nA | | 558.6 nA | CI run of commit 2499591, quiescent, every block extracted |
+
+With only the limiter extracted, the thresholds were 1.308 V to 1.350 V rising and 1.050 V to 1.086 V falling. The drawn comparator's wiring and its OUT2 capacitor slow the decision node, so both thresholds moved by about 15 mV in the direction of the ramp, and each keeps about 33 mV to its limit.
 
 The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 12 below it and a 5-unit hysteresis section, so its DC thresholds are 1.300 V rising and 1.094 V falling. On the 5 mV/us ramp the thresholds of the first cut sat about 28 mV above 1.3 V and 30 mV below 1.1 V: about 10 mV to 13 mV from the tap lagging the rail (about 2.6 us) and 15 mV to 18 mV from comparator delay. Attempts to centre them, all rows being met:
 1. A MIM capacitor from VSTORE to TAP (9, 12 and 15 um square): best 1.319 V and 1.072 V at tt, but the tap then ran ahead of the rail on fast ramps (56 mV at 5 V/us) and PGOOD rose early. Dropped.
@@ -230,24 +234,24 @@ From the power-good decks run while sizing (power-good path with stand-ins for t
 
 ## Layout of the other blocks and the top cell
 
-Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (a box, a PCell placement, a via array) repeat from script to script. Figures from each configuration's own `signoff run` while drawing:
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (a box, a PCell placement, a via array) repeat from script to script. Figures from each configuration's `signoff run` in the CI run of commit 2499591:
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| rectifier | 156.6 um x 55.3 um | 957.9 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5528 V | 1.5557 V | 1.5501 V |
-| pg_divider | 75.7 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
-| pg_comparator | 163.5 um x 33.4 um | 221.5 fF | offset on a 1 mV/us tap ramp, within 30 mV | 9.06 mV | 9.23 mV | 9.13 mV |
+| rectifier | 86.6 um x 75.0 um | 409.2 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
+| pg_divider | 75.7 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
+| pg_comparator | 169.2 um x 33.6 um | 227.7 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | 29.9 um x 22.0 um | 46.0 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
 
-The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. LA and LB carry 489 fF and 487 fF. Its LA, LB, VSTORE and VSS tracks are 10 um wide, but the drop above each finger is limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS), so at the 20 mA peak of a latch flip an NMOS drain strip carries about 2.5 mA, above the 1 mA per um guide. The rectifier's unloaded rail, from its own bench with the load switched off, is 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast.
+The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. The fingers are 20 um (NMOS, four a device) and 25 um (PMOS, eight a device), because the first draw in 5 um fingers extracted to 112 devices and made CI too slow. The first draw gave 1.5528 V, 1.5557 V and 1.5501 V on the row, so the wider fingers cost nothing there. Its LA, LB, VSTORE and VSS tracks are 10 um wide, but the drop above each strip is limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS). At the 20 mA peak of a latch flip an NMOS drain strip carries about 10 mA, well above the 1 mA per um guide, which is a DC figure at 125 C. The rectifier's unloaded rail, from its own bench with the load switched off, was 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast on the first draw.
 
 The divider's 31 units and two end dummies are one array in the order `-ULULUHLULULUHLU H ULHLULULUHLULUL-` (U upper leg, L lower leg, H hysteresis section), mirrored about the centre unit, so all three legs have their centroid on unit 16. Of its 1041.7 fF of extracted wiring, 1002.5 fF sits on the 33 rhigh bodies, which Magic extracts as floating nets that load nothing, so only 39.2 fF loads the chain. The limiter has the same effect on 137 fF of its 343 fF.
 
-The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: at 0.1 mV/us it falls to 2.34 mV rising and 1.90 mV falling, extracted.
+The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: before the OUT2 capacitor was added, it fell from about 9 mV to 2.34 mV rising and 1.90 mV falling at 0.1 mV/us, extracted. The OUT2 capacitor (xmc) adds about 1.6 mV to the offset and about 10 mV to the rail thresholds of the whole path on the 5 mV/us ramp, because the decision node is slower.
 
-The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 608.4 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
+The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 544.1 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
 
-Drawing the rectifier made every whole-circuit bench slower, because Magic extracts each of its 112 fingers as its own device. The thresholds bench went from about 5 s to 17 s of ngspice time a run at tt, and startup from 2 min 25 s to 7 min 53 s.
+Drawing the rectifier made every whole-circuit bench slower, because Magic extracts each finger as its own device. In 5 um fingers (112 devices) the thresholds bench went from about 5 s to 17 s of ngspice time a run at tt, and startup from 2 min 25 s to 7 min 53 s. In the final 20 um and 25 um fingers (24 devices) thresholds takes about 6.5 s and startup about 5.5 minutes.
 
 ## Model
 
