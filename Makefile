@@ -50,7 +50,6 @@ test-measures: check-env
 
 # Whole sign-off on every configuration, all at once, because the short ones would otherwise leave cores idle
 # Each run's output is printed whole when it ends.
-
 signoff: check-env gds
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
