@@ -39,6 +39,7 @@ print r_1ma_ohm
 """
 
 # Loop broken between DRIVE and GATE at 1 mA, as in the stability bench
+# The stability bench itself is not reused, because its 10 mA run fails outright on a limiter that cannot sink 10 mA.
 CROSSOVER = """\
 OUTLIM limiter loop crossover at 1 mA
 .include {header}

@@ -106,7 +106,6 @@ for net in sorted(drops, key=TRACKS.index):
     track = pya.DBox(left_end, y - width, right_end, y)
     box("Metal5", track.left, track.bottom, track.right, track.top)
     for column, pin in drops[net]:
-        box("Metal3", pin.left, pin.bottom, pin.right, pin.top)
         box("Metal3", min(column.left, pin.left), pin.bottom, max(column.right, pin.right), pin.top)
         box("Metal4", column.left, track.bottom, column.right, pin.top)
         vias("Metal3", "Metal4", pya.DBox(column.left, pin.bottom, column.right, pin.top))

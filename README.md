@@ -93,7 +93,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `cells/` | One SPICE subcircuit a block (`rectifier`, `limiter`, `pg_divider`, `pg_comparator`, `pg_switch`), the top cell `outlim` that connects them, and `outlim_top.spice`, which brings them together for the top cell's LVS |
 | `layout/` | One KLayout Python script a block and `outlim.py`, which places and wires them |
 | `model/` | The real-number model of the rail (`outlim_rail.sv`), its self-checking testbench and the surge testbench that the model bench runs |
-| `benches/` | One ngspice deck a bench, `fixture.inc` with the coil network, storage capacitor, reference and bias of the whole-circuit benches, and `model.py`, the model bench |
+| `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `fixture.inc` with the storage capacitor, reference and bias of the whole-circuit benches around it, and `model.py`, the model bench |
 | `signoff/` | One sign-off configuration a drawn block, the top cell's, `outlim.toml` with every row of the specification, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs, outside CI |
 | `tests/` | Measurement and model tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
