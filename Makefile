@@ -24,6 +24,8 @@ check-env:
 
 # Draw every block from its KLayout script, every time, because a patched copy may keep an older GDS
 # The leaves come first, because the top cell reads their GDS.
+# Each KLayout run gets its own TMPDIR: the kit's PCell library writes fixed file names there at start-up
+# and deletes them, so two runs that start together can lose each other's files.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 LAYOUTS := rectifier limiter pg_divider pg_comparator pg_switch outlim
@@ -32,7 +34,9 @@ gds:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
 	@test -d "$(KLAYOUT_PATH)" || { echo "error: KLayout technology not found under $(KLAYOUT_PATH)"; exit 1; }
 	@for cell in $(LAYOUTS); do \
-	  klayout -zz -r layout/$$cell.py || exit 1; \
+	  tmp=$$(mktemp -d /tmp/outlim-klayout.XXXXXX) || exit 1; \
+	  TMPDIR=$$tmp klayout -zz -r layout/$$cell.py; status=$$?; rm -rf $$tmp; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Main job: the whole circuit through the coil at the typical corner
@@ -49,12 +53,14 @@ test-measures: check-env
 	python3 -m pytest -q tests
 
 # Whole sign-off on every configuration, all at once, because the short ones would otherwise leave cores idle
-# Each run's output is printed whole when it ends.
+# Each run's output is printed whole when it ends, and each run has its own TMPDIR for the same reason as gds.
 signoff: check-env gds
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
-	signoff run signoff/$*.toml
+	@tmp=$$(mktemp -d /tmp/outlim-signoff.XXXXXX) || exit 1; \
+	echo "signoff run signoff/$*.toml"; \
+	TMPDIR=$$tmp signoff run signoff/$*.toml; status=$$?; rm -rf $$tmp; exit $$status
 
 test: test-measures signoff
 

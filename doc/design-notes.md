@@ -342,3 +342,4 @@ A capacitor of 40 fF meets the crossing, but it takes the phase margin at the lo
 | rectifier layout | CI took 1990 s, over its 30 minute aim, with the system runs starting 19 minutes in | Magic extracts each finger as its own device, and the rows' run order puts the system bench last | Rectifier fingers of 20 um (NMOS, 4 a device) and 25 um (PMOS, 8 a device) in place of 5 um, 24 extracted devices in place of 112 |
 | thresholds bench | One of 300 samples (tt, sample 50) stopped with "timestep too small" at node LB at 77.6 us, when PGOOD rose, once the rectifier was drawn in wide fingers | The idle bridge flipped within one step; a 50 ns step cap cleared that sample but left eight others crawling for over 15 minutes | Ramp started at 1.05 V and the bridge latch resolved by an initial condition, with the 100 ns cap kept; all 300 samples then ran in 6 s to 8 s each |
 
+| layout build | The build of the detector_stack_short fault failed in CI with "No such file or directory: '/tmp/via_stack_code_pre.py'" | The kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder at KLayout start-up and deletes it after loading, so KLayout runs that start together delete each other's files; 6 of 50 runs failed when started ten at a time | Each KLayout run in `make gds`, and each `signoff run` in `make signoff`, gets its own TMPDIR; 50 runs started ten at a time then all passed |
