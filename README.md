@@ -84,7 +84,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 950 s of wall time (commit a9af8d5), most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 1089 s of wall time (commit e2046e1, every configuration SIGNOFF PASS), most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
 
 ## Tree
 
