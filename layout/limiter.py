@@ -1,5 +1,6 @@
 # OUTLIM limiter layout
 
+import math
 import os
 import pya
 
@@ -172,10 +173,18 @@ def centroid(devices):
     return left + middle + left[::-1]
 
 
+# Round a tap length up so that its contacts end 0.2 um short of both ends
+def tap_length(length):
+    return 0.34 * math.ceil((length - 0.22) / 0.34) + 0.22
+
+
 # Draw a guard ring of tap PCells around a box
+# The sides are rounded to whole contact pitches, because contacts of two taps that meet at a corner
+# otherwise come closer than 0.18 um.
 def ring(inner, tap, net):
     x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1, y1 = inner.right + RING_MARGIN + RING_W, inner.top + RING_MARGIN + RING_W
+    x1 = x0 + 2 * RING_W + tap_length(inner.width() + 2 * RING_MARGIN)
+    y1 = y0 + 2 * RING_W + tap_length(inner.height() + 2 * RING_MARGIN)
     place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
     place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
     place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)

@@ -234,7 +234,7 @@ From the power-good decks run while sizing (power-good path with stand-ins for t
 
 ## Layout of the other blocks and the top cell
 
-Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (a box, a PCell placement, a via array) repeat from script to script. Figures from each configuration's `signoff run` in the CI run of commit 2499591:
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit 2499591:
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
