@@ -16,7 +16,7 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml` on the five extracted leaf blocks, and the model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit 2499591 (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml` on the five extracted leaf blocks, and the model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit df1042b (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Surge peak from a 2.5 V rail (surge) | extracted | at most 3.8 V | 3.221 V | 3.329 V | 3.191 V |
 | Surge settled rail (surge) | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
 | Surge settled rail, top cell extracted whole (surge, `signoff/outlim_top.toml`) | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted | at most 1 uA | 0.191 uA | 0.135 uA | 0.346 uA |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted | at most 1 uA | 0.191 uA | 0.135 uA | 0.351 uA |
 | Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
 | Power-good rise from a discharged rail, 2.0 V input (startup) | extracted | at most 20 us | 6.96 us | 8.63 us | 5.41 us |
 | Rail with the 100 uA load on (startup) | extracted | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
@@ -64,11 +64,11 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 | Block | Script | Size | Extracted wiring | Own row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
 | rectifier | `layout/rectifier.py` | 86.6 um x 75.0 um | 409 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| limiter | `layout/limiter.py` | 154.7 um x 118.5 um | 343 fF | step current, at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
-| pg_divider | `layout/pg_divider.py` | 75.7 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
+| limiter | `layout/limiter.py` | 154.8 um x 118.5 um | 343 fF | step current, at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
+| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
 | pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | offset on a 1 mV/us ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
-| outlim | `layout/outlim.py` | 544.1 um x 330.3 um | 2819 fF | surge settled, at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
+| outlim | `layout/outlim.py` | 544.4 um x 330.3 um | 2819 fF | surge settled, at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -84,7 +84,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 1089 s of wall time (commit e2046e1, every configuration SIGNOFF PASS), most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 1238 s of wall time (commit df1042b, every configuration SIGNOFF PASS), most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
 
 ## Tree
 

@@ -48,14 +48,14 @@ The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises wh
 
 ## Electrical characteristics
 
-Every row is judged by `signoff run` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures below come from the sign-off run of commit 2499591 (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on the extracted layout of every block (capacitance only). The model row compares the SystemVerilog model with the extracted limiter.
+Every row is judged by `signoff run` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures below come from the sign-off run of commit df1042b (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on the extracted layout of every block (capacitance only). The model row compares the SystemVerilog model with the extracted limiter.
 
 | Row | Bench | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | Rail peak, 10 mA surge with 10 ns rise for 2 us from 2.5 V | surge | extracted | at most 3.8 V | 3.221 V | 3.329 V | 3.191 V |
 | Rail settled at the end of that surge | surge | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
 | Same, top cell extracted whole | surge (`outlim_top`) | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
-| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted | at most 1 uA | 0.191 uA | 0.135 uA | 0.346 uA |
+| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted | at most 1 uA | 0.191 uA | 0.135 uA | 0.351 uA |
 | Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
 | Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted | at most 20 us | 6.96 us | 8.63 us | 5.41 us |
 | Rail with the 100 uA load on after power-good | startup | extracted | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
@@ -172,10 +172,10 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 
 | Block | Script | Size | Extracted wiring | Pins, left to right on its bottom edge (Metal3) |
 |---|---|---|---|---|
-| outlim | `layout/outlim.py` | 544.1 um x 330.3 um | 2819 fF | LA LB VSTORE VLOAD PGOOD VREF IBIAS TRIM1 TRIM0 VSS on Metal5, at the left end of the channel |
+| outlim | `layout/outlim.py` | 544.4 um x 330.3 um | 2819 fF | LA LB VSTORE VLOAD PGOOD VREF IBIAS TRIM1 TRIM0 VSS on Metal5, at the left end of the channel |
 | rectifier | `layout/rectifier.py` | 86.6 um x 75.0 um | 409 fF | LA LB VSTORE VSS, 10 um wide |
-| limiter | `layout/limiter.py` | 154.7 um x 118.5 um | 343 fF | DRIVE, TRIM0, TRIM1, GATE on track ends, VSTORE and VSS 10 um wide under the shunt |
-| pg_divider | `layout/pg_divider.py` | 75.7 um x 264.3 um | 1042 fF | VSTORE TAP PGOODB VSS |
+| limiter | `layout/limiter.py` | 154.8 um x 118.5 um | 343 fF | DRIVE, TRIM0, TRIM1, GATE on track ends, VSTORE and VSS 10 um wide under the shunt |
+| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | VSTORE TAP PGOODB VSS |
 | pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | VSTORE TAP VREF IBIAS PGOOD PGOODB VSS |
 | pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | VSTORE VLOAD PGOODB VSS |
 

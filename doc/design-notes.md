@@ -234,12 +234,12 @@ From the power-good decks run while sizing (power-good path with stand-ins for t
 
 ## Layout of the other blocks and the top cell
 
-Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit 2499591:
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit df1042b:
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | rectifier | 86.6 um x 75.0 um | 409.2 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| pg_divider | 75.7 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
+| pg_divider | 75.9 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
 | pg_comparator | 169.2 um x 33.6 um | 227.7 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | 29.9 um x 22.0 um | 46.0 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
 
@@ -249,7 +249,7 @@ The divider's 31 units and two end dummies are one array in the order `-ULULUHLU
 
 The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: before the OUT2 capacitor was added, it fell from about 9 mV to 2.34 mV rising and 1.90 mV falling at 0.1 mV/us, extracted. The OUT2 capacitor (xmc) adds about 1.6 mV to the offset and about 10 mV to the rail thresholds of the whole path on the 5 mV/us ramp, because the decision node is slower.
 
-The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 544.1 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
+The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 544.4 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
 
 Drawing the rectifier made every whole-circuit bench slower, because Magic extracts each finger as its own device. In 5 um fingers (112 devices) the thresholds bench went from about 5 s to 17 s of ngspice time a run at tt, and startup from 2 min 25 s to 7 min 53 s. In the final 20 um and 25 um fingers (24 devices) thresholds takes about 6.5 s and startup about 5.5 minutes.
 
