@@ -88,6 +88,8 @@ def test_knee_known_curve(bench):
     assert abs(run.figures["rail_1ma_v"] - 3.3) < 0.003
     assert abs(run.figures["rail_10ma_v"] - 3.4) < 0.003
     assert abs(run.figures["knee_to_10ma_v"] - 0.3) < 0.005
+    assert abs(run.figures["rail_20ma_v"] - 3.4301) < 0.003
+    assert abs(run.figures["gate_headroom_20ma_v"] - 3.4301) < 0.003
 
 
 def test_knee_without_10ma_prints_no_top_point(bench):
@@ -95,3 +97,4 @@ def test_knee_without_10ma_prints_no_top_point(bench):
     assert abs(run.figures["knee_v"] - 3.6) < 0.003
     assert "rail_10ma_v" not in run.figures
     assert "knee_to_10ma_v" not in run.figures
+    assert "rail_20ma_v" not in run.figures
