@@ -6,7 +6,7 @@ export PDK_ROOT
 
 CONFIG := signoff/outlim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := surge leakage knee step startup thresholds quiescent system stability model fade
+BENCHES := surge surge20 leakage knee step startup thresholds quiescent system stability model fade
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
@@ -64,19 +64,18 @@ $(SIGNOFF_RUNS): signoff-%:
 
 test: test-measures signoff
 
-# Crossings of the corner ranges, run outside CI; every run's output is kept in build/crossings
-CROSSINGS := slow_hot fast_cold tt_bcs tt_wcs slow_bcs fast_wcs
-CROSSING_BENCHES := knee leakage step surge thresholds startup
+# Crossings of the corner ranges, run outside CI; every run is kept in build/crossings
+# The six crossings of one bench run side by side, one core each.
+CROSSINGS := slow_hot,fast_cold,tt_bcs,tt_wcs,slow_bcs,fast_wcs
+CROSSING_BENCHES := knee leakage step surge surge20 thresholds startup
 
 crossings: check-env gds
 	@mkdir -p build/crossings; status=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "crossing $$corner: $$bench"; \
-	    signoff sim crossings/outlim.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
-	    grep -E "^(row|$$bench) " build/crossings/$$corner.$$bench.log; \
-	  done; \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim crossings/outlim.toml $$bench --corner $(CROSSINGS) --samples 0 -j 6 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -E "^(row|$$bench) " build/crossings/$$bench.log; \
 	done; exit $$status
 
 # Highest open-circuit coil peak that keeps the unloaded rail at or below 3.6 V on average, outside CI

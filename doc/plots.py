@@ -73,15 +73,15 @@ def limiter_iv():
         rail, current = read_columns(folder / "spec" / "knee" / corner / "knee_iv.txt")
         axes.semilogy(rail, [max(value, 1e-12) for value in current], label=LABELS[corner])
 
-    # mark the idle and surge limits
-    for rail_v, text in ((2.6, "1 uA idle limit at 2.6 V"), (3.6, "3.6 V settled limit")):
+    # mark the idle, settled and peak limits, and the rated and twice the rated surge
+    for rail_v, text in ((2.6, "1 uA idle limit at 2.6 V"), (3.6, "3.6 V settled limit"), (3.8, "3.8 V peak limit")):
         axes.axvline(rail_v, color="0.5", linestyle="--", linewidth=0.8)
         axes.text(rail_v - 0.04, 3e-9, text, rotation=90, fontsize=7, color="0.35",
                   horizontalalignment="right", backgroundcolor="white")
-    axes.axhline(1e-6, color="0.7", linewidth=0.6)
-    axes.axhline(10e-3, color="0.7", linewidth=0.6)
+    for current in (1e-6, 10e-3, 20e-3):
+        axes.axhline(current, color="0.7", linewidth=0.6)
 
-    axes.set_xlim(2.0, 4.0)
+    axes.set_xlim(2.0, 4.2)
     axes.set_ylim(1e-9, 0.1)
     axes.set_xlabel("Rail VSTORE (V)")
     axes.set_ylabel("Limiter current (A)")

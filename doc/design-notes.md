@@ -1,6 +1,6 @@
 # OUTLIM design notes
 
-These notes record the figures used for sizing, the limiter's corner spread and the attempts to narrow it, and each design failure with its cause and fix. The run that made each figure is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. The limiter is drawn, and every bench that contains it simulates its extracted layout. The rectifier and the power-good blocks are still simulated from their schematics, so signoff labels the whole-circuit rows "on the schematic".
+These notes record the figures used for sizing, the limiter's corner spread and the attempts to narrow it, and each design failure with its cause and fix. The run that made each figure is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. Every block and the top cell are drawn. A bench that instantiates the top cell `outlim` (surge, surge20, startup, thresholds, quiescent, system, fade) simulates the whole top cell extracted from its layout, and a bench that instantiates one block (leakage, step, stability, knee, model and each block's own bench) simulates that block's extraction. Extraction is capacitance only.
 
 ## Kit figures used for sizing
 
@@ -19,7 +19,7 @@ The zero-temperature-coefficient point of the two-device stack, where the 0 C an
 
 ## Limiter
 
-The limiter is drawn by `layout/limiter.py`, and every bench that contains it simulates its extracted layout (capacitance only). The rectifier and the power-good blocks are still simulated from their schematics. Figures of the first cut and of the attempts made before the limiter was drawn come from the schematic with estimated wire loads, and each table says which.
+The limiter is drawn by `layout/limiter.py`. Figures of the first cut and of the attempts made before the limiter was drawn come from the schematic with estimated wire loads, and each table says which.
 
 ### Circuit
 
