@@ -139,6 +139,9 @@ def drive_limit(v_10ua, v_1ma, r_1ma, low=10e-6, high=1e-3):
 
     # Find the slope that meets both points with the curve's resistance at 1 mA
     def excess(slope):
+        # A slope small enough to overflow expm1 is far too steep, so its excess is positive.
+        if rise / slope > 700:
+            return math.inf
         return slope / (r_1ma * high ** 2) * math.expm1(rise / slope) - (1 / low - 1 / high)
     lower, upper = 1e-6, r_1ma * high
     for _ in range(200):

@@ -34,12 +34,12 @@ xr1b R1M VSS VSS rhigh w=0.5u l=90u $ second R1 unit
 * second stage
 xmn2 M3 N1 S2 VSS sg13_hv_nmos w=3u l=0.45u $ carries up to 60 uA in a surge
 xrs2 S2 VSS VSS rhigh w=0.5u l=3u $ 9.7 kOhm degeneration, sets the static gain
-xmcs2 VSS S2 VSS VSS sg13_hv_nmos w=20u l=20u $ about 0.5 pF, bypasses xrs2 near 30 MHz for phase at the crossover
-xmp3 M3 M3 VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u $ mirror input
-xmp4 DRIVE M3 VSTORE VSTORE sg13_hv_pmos w=16u l=0.4u ng=8 $ mirror output, ratio 8, its off-current counts in the step row
-xr2 DRIVE VSS VSS rhigh w=0.5u l=1.5u $ 5.0 kOhm, gate pole above 100 MHz, holds the gate low at rest
+xmcs2 VSS S2 VSS VSS sg13_hv_nmos w=15u l=20u $ about 0.37 pF, bypasses xrs2 near 40 MHz for phase at the 10 mA crossover of the wider shunt
+xmp3 M3 M3 VSTORE VSTORE sg13_hv_pmos w=3u l=0.4u $ mirror input, one of MP4's 3 um fingers
+xmp4 DRIVE M3 VSTORE VSTORE sg13_hv_pmos w=24u l=0.4u ng=8 $ mirror output, ratio 8, wide enough to stay saturated 0.5 V below the rail at 20 mA, its off-current counts in the step row
+xr2 DRIVE VSS VSS rhigh w=0.5u l=1.2u $ 4.2 kOhm, gate pole near 200 MHz with the 60 um shunt, holds the gate low at rest
 
 * shunt
-xmsh VSTORE GATE VSS VSS sg13_hv_nmos w=32u l=0.6u ng=8 $ 10 mA at 2.5 V of gate on the slow corner, crossover near 30 MHz, L for the 3.8 V rating
+xmsh VSTORE GATE VSS VSS sg13_hv_nmos w=60u l=0.6u ng=15 $ 20 mA with the gate 0.56 V below the rail on the slow corner, L for the 3.8 V rating
 
 .ends limiter

@@ -9,8 +9,8 @@ FIRST_STAGE = [
     ("mp1", "pmosHV", 7.0, 0.45, 1, "N1", "DET", "VSTORE"),
 ]
 MIRROR = [
-    ("mp4", "pmosHV", 16.0, 0.4, 8, "DRIVE", "M3", "VSTORE"),
-    ("mp3", "pmosHV", 2.0, 0.4, 1, "M3", "M3", "VSTORE"),
+    ("mp4", "pmosHV", 24.0, 0.4, 8, "DRIVE", "M3", "VSTORE"),
+    ("mp3", "pmosHV", 3.0, 0.4, 1, "M3", "M3", "VSTORE"),
 ]
 SECOND_STAGE = [
     ("mn2", "nmosHV", 3.0, 0.45, 1, "M3", "N1", "S2"),
@@ -24,11 +24,11 @@ SWITCHES = [
     ("mtrim1", "nmosHV", 0.3, 0.45, 1, "F1", "TRIM1", "VSS"),
 ]
 BYPASS = [
-    ("mcs2", "nmosHV", 20.0, 20.0, 1, "VSS", "S2", "VSS"),
+    ("mcs2", "nmosHV", 15.0, 20.0, 1, "VSS", "S2", "VSS"),
 ]
-SHUNT = ("msh", "nmosHV", 32.0, 0.6, 8, "VSTORE", "GATE", "VSS")
+SHUNT = ("msh", "nmosHV", 60.0, 0.6, 15, "VSTORE", "GATE", "VSS")
 
-# Shunt drawn finger by finger, so that every strip has its own 1.3 um drop for 1.25 mA
+# Shunt drawn finger by finger, so that every strip has its own 1.3 um drop for 1.33 mA at 20 mA
 DROP_W = {"msh": 1.3}
 
 # Small resistors: name, units in series, unit length, first net, last net (rhigh, um)
@@ -37,7 +37,7 @@ RESISTORS = [
     ("rtrim1", 2, 34.0, "VSS", "F1"),
     ("rtrim0", 1, 34.0, "F1", "FOOT"),
     ("rs2", 1, 3.0, "S2", "VSS"),
-    ("r2", 1, 1.5, "DRIVE", "VSS"),
+    ("r2", 1, 1.2, "DRIVE", "VSS"),
 ]
 
 # Detector array: R_det and R1 in common centroid between VSS dummies, 90 um units

@@ -19,7 +19,7 @@ NETS = {
 }
 
 # The limiter's VSTORE and VSS pins share one edge, so their drops take columns of their own (block um)
-COLUMNS = {("limiter", "VSTORE"): (127.0, 137.0), ("limiter", "VSS"): (141.0, 151.0)}
+COLUMNS = {("limiter", "VSTORE"): (152.1, 162.1), ("limiter", "VSS"): (166.1, 176.1)}
 
 # Channel below the blocks, one Metal5 track a net from the top down
 # Every net that has a drop needs its track here, or the script stops.

@@ -54,6 +54,15 @@ def test_drive_limit_of_a_known_bent_curve():
     assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(5e-3, rel=1e-3)
 
 
+def test_drive_limit_of_a_gentle_bent_curve():
+    # 1/i = A exp(-(v - 3.1)/50 mV) + 1/2.5 mA, whose first trial slope is far too steep for expm1
+    slope, i_max = 0.05, 2.5e-3
+    a = 1 / 1e-3 - 1 / i_max
+    v_10ua = 3.1 - slope * math.log((1 / 10e-6 - 1 / i_max) / a)
+    r_1ma = slope / (1e-3 ** 2 * a)
+    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(2.5e-3, rel=1e-3)
+
+
 def test_drive_limit_of_a_steepening_curve_is_infinite():
     assert model.drive_limit(3.0, 3.1, 15.0) == math.inf
 
