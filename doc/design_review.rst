@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, and rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus. Rows D1 to D3, D6 and D9 come from a reading of the drawn version with the top cell extracted whole, and rows V1, V2 and V5 from a reading of the plan's second version by hand.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - The bench passes 1e9 A, which the model's parameter list gives as the value for no bend.
      - ``tests/test_model.py`` runs the model on a curve with no bend
+   * - D1
+     - On the whole extracted top cell, TAP and VREF coupled 28.9 fF and 28.6 fF into PGOODB along 544 um of Metal5 tracks 1 um apart. PGOOD rose at 1.347 V, dropped and rose again, and the fall threshold read 1.349 V at tt against 1.0 V to 1.2 V. Sign-off extracted the leaves one by one and could not see it.
+     - blocking
+     - ``signoff/outlim.toml`` lists ``outlim`` with its layout beside the leaves, so that every bench that instantiates it simulates the whole extracted top cell. The top cell is redrawn around the limiter: TAP is one 34 um Metal3 run to the comparator with a VSS strip beside it, VREF, IBIAS and PGOOD run in a channel with a VSS track between each pair, and PGOODB crosses them once on Metal5 over a Metal4 VSS plate. TAP to PGOODB is now 0.029 fF and VREF to PGOODB 0.104 fF.
+     - ``thresholds`` on the whole extracted top cell, 100 samples at tt, slow and fast (``spec:pg_rise_threshold``, ``spec:pg_fall_threshold``)
+   * - D2
+     - At the slow corner the mirror output MP4 left saturation above 13 mA and the shunt gate stopped 0.29 V below the rail. The rail reached 3.687 V at 15 mA and 4.46 V at 20 mA (4.28 V at tt in the 20 mA surge), and a 6 V open-circuit field at slow held it at 3.70 V on average.
+     - blocking
+     - Shunt widened from 32 um to 60 um (L still 0.6 um), MP3 and MP4 scaled together from 2/16 um to 3/24 um at the same 1:8 ratio, and R2 lowered from 5.0 kOhm to 4.2 kOhm. At 20 mA on the slow corner the gate sits 0.567 V below the rail with MP4 saturated. A 20 mA surge row (peak at most 3.8 V) is added, and the knee bench runs to 20 mA.
+     - ``surge20`` at tt, slow and fast (``spec:surge_20ma_peak``), ``knee`` (``gate_headroom_20ma_v``), ``make field`` outside CI
+   * - D3
+     - In the system bench at slow the rail ran from 3.214 V to 3.744 V during the surge, above 3.6 V for 18 % of it, while the judged average read 3.424 V.
+     - major
+     - The rail's peak during the surge is a row of the project's own, at most 3.8 V. With the wider shunt the peak is 3.456 V, 3.529 V and 3.392 V at tt, slow and fast.
+     - ``system`` at tt, slow and fast (``spec:system_peak``)
+   * - D6
+     - The rail between the pins and the shunt was about 5.6 Ohm of Metal5 and Metal4 (56 mV at 10 mA), which a capacitance-only extraction cannot see.
+     - major
+     - The VSTORE and VSS pins are Metal5 directly over the limiter's surge tracks, joined to them by via arrays across their whole width, and the rectifier's rail pins meet the same tracks through 4 um Metal3 bridges. By hand from the drawn tracks the pin-to-shunt resistance is about 0.01 Ohm through the via arrays, and at most 0.11 Ohm from the far end of the pin, against 1 Ohm.
+     - Hand figure in the design notes, printed by ``layout/outlim.py`` in ``make gds``
+   * - D9
+     - At typical transistors with wcs passives the step row read 1.558 uA, and 40 fF from VSTORE to DET gave 0.662 uA with 53.3 degrees of phase margin at slow.
+     - minor
+     - Not taken. With the wider shunt the crossing reads 2.15 uA, and the drawn mend that meets it (a 5/4 um PMOS from DET to VSTORE, 0.800 uA) leaves 45.4 degrees of phase margin at slow, against the locked 45 and the 55 targeted. The crossing stays listed in ``signoff/pending`` with its attempts.
+     - ``make crossings`` (``step`` at tt with wcs passives), recorded in the design notes
+   * - V1
+     - The step current 200 ns after the step is (1 + mirror ratio) times MN2's current, so a larger mirror for a wider shunt breaks the step row (a 1:15 mirror took the fast step from 0.81 uA to 1.28 uA).
+     - major
+     - The 1:8 ratio, MN2 and its degeneration stay. MP3 and MP4 were scaled together only as far as MP4's saturation at 20 mA needed, which cost about 0.1 uA of step current, and R2 fell only to 4.2 kOhm. The step reads 0.585 uA, 0.560 uA and 0.710 uA at tt, slow and fast, and the phase margin 56.4, 55.0 and 62.2 degrees.
+     - ``step`` and ``stability`` at tt, slow and fast on the extracted limiter
+   * - V2
+     - The 40 fF crossing mend raised the slow surge peak from 3.329 V to 3.447 V, so it would eat most of the system peak's margin.
+     - major
+     - The mend was tried again on the wider shunt as a drawn PMOS capacitor. With 5/4 um the 20 mA surge peaked at 3.585 V and the system bench at 3.649 V at slow, within 3.8 V, but the slow phase margin fell to 45.4 degrees, so it was not kept.
+     - ``surge20``, ``system`` and ``stability`` at slow with the mend, recorded in the design notes
+   * - V5
+     - The CPU budget was short: CI took 1238 s on one clone, the whole-top thresholds runs cost more than the leaves', and the new runs were not counted.
+     - major
+     - ``.ci/run`` prints the CPU time of the whole run beside its wall time, and the README gives both from the CI run. The field sweep and the crossings stay make targets outside CI.
+     - CI wall and CPU time, printed by ``.ci/run``

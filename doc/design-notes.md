@@ -31,12 +31,40 @@ The topology is the first cut's: R_det and a stack of diode-connected devices, M
 | Stack | two sg13_hv_nmos 0.3/11.3 | sg13_hv_nmos 0.3/5.4 over sg13_hv_pmos 0.3/6 in its own n-well on MID | The PMOS has no body effect and rises with temperature above its zero-TC current. The knee's drift at 10 uA over 0 C to 70 C falls from 57 mV to 5 mV, and the span over the nine corners from 1.373 V to 1.312 V. |
 | R1 | 110 kOhm (0.5/34) | two R_det units, 580 kOhm | MN2 now takes over near 1 uA of MP1 current, so MP1 stays in weak inversion and the stretch from 1 uA to 10 uA shrinks. Built from R_det's own unit, the trip current tracks the detector current over the resistor corner. |
 | MN2 and Rs2 | 2/0.45 over 11 kOhm | 3/0.45 over 9.7 kOhm (0.5/3) | A little more gain in the second stage. |
-| S2 bypass | none | sg13_hv_nmos 20/20 used as a capacitor on S2, about 0.5 pF | The larger R1 moves the N1 pole down to about 25 MHz. Bypassing Rs2 near the crossover returns that phase, and the node forgets a surge within about 10 ns. |
-| Mirror | 1:10 | 1:8 | Its off-current counts in the step row. |
-| R2 | 5.5 kOhm (0.5/1.7) | 5.0 kOhm (0.5/1.5) | 2 degrees of phase margin at slow, lost to the drawn DRIVE and GATE wiring. |
-| Shunt | 44/0.6, 11 fingers | 32/0.6, drawn as 8 single-finger devices | Holds the phase margin with the steeper amplifier. The gate reaches 2.66 V at 10 mA on the slow corner. L stays 0.6 um for the rating. |
+| S2 bypass | none | sg13_hv_nmos 15/20 used as a capacitor on S2, about 0.37 pF | The larger R1 moves the N1 pole down to about 25 MHz. Bypassing Rs2 near the crossover returns that phase, and the node forgets a surge within about 10 ns. It was 20/20 until the shunt was widened, whose higher crossover at 10 mA wants the zero higher. |
+| Mirror | 1:10, 2/20 um | 1:8, MP3 3/0.4 and MP4 24/0.4 in 3 um fingers | Its off-current counts in the step row. The pair was scaled together from 2/16 um so that MP4 stays saturated at 20 mA on the slow corner. |
+| R2 | 5.5 kOhm (0.5/1.7) | 4.2 kOhm (0.5/1.2) | Gate pole near 200 MHz on the 60 um shunt's gate (113 fF at tt). It was 5.0 kOhm on the 32 um shunt. |
+| Shunt | 44/0.6, 11 fingers | 60/0.6, drawn as 15 single-finger devices of 4 um | Sinks 20 mA on the slow corner with its gate 0.567 V below the rail. It was 32 um, which left MP4 in triode above 13 mA at slow. L stays 0.6 um for the rating. |
 
 R_det and R1 are one array of nine equal rhigh units in common-centroid order (D D D R D R D D D) with a dummy at each end. R2, Rs2 and the trim units are short rhigh units of the same width beside it. The stack is one NMOS and one PMOS in separate wells, so it has no pair to place about a common centroid. The mirror is interdigitated with MP3 in the middle of MP4's fingers.
+
+### Headroom at twice the rated surge
+
+With the 32 um shunt, MP4 left saturation above 13 mA at the slow corner (vds 0.316 V against a vdsat of 0.910 V at 20 mA), the gate stopped 0.32 V below the rail, and the rail reached 4.436 V at 20 mA on the schematic and 4.282 V at tt in the extracted 20 mA surge. The limiter is now sized so that 20 mA at the slow corner needs a gate at least 0.5 V below the rail with MP4 saturated. The 1:8 ratio, MN2 and its degeneration, and the detector stay, because the step current 200 ns after the step is (1 + ratio) times MN2's current.
+
+Each attempt below was run with `signoff sim signoff/outlim.toml BENCH --corner tt,slow,fast --samples 0`, on the schematic (`--schematic`) unless it says extracted. Sizes are shunt width, R2 length (rhigh, 0.5 um wide), MP3/MP4 widths and the S2 bypass width (L of 20 um). Figures are tt / slow / fast. Headroom is `gate_headroom_20ma_v` of the knee bench, and PM is the phase margin at 10 mA unless 1 mA is named.
+
+| # | Sizes | Headroom at 20 mA | PM | Step | Result |
+|---|---|---|---|---|---|
+| 0 | 32 um, 1.5 um, 2/16, 20 (before) | 0.348 / 0.316 / 0.433 V | 79.8 / 69.2 / 95.6 deg | 0.318 / 0.274 / 0.458 uA | rail at 20 mA on the slow corner 4.436 V |
+| 1 | 60 um, 1.05 um, 4/32, 20 | 0.571 / 0.582 / 0.585 V | 45.8 / 40.1 / 59.0 deg | 0.433 / 0.374 / 0.593 uA | slow margin missed |
+| 2 | as 1 with 2/16 | 0.593 / 0.595 / 0.641 V | 47.8 / 40.3 / 63.0 deg | | MP4 not saturated |
+| 3 | as 1 with 3/24 | | 46.6 / 40.1 / 60.4 deg | | slow margin missed |
+| 4 | 32 um, 1.5 um, 4/32, 20 (mirror alone) | 0.21 / 0.19 / 0.26 V | 67.7 / 60.0 / 84.7 deg | | no headroom |
+| 5 | 60 um, 1.5 um, 4/32, 20 | 0.520 / 0.539 / 0.513 V | 50.3 / 47.0 / 56.4 deg (1 mA 63.7 / 57.0 / 80.2) | | slow margin short of 55 |
+| 6 | 60 um, 2/16, R2 2.0, 2.5 and 3.0 um | slow 0.517, 0.498, 0.484 V | slow 39.7, 30.0, 21.7 deg | | a larger R2 lowers the gate pole |
+| 7 | 52 um, 2.0 um | 0.307 / 0.300 / 0.333 V | | | no headroom |
+| 8 | 58 um, 3/24, R2 1.25, 1.5 and 1.75 um | slow 0.513, 0.491, 0.474 V | slow 50.6, 49.4, 44.1 deg | | |
+| 9 | 58 um, 1.25 um, 3/24, bypass 14, 28 and 10 | | slow 55.5, 39.5, 52.6 deg (1 mA 57.4, 66.2, 53.7) | | the bypass zero must follow the 10 mA crossover |
+| 10 | 56 um, 1.25 um, 3/24, 16 | slow 0.460 V | slow 55.3 deg (1 mA 59.4) | | headroom missed |
+| 11 | 60 um, 3/24, R2 1.25 um with bypass 16, 1.1 um with 16, 1.25 um with 14, 1.4 um with 14 | slow 0.563 V (first) | 55.5 / 54.3 / 62.7 deg (first), slow 50.1, 54.5, 48.9 deg | | |
+| 12 | 60 um, 1.25 um, 4/32, 16 | | 54.9 / 53.2 / 61.5 deg (worst of 1 and 10 mA) | 0.436 / 0.376 / 0.596 uA | model error at most 9.6 mV |
+| 13 | 60 um, 1.2 um, 4/32, 15 | 0.555 / 0.568 / 0.562 V | 55.1 / 53.7 / 63.6 deg; extracted 56.8 / 54.9 / 62.0 deg | extracted tt 0.702, fast 0.828 uA | 10 mA and 20 mA surge at slow 3.317 V and 3.347 V |
+| 14 | as 13, one size at a time | | | mirror scaling about +0.1 uA, shunt and bypass under 0.01 uA | source of the step current |
+| 15 | 60 um, 1.2 um, 3/24 in 16 fingers of 1.5 um, 17 (extracted) | | 56.5 / 55.6 / 62.0 deg | 0.662 / 0.636 / 0.786 uA | system peak 3.455 / 3.529 / 3.390 V; bypass 15 and 20, R2 1.35 and 1.05 um gave 55.0, 54.7, 52.4 and 53.3 deg at slow |
+| 16 | 60 um, 1.2 um, 3/24 in 8 fingers of 3 um, 15 (extracted, final) | 0.558 / 0.567 / 0.571 V | 56.4 / 55.0 / 62.2 deg | 0.585 / 0.560 / 0.710 uA | every row met; bypass 17 and 19 gave 54.7 and 53.6 deg at slow |
+
+MP4's drain-source voltage at 20 mA in the final sizing (schematic operating point) is 0.571 V against a vdsat of 0.481 V at slow and 0.560 V against 0.550 V at tt. At fast MP4 is in triode at 20 mA (0.572 V against 0.687 V), where the rail at 20 mA is 3.231 V. R2 sits below the square-root estimate of 3.8 kOhm because 1.05 um and 1.35 um both gave less phase margin on the extracted limiter. In 16 fingers of 1.5 um the mirror put more capacitance on M3 and DRIVE and read about 0.08 uA more step current than in 8 fingers of 3 um.
 
 ### Knee
 
@@ -249,7 +277,34 @@ The divider's 31 units and two end dummies are one array in the order `-ULULUHLU
 
 The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: before the OUT2 capacitor was added, it fell from about 9 mV to 2.34 mV rising and 1.90 mV falling at 0.1 mV/us, extracted. The OUT2 capacitor (xmc) adds about 1.6 mV to the offset and about 10 mV to the rail thresholds of the whole path on the 5 mV/us ramp, because the decision node is slower.
 
-The top cell places the five blocks in a row with their bottoms aligned and joins their Metal3 pins by Metal4 drops to one Metal5 track a net in a channel beneath them. It is 544.4 um by 330.3 um, most of the height taken by the divider's 250 um units. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits.
+The top cell is placed around the limiter, so that the rail pins sit on the shunt. The limiter lies at the bottom left. The rectifier is turned by 270 degrees on its right, with its VSS and VSTORE pins level with the limiter's 10 um Metal3 surge tracks, and each pair is joined by a 4 um Metal3 bridge 10 um wide. The divider lies on its side above both, with its pins on its right end, and the comparator stands upright on the right with its TAP pin level with the divider's. The switch sits above the rectifier. The VSTORE and VSS pins are Metal5 boxes directly over the surge tracks, joined to them by via arrays across their whole width, so they are reached from above, and Metal4 rails run on from them to the other blocks. Every other port is at the bottom edge. `layout/outlim.py` computes every position from the leaves' frames and pins and stops if a pin is off its edge or out of order. It is 334.1 um by 252.0 um (84,198 um2) around 54,233 um2 of leaves, 1.55 times their area. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits, and `signoff/outlim.toml` lists it with its layout beside the leaves, so every bench that instantiates `outlim` simulates the whole extracted top cell.
+
+The rail resistance from each pin to the shunt is a hand figure, because the extraction is capacitance only. It uses the kit's typical sheet resistance of 0.088 Ohm a square for Metal3 to Metal5 and 9 Ohm a cut for Via3 and Via4 (`libs.tech/parasitics/itf/sg13g2_typ.itf`); Magic's extraction rules give 0.103 Ohm a square and 20 Ohm a cut at the high corner, about 2.2 times the via figure. The via counts are those that `make gds` prints.
+
+| Segment | VSTORE | VSS |
+|---|---|---|
+| Metal5 pin over the surge track | 54.9 um by 11.4 um, no run sideways | 54.9 um by 9.4 um, no run sideways |
+| Via4 and Via3 arrays, pin to surge track | 3192 cuts each, 5.6 mOhm for both | 2622 cuts each, 6.9 mOhm for both |
+| Pin to shunt, typical | 0.006 Ohm | 0.007 Ohm |
+| From the far end of the pin, along Metal3 to Metal5 in parallel | at most 0.09 Ohm | at most 0.11 Ohm |
+| Bridge on to the rectifier, Metal3 4 um by 10 um | 0.4 squares, 0.035 Ohm | 0.4 squares, 0.035 Ohm |
+
+That is under 0.12 Ohm at the worst, against 1 Ohm, where the row of blocks had about 5.6 Ohm (185 um of 10 um Metal5 and the Metal4 columns, 56 mV at 10 mA).
+
+In the row of blocks, TAP and VREF ran beside PGOODB along 544 um of Metal5 tracks 1 um apart, and power-good chattered as it rose on the whole extracted top cell (rise 1.3465 V, fall 1.3492 V at tt). Now TAP is one straight 34 um Metal3 run from the divider to the comparator with a VSS strip between it and the PGOODB stub. VREF, IBIAS and PGOOD run down a channel with a VSS track between each pair, and PGOODB, which must cross them once because of the pin order of the two blocks, crosses on Metal5 over a Metal4 VSS plate. DRIVE and GATE are joined inside the limiter's outline by a Metal5 run under its channel. Coupling between the power-good nets, from `signoff extract signoff/outlim_top.toml outlim` (whole top cell, capacitance only):
+
+| Pair | Row of blocks | Now | Comparator alone |
+|---|---|---|---|
+| TAP to PGOODB | 28.89 fF | 0.029 fF | 0.029 fF |
+| VREF to PGOODB | 28.61 fF | 0.104 fF | 0.033 fF |
+| IBIAS to PGOOD | 28.60 fF | 0.033 fF | 0.033 fF |
+| IBIAS to VREF | 29.04 fF | 0.454 fF | 0.328 fF |
+| PGOOD to PGOODB | 10.91 fF | 10.74 fF | 10.70 fF |
+| TAP to VREF | 1.67 fF | 1.46 fF | 1.46 fF |
+| PGOOD to TAP, PGOOD to VREF | 0.25 fF, 0.24 fF | 0.042 fF, 0.033 fF | 0.042 fF, 0.033 fF |
+| GATE to TAP, VREF, PGOOD and PGOODB | 0.22 fF to 0.55 fF | none extracted | |
+
+What is left lies almost wholly inside the comparator, and the top-level wiring adds at most 0.13 fF to any of these pairs. These figures were taken with the 32 um shunt, and the redrawn limiter moves none of these nets. With the whole top cell extracted the nominal thresholds read 1.3471 V and 1.0523 V at tt, 1.3511 V and 1.0466 V at slow, and 1.3440 V and 1.0569 V at fast (`signoff sim signoff/outlim.toml thresholds --samples 0`, 32 um shunt).
 
 Drawing the rectifier made every whole-circuit bench slower, because Magic extracts each finger as its own device. In 5 um fingers (112 devices) the thresholds bench went from about 5 s to 17 s of ngspice time a run at tt, and startup from 2 min 25 s to 7 min 53 s. In the final 20 um and 25 um fingers (24 devices) thresholds takes about 6.5 s and startup about 5.5 minutes.
 
@@ -341,5 +396,8 @@ A capacitor of 40 fF meets the crossing, but it takes the phase margin at the lo
 | pg_comparator layout | PGOOD rose at 0.25 us and 0.31 us (tt, slow) as the rail came up, fell at about 1 us and rose for good at about 7 us, and the startup row read the glitch as the rise | The drawn comparator put about 18 fF of wiring on OUT2 towards VSS, DN and TAIL, so OUT2 lagged the fast rail and xm9 pulled PGI up before the bias was established | A 3/3 um PMOS gate capacitor from OUT2 to VSTORE (xmc), and the startup bench takes the rise only if the flag then holds until the load |
 | rectifier layout | CI took 1990 s, over its 30 minute aim, with the system runs starting 19 minutes in | Magic extracts each finger as its own device, and the rows' run order puts the system bench last | Rectifier fingers of 20 um (NMOS, 4 a device) and 25 um (PMOS, 8 a device) in place of 5 um, 24 extracted devices in place of 112 |
 | thresholds bench | One of 300 samples (tt, sample 50) stopped with "timestep too small" at node LB at 77.6 us, when PGOOD rose, once the rectifier was drawn in wide fingers | The idle bridge flipped within one step; a 50 ns step cap cleared that sample but left eight others crawling for over 15 minutes | Ramp started at 1.05 V and the bridge latch resolved by an initial condition, with the 100 ns cap kept; all 300 samples then ran in 6 s to 8 s each |
-
 | layout build | The build of the detector_stack_short fault failed in CI with "No such file or directory: '/tmp/via_stack_code_pre.py'" | The kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder at KLayout start-up and deletes it after loading, so KLayout runs that start together delete each other's files; 6 of 50 runs failed when started ten at a time | Each KLayout run in `make gds`, and each `signoff run` in `make signoff`, gets its own TMPDIR; 50 runs started ten at a time then all passed |
+| top cell layout | On the whole extracted top cell PGOOD rose at 1.347 V, dropped and rose again, and the fall threshold read 1.349 V at tt | TAP and VREF coupled 28.9 fF and 28.6 fF into PGOODB along 544 um of neighbouring Metal5 tracks in the channel under the row of blocks, which the sign-off of the leaves alone could not see | Top cell listed whole in `signoff/outlim.toml`, and redrawn around the limiter with TAP short and every power-good signal between VSS tracks |
+| limiter | A 20 mA surge took the rail to 4.28 V at tt, and 20 mA needed 4.46 V at slow | MP4 left saturation above 13 mA at slow, so the 32 um shunt's gate stopped 0.32 V below the rail | Shunt 60 um, MP3 and MP4 scaled together to 3/24 um at the same ratio, R2 4.2 kOhm |
+| top cell layout | Every bench of the whole top cell stopped with "no such vector xdut.gate" once the limiter was widened | The row-of-blocks script took the limiter's rail drops at fixed x columns, which fell outside the wider surge tracks and shorted GATE to other nets | The floorplan computes every position from the leaves' frames and pins, and stops when a pin is off its edge |
+| model bench | The bench stopped with OverflowError at fast on the narrow-shunt fault of the 60 um shunt, instead of failing its row | The search for the bend's slope tried a slope so small that expm1 overflowed | A trial slope that would overflow counts as far too steep, with a test on a gently bent curve |
