@@ -6,6 +6,7 @@ import pya
 # Leaf spacing, the bridge from the limiter's surge tracks to the rectifier's rail pins, pin stubs (um)
 GAP = 5.0
 BRIDGE = 4.0
+BRIDGE_MIN = 8.0
 STUB = 2.0
 
 # Power-good channel between the rectifier and the comparator, one vertical track a slot
@@ -156,8 +157,15 @@ for net in surge:
 rect = place("rectifier", rect_turn, frames["limiter"].right + BRIDGE, lim_y - lift)
 on_edge("rectifier", rect, "left", ["VSS", "VSTORE", "LB", "LA"])
 assert abs(rect["VSS"].bottom - surge["VSS"].bottom) < 0.01
-assert surge["VSTORE"].bottom <= rect["VSTORE"].bottom and rect["VSTORE"].top <= surge["VSTORE"].top, \
-    "rectifier: VSTORE pin is not level with the limiter's surge track"
+
+# Bridge each rectifier rail pin only where it faces its surge track, because the limiter's channel sets
+# the VSTORE track's height and a bridge above it would reach the GATE track
+bridges = {}
+for net in surge:
+    low = max(surge[net].bottom, rect[net].bottom)
+    high = min(surge[net].top, rect[net].top)
+    assert high - low >= BRIDGE_MIN, f"rectifier: {net} pin faces only {high - low:.1f} um of the limiter's surge track"
+    bridges[net] = (low, high)
 row_top = max(frames["limiter"].top, frames["rectifier"].top)
 
 # Place the divider over the bottom row, its pins on the right end facing the channel
@@ -224,10 +232,10 @@ for net, band in surge.items():
     box("Metal5", area.left, area.bottom, area.right, area.top)
     port("Metal5", net, area)
     rails[net] = box("Metal4", area.left, area.bottom, rail_end[net], area.top)
-    rail = rect[net]
-    box("Metal3", band.right - 1.0, rail.bottom, rail.left + 1.0, rail.top)
+    low, high = bridges[net]
+    box("Metal3", band.right - 1.0, low, rect[net].left + 1.0, high)
     stack = 2 * VIA_OHM / cuts
-    bridge = SHEET_OHM * BRIDGE / rail.height()
+    bridge = SHEET_OHM * BRIDGE / (high - low)
     print(f"outlim: {net} pin over the shunt, {area.width():.1f} um by {area.height():.1f} um, {cuts} cuts a via layer, "
           f"{stack * 1e3:.0f} mohm to the surge track, {bridge * 1e3:.0f} mohm on to the rectifier")
 

@@ -68,21 +68,21 @@ MP4's drain-source voltage at 20 mA in the final sizing (schematic operating poi
 
 ### Knee
 
-From `make crossings` for the six crossings and `make plots` for the three corners (knee bench, limiter alone, extracted, code 2'b10, nominal sample), in volts.
+From `make crossings` for the six crossings and `signoff sim signoff/outlim.toml knee --corner tt,slow,fast` for the three corners (knee bench, limiter alone, extracted, code 2'b10, nominal sample, 60 um shunt), in volts. Headroom is the shunt gate's distance below the rail at 20 mA.
 
-| Corner | 1 uA | 10 uA | 1 mA | 10 mA | 1 uA to 10 mA |
-|---|---|---|---|---|---|
-| tt | 3.028 | 3.072 | 3.152 | 3.221 | 0.192 |
-| slow (ss, 0 C, wcs) | 3.193 | 3.219 | 3.277 | 3.329 | 0.136 |
-| fast (ff, 70 C, bcs) | 2.857 | 2.946 | 3.079 | 3.191 | 0.334 |
-| ss, 70 C, wcs | 3.114 | 3.162 | 3.255 | 3.365 | 0.251 |
-| ff, 0 C, bcs | 2.935 | 2.987 | 3.067 | 3.129 | 0.194 |
-| tt, bcs | 3.184 | 3.265 | 3.360 | 3.437 | 0.253 |
-| tt, wcs | 2.908 | 2.940 | 3.010 | 3.077 | 0.169 |
-| ss, 0 C, bcs | 3.457 | 3.542 | 3.621 | 3.685 | 0.228 |
-| ff, 70 C, wcs | 2.560 | 2.609 | 2.707 | 2.862 | 0.302 |
+| Corner | 1 uA | 10 uA | 1 mA | 10 mA | 20 mA | 1 uA to 10 mA | Headroom at 20 mA |
+|---|---|---|---|---|---|---|---|
+| tt | 3.029 | 3.072 | 3.155 | 3.205 | 3.248 | 0.176 | 0.558 |
+| slow (ss, 0 C, wcs) | 3.193 | 3.219 | 3.280 | 3.317 | 3.350 | 0.124 | 0.567 |
+| fast (ff, 70 C, bcs) | 2.857 | 2.946 | 3.083 | 3.161 | 3.231 | 0.304 | 0.571 |
+| ss, 70 C, wcs | 3.114 | 3.162 | 3.258 | 3.319 | 3.427 | 0.205 | 0.363 |
+| ff, 0 C, bcs | 2.935 | 2.987 | 3.070 | 3.118 | 3.152 | 0.183 | 0.739 |
+| tt, bcs | 3.184 | 3.265 | 3.364 | 3.421 | 3.464 | 0.237 | 0.798 |
+| tt, wcs | 2.908 | 2.940 | 3.013 | 3.058 | 3.105 | 0.150 | 0.401 |
+| ss, 0 C, bcs | 3.457 | 3.541 | 3.624 | 3.672 | 3.709 | 0.215 | 0.967 |
+| ff, 70 C, wcs | 2.560 | 2.608 | 2.710 | 2.772 | 2.980 | 0.212 | 0.283 |
 
-The span of review row R14 on the locked corners, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 0.472 V on the nominal sample and 0.527 V with the worst samples of `make knee-mismatch` (against 0.9 V). Over the three corners and the six crossings it is 1.124 V, against 1.0 V. The first cut had 0.719 V and 1.373 V.
+The span of review row R14 on the locked corners, the rail at 10 mA on the slow corner minus the rail at 1 uA on the fast corner, is 0.460 V on the nominal sample. Over the three corners and the six crossings it is 1.112 V, against 1.0 V. The first cut had 0.719 V and 1.373 V, and the 32 um shunt 0.472 V and 1.124 V. The wider shunt left the 1 uA and 10 uA points within 1 mV and lowered the 10 mA point by 16 mV at tt, 12 mV at slow and 30 mV at fast. The headroom at 20 mA is below 0.5 V only where the MOS and resistor corners add (0.36 V at ss, 70 C with wcs and 0.28 V at ff, 70 C with wcs), and the rail at 20 mA stays at or below 3.709 V at every crossing.
 
 ### Sign-off figures
 
@@ -135,7 +135,7 @@ From `make sensitivity RUN=NAME` (knee bench on `crossings/outlim.toml`, one fac
 | | temperature | +0.079 | +0.051 | +0.012 | -0.024 |
 | | resistor corner | +0.276 | +0.325 | +0.349 | +0.361 |
 | | mismatch | 9.9 mV | 10.0 mV | 10.1 mV | 10.6 mV |
-| final, extracted (`make sensitivity RUN=final`) | rail at tt | 3.028 | 3.072 | 3.152 | 3.221 |
+| final detector, extracted, 32 um shunt (`make sensitivity RUN=final`) | rail at tt | 3.028 | 3.072 | 3.152 | 3.221 |
 | | process | +0.534 | +0.545 | +0.542 | +0.541 |
 | | temperature | +0.079 | +0.051 | +0.009 | -0.042 |
 | | resistor corner | +0.276 | +0.325 | +0.350 | +0.360 |
@@ -192,7 +192,7 @@ Raising the knee did not help the step row: with the stack NMOS at 7 um and 9 um
 
 ### Knee mismatch
 
-From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted):
+From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted, 32 um shunt). The wider shunt moves the 1 uA point by under 1 mV, so its ranges stand; the 10 mA points now sit 12 mV (slow) and 30 mV (fast) lower on the nominal sample.
 
 | Corner | 1 uA, range | 1 uA, sigma | 10 mA, range | 10 mA, sigma |
 |---|---|---|---|---|
@@ -203,15 +203,15 @@ From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted):
 
 | Budget | Limit | Figure | Run |
 |---|---|---|---|
-| Rail at 10 mA (slow) minus rail at 1 uA (fast, worst sample) | at most 0.9 V | 0.527 V | `make knee-mismatch` |
-| The same over the three corners and six crossings, nominal | at most 1.0 V | 1.124 V, missed | `make crossings` and `make plots` (knee) |
-| Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.192 V, 0.136 V and 0.334 V at tt, slow and fast, missed at fast | `make plots` (knee) |
+| Rail at 10 mA (slow) minus rail at 1 uA (fast, worst sample) | at most 0.9 V | 0.515 V (0.527 V with the 32 um shunt, less the 12 mV that the 10 mA point fell at slow) | `make knee-mismatch` and the knee bench |
+| The same over the three corners and six crossings, nominal | at most 1.0 V | 1.112 V, missed | `make crossings` and the knee bench |
+| Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.176 V, 0.124 V and 0.304 V at tt, slow and fast, missed at fast | knee bench |
 | Knee (10 uA), fast, worst of 100 samples | at least 2.9 V | 2.914 V | `make knee-mismatch` |
-| Knee, slow | at most 3.35 V | 3.219 V | `make plots` (knee) |
-| Rail rise from knee to 10 mA | at most 0.15 V | 0.149 V, 0.110 V and 0.245 V at tt, slow and fast, missed at fast | `make plots` (knee) |
+| Knee, slow | at most 3.35 V | 3.219 V | knee bench |
+| Rail rise from knee to 10 mA | at most 0.15 V | 0.133 V, 0.099 V and 0.215 V at tt, slow and fast, missed at fast | knee bench |
 | Limiter current at 2.6 V, fast, worst sample | at most 0.6 uA | 0.346 uA | sign-off run |
-| Limiter current at 2.5 V, typical | at most 150 nA | 162 nA, missed | knee bench curve at tt |
-| Phase margin | at least 45 deg, 60 targeted | 60.2 deg at slow | sign-off run |
+| Limiter current at 2.5 V, typical | at most 150 nA | 162 nA, missed | knee bench curve at tt, 60 um shunt |
+| Phase margin | at least 45 deg, 60 targeted | 55.0 deg at slow, missed (60.2 deg with the 32 um shunt) | sign-off run |
 
 The knee-current and R_det times C_DET budgets were replaced by the quiescent and step rows (review case C11).
 
@@ -336,24 +336,26 @@ The first lag was 1/(2 pi f_c) alone (17.3 ns, 15.9 ns and 22.3 ns). It counted 
 
 ## Crossings
 
-These come from `make crossings`, which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI, with the limiter extracted. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
+These come from `make crossings` on the final limiter (60 um shunt), which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI. The surge, thresholds and startup benches simulate the whole extracted top cell, and the others the extracted limiter. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
 
-| Crossing | Idle at 2.6 V | Step | Surge settled | Thresholds | Loaded rail, power-good rise |
-|---|---|---|---|---|---|
-| ss, 70 C, wcs passives | 0.155 uA | 0.627 uA | 3.365 V | 1.331 V, 1.064 V | 1.556 V, 6.47 us |
-| ff, 0 C, bcs passives | 0.246 uA | 0.484 uA | 3.129 V | 1.325 V, 1.071 V | 1.553 V, 5.09 us |
-| tt, 27 C, bcs passives | 0.209 uA | 0.377 uA | 3.437 V | 1.326 V, 1.071 V | 1.553 V, 4.99 us |
-| tt, 27 C, wcs passives | 0.176 uA | **1.558 uA** | 3.077 V | 1.332 V, 1.064 V | 1.554 V, 6.92 us |
-| ss, 0 C, bcs passives | 0.168 uA | 0.307 uA | **3.685 V** (peak the same, within 3.8 V) | 1.326 V, 1.070 V | 1.557 V, 5.43 us |
-| ff, 70 C, wcs passives | **6.04 uA** | **3350 uA** | 2.862 V | 1.331 V, 1.065 V | 1.551 V, 6.19 us |
+| Crossing | Idle at 2.6 V | Step | Surge settled, 10 mA | Surge peak, 20 mA | Thresholds | Loaded rail, power-good rise |
+|---|---|---|---|---|---|---|
+| ss, 70 C, wcs passives | 0.155 uA | 0.706 uA | 3.319 V | 3.427 V | 1.351 V, 1.048 V | 1.556 V, 7.64 us |
+| ff, 0 C, bcs passives | 0.246 uA | 0.526 uA | 3.118 V | 3.152 V | 1.342 V, 1.057 V | 1.553 V, 5.97 us |
+| tt, 27 C, bcs passives | 0.209 uA | 0.403 uA | 3.421 V | 3.464 V | 1.344 V, 1.056 V | 1.554 V, 5.89 us |
+| tt, 27 C, wcs passives | 0.176 uA | **2.152 uA** | 3.058 V | 3.105 V | 1.350 V, 1.049 V | 1.554 V, 8.07 us |
+| ss, 0 C, bcs passives | 0.168 uA | 0.326 uA | **3.672 V** (peak the same, within 3.8 V) | 3.709 V | 1.345 V, 1.054 V | 1.558 V, 6.37 us |
+| ff, 70 C, wcs passives | **6.12 uA** | **4386 uA** | 2.772 V | 2.980 V | 1.350 V, 1.051 V | 1.551 V, 7.49 us |
+
+With the 32 um shunt and only the limiter extracted, the same crossings gave 1.558 uA of step current at tt with wcs, 3.685 V of surge at ss, 0 C with bcs, and 6.04 uA of idle and 3350 uA of step current at ff, 70 C with wcs. The wider shunt raised the step current at tt with wcs, because the shunt holds the rail down harder through the bench's 10 Ohm source during the step, so DET starts its recovery later.
 
 The first-cut limiter, on its schematic with estimated wire loads, gave 3.689 V of surge at tt with bcs passives, 1.156 uA of step current at tt with wcs, 3.941 V of surge at ss, 0 C with bcs, and 1.259 uA of idle and 59.2 uA of step current at ff, 70 C with wcs. The power-good path and the rectifier hold at every crossing.
 
 Three crossings stay out of reach of this topology, and each is listed in `signoff/pending`:
 
-- The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.124 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
-- The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.53 uA, 0.31 V at tt with wcs reads 1.56 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
-- Raising the knee helps the wcs crossings and lowering it helps the bcs crossings. The knee is placed for the margins of the locked rows (slow surge 3.329 V, fast step 0.652 uA).
+- The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.112 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
+- The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.59 uA, 0.31 V at tt with wcs reads 2.15 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
+- Raising the knee helps the wcs crossings and lowering it helps the bcs crossings. The knee is placed for the margins of the locked rows (slow surge 3.317 V, fast step 0.710 uA).
 
 Attempts on the step at tt with wcs passives, each a capacitor added from VSTORE to DET in the extracted step, stability and surge decks:
 
@@ -363,7 +365,19 @@ Attempts on the step at tt with wcs passives, each a capacitor added from VSTORE
 | 40 fF | 0.662 uA | 0.396 / 0.268 / 0.699 uA | 53.3 deg | 3.447 V |
 | sg13_hv_pmos 5/5 as a capacitor, gate on DET | 0.631 uA | 0.388 / 0.251 / 0.719 uA | 52.1 deg | 3.485 V |
 
-A capacitor of 40 fF meets the crossing, but it takes the phase margin at the locked slow corner from 60.2 to 53 degrees, as the VSTORE-to-DET capacitor did in the first cut, so it was not kept. The attempts on the span itself are recorded in the Limiter section.
+These three were run with the 32 um shunt. A capacitor of 40 fF met the crossing, but it took the phase margin at the locked slow corner from 60.2 to 53 degrees, as the VSTORE-to-DET capacitor did in the first cut, so it was not kept.
+
+On the 60 um shunt the mend was drawn as an sg13_hv_pmos in the VSTORE n-well with its gate on DET, and run on the extracted limiter (`signoff sim crossings/outlim.toml step --corner tt_wcs` and `signoff sim signoff/outlim.toml step stability --corner tt,slow,fast`):
+
+| Capacitor | Step at tt, wcs | Step, tt / slow / fast | Phase margin, tt / slow / fast |
+|---|---|---|---|
+| none (final) | 2.152 uA | 0.585 / 0.560 / 0.710 uA | 56.4 / 55.0 / 62.2 deg |
+| 5/5 um | 0.622 uA | 0.397 / 0.236 / 0.744 uA | 50.0 / **44.75** / 59.5 deg |
+| 3/3 um | 1.742 uA | 0.553 / 0.428 / 0.818 uA | 51.5 / 48.3 / 59.0 deg |
+| 4/3 um | 1.384 uA | 0.522 / 0.386 / 0.822 uA | 50.9 / 47.3 / 58.9 deg |
+| 5/4 um | 0.800 uA | 0.438 / 0.302 / 0.784 uA | 50.2 / 45.4 / 59.2 deg |
+
+With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 20 mA surge peak 3.405 / 3.585 / 3.275 V, system peak at slow 3.649 V; the system bench was run at slow only), but the slow phase margin of 45.4 degrees sits 0.4 degrees above the locked limit and 10 degrees below the target, so the mend was not kept and the crossing stays listed. The attempts on the span itself are recorded in the Limiter section.
 
 ## Design failures
 
