@@ -45,22 +45,13 @@ def test_rail_model_testbench_catches_planted_bug(tmp_path, bug):
     assert "FAIL" in result.stdout
 
 
-def test_drive_limit_of_a_known_bent_curve():
-    # 1/i = A exp(-(v - 3.1)/20 mV) + 1/5 mA
-    slope, i_max = 0.02, 5e-3
+# 1/i = A exp(-(v - 3.1)/slope) + 1/i_max; the gentle curve's first trial slope is far too steep for expm1
+@pytest.mark.parametrize("slope, i_max", [(0.02, 5e-3), (0.05, 2.5e-3)], ids=["sharp", "gentle"])
+def test_drive_limit_of_a_known_bent_curve(slope, i_max):
     a = 1 / 1e-3 - 1 / i_max
     v_10ua = 3.1 - slope * math.log((1 / 10e-6 - 1 / i_max) / a)
     r_1ma = slope / (1e-3 ** 2 * a)
-    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(5e-3, rel=1e-3)
-
-
-def test_drive_limit_of_a_gentle_bent_curve():
-    # 1/i = A exp(-(v - 3.1)/50 mV) + 1/2.5 mA, whose first trial slope is far too steep for expm1
-    slope, i_max = 0.05, 2.5e-3
-    a = 1 / 1e-3 - 1 / i_max
-    v_10ua = 3.1 - slope * math.log((1 / 10e-6 - 1 / i_max) / a)
-    r_1ma = slope / (1e-3 ** 2 * a)
-    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(2.5e-3, rel=1e-3)
+    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(i_max, rel=1e-3)
 
 
 def test_drive_limit_of_a_steepening_curve_is_infinite():

@@ -1,6 +1,6 @@
 # OUTLIM
 
-OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter keeps the rail below 3.6 V while it shunts a 10 mA surge to ground, and draws no more than 1 uA at 2.6 V. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V. Every device is an sg13_hv device, because the rail reaches 3.8 V in a surge.
+OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter shunts a surge into the rail to ground and draws no more than 1 uA at 2.6 V. In a 10 mA surge from a 2.5 V rail the rail settles at 3.16 V to 3.32 V over the three corners with no overshoot, and twice that surge peaks at 3.35 V at most. With the coil running in a weak field the tank current rides on top of the surge, so the rail averages 3.16 V to 3.32 V and peaks at 3.39 V to 3.53 V at the top of each coil cycle. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V. Every device is an sg13_hv device, because the rail can approach 3.8 V in a surge.
 
 ```
         LA ──┐                                   ┌── VLOAD (to load)
@@ -16,27 +16,29 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml` on the five extracted leaf blocks, and the model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit df1042b (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the five leaves: a bench that instantiates the top cell (surge, surge20, startup, thresholds, quiescent, system) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit c57709a (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted | at most 3.6 V | 3.333 V | 3.423 V | 3.309 V |
-| Rail peak during that surge, unjudged (system) | extracted | | 3.660 V | 3.744 V | 3.633 V |
-| Surge peak from a 2.5 V rail (surge) | extracted | at most 3.8 V | 3.221 V | 3.329 V | 3.191 V |
-| Surge settled rail (surge) | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
-| Surge settled rail, top cell extracted whole (surge, `signoff/outlim_top.toml`) | extracted | at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted | at most 1 uA | 0.191 uA | 0.135 uA | 0.351 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted | at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
-| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted | at most 20 us | 6.96 us | 8.63 us | 5.41 us |
-| Rail with the 100 uA load on (startup) | extracted | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| Power-good rise threshold, 100 samples (thresholds) | extracted | 1.2 V to 1.4 V | 1.336 V to 1.363 V | 1.340 V to 1.367 V | 1.333 V to 1.360 V |
-| Power-good fall threshold, 100 samples (thresholds) | extracted | 1.0 V to 1.2 V | 1.040 V to 1.067 V | 1.034 V to 1.061 V | 1.045 V to 1.071 V |
-| Quiescent current at 2.5 V, power-good high (quiescent) | extracted | at most 500 nA at tt, 1000 nA at fast (stretch) | 413.2 nA | not a row | 558.6 nA |
-| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted | at least 45 deg | 67.3 deg | 60.2 deg | 83.7 deg |
-| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 29.0 mV | 23.1 mV | 45.1 mV |
-| Model's own settled rail at 10 mA, unlocked row (model) | model | at most 3.6 V | 3.192 V | 3.306 V | 3.146 V |
+| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted top cell | at most 3.6 V | 3.202 V | 3.318 V | 3.158 V |
+| Rail peak during that surge (system, own row) | extracted top cell | at most 3.8 V | 3.463 V | 3.526 V | 3.390 V |
+| Surge peak from a 2.5 V rail, 10 mA (surge) | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
+| Surge settled rail, 10 mA (surge) | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| Surge peak from a 2.5 V rail, 20 mA (surge20, own row) | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
+| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 6.98 us | 8.66 us | 5.43 us |
+| Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
+| Power-good rise threshold, 100 samples (thresholds) | extracted top cell | 1.2 V to 1.4 V | 1.333 V to 1.363 V | 1.337 V to 1.367 V | 1.330 V to 1.360 V |
+| Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.039 V to 1.064 V | 1.033 V to 1.059 V | 1.044 V to 1.069 V |
+| Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 413.2 nA | not a row | 558.6 nA |
+| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.2 deg |
+| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 7.8 mV | 6.9 mV | 10.1 mV |
+| Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.197 V | 3.311 V | 3.151 V |
 
-The model reads low at every corner, because the limiter's curve steepens above about 3 mA and the model's exponential, fitted at 10 uA and 1 mA only, does not. At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (1.56 uA), the surge row at ss, 0 C with bcs passives (3.685 V settled), and the idle and step rows at ff, 70 C with wcs passives. These crossing runs were made with only the limiter extracted. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span and on the model, and the analysis of the crossings that stay out of reach.
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
+
+At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.15 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings`, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
 ## Ports
 
@@ -53,22 +55,22 @@ The model reads low at every corner, because the limiter's curve steepens above 
 
 ## Ratings
 
-The shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see 3.6 V to 3.8 V for up to 2 us during a 10 mA surge. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. A negative-surge path is not part of this version.
+The shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V (3.71 V at the worst crossing) for up to 2 us during a surge. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. A negative-surge path is not part of this version.
 
 The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes from (Bourgeat et al., "Local ESD protection structure based on Silicon Controlled Rectifier achieving very low overshoot voltage", section II). The kit has no SCR model, and a latching device would hold the harvested rail down after the surge has passed.
 
 ## Layout
 
-Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), and `layout/outlim.py` places the five leaf layouts in a row and joins their Metal3 pins by Metal4 drops to a Metal5 channel beneath them. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
+Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), and `layout/outlim.py` places the five leaf layouts around the limiter. The VSTORE and VSS pins are Metal5 boxes over the limiter's surge tracks, tied to them by via arrays across their width (about 0.01 Ohm from each pin to the shunt by hand, 0.12 Ohm at most, against 1 Ohm), and TAP, VREF, IBIAS and PGOOD run between VSS tracks, away from PGOODB. The bounding box is 1.55 times the leaves' own area. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
 
 | Block | Script | Size | Extracted wiring | Own row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
 | rectifier | `layout/rectifier.py` | 86.6 um x 75.0 um | 409 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| limiter | `layout/limiter.py` | 154.8 um x 118.5 um | 343 fF | step current, at most 1 uA | 0.526 uA | 0.504 uA | 0.652 uA |
+| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 380 fF | step current, at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
 | pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
 | pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | offset on a 1 mV/us ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
-| outlim | `layout/outlim.py` | 544.4 um x 330.3 um | 2819 fF | surge settled, at most 3.6 V | 3.221 V | 3.329 V | 3.191 V |
+| outlim | `layout/outlim.py` | 334.1 um x 252.0 um | 2344 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -84,7 +86,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone with 8 cores it took 1238 s of wall time (commit df1042b, every configuration SIGNOFF PASS), most of it in the 300 mismatch runs of the thresholds bench (about 10 s each) and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone of commit c57709a with 8 cores it took 1336 s of wall time and 129 CPU minutes (7643 s user and 84 s system), every configuration SIGNOFF PASS. Most of it goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
 
 ## Tree
 
@@ -95,7 +97,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `model/` | The real-number model of the rail (`outlim_rail.sv`), its self-checking testbench and the surge testbench that the model bench runs |
 | `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `fixture.inc` with the storage capacitor, reference and bias of the whole-circuit benches around it, and `model.py`, the model bench |
 | `signoff/` | One sign-off configuration a drawn block, the top cell's, `outlim.toml` with every row of the specification, the copy of the locked limits and the list of open items |
-| `crossings/` | Extra corners for the crossing runs, outside CI |
+| `crossings/` | Extra corners for the crossing runs and the field sweep's bench, outside CI |
 | `tests/` | Measurement and model tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `doc/` | The datasheet, design notes, review table, datasheet plots and `plots.py`, which generates them |
 
@@ -104,13 +106,14 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | Target | What it runs |
 |---|---|
 | `make system` | The whole circuit through the coil at the typical corner (`CORNER=slow` for another) |
-| `make surge`, `make leakage`, ... | One bench at `CORNER` (default tt) |
+| `make surge`, `make surge20`, `make leakage`, ... | One bench at `CORNER` (default tt) |
 | `make gds` | Draws every block and the top cell into `build/gds/`, run before every sign-off |
 | `make model` | The model bench at `CORNER`: the limiter's parameters, the model and the transistor surge |
 | `make fade` | The rail when the field fades from 2.0 V to 1.5 V, at `CORNER` |
 | `make knee` | Limiter current against rail voltage, for the knee |
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | The knee and the shortest benches at the crossings of the corner ranges, outside CI |
+| `make crossings` | The knee and the shortest benches at the crossings of the corner ranges, kept in `build/crossings`, outside CI |
+| `make field` | The unloaded rail against the open-circuit coil peak from 3 V to 8 V at the three corners, and the highest peak that keeps it at or below 3.6 V on average, kept in `build/field`, outside CI |
 | `signoff sim signoff/rectifier.toml rectifier` and likewise for `divider`, `comparator`, `pg_switch` | A drawn block's own bench on its extracted layout |
 | `make sensitivity RUN=NAME` | The knee against process, temperature and resistor corner alone, and over 100 samples at tt, kept in `build/sensitivity/NAME`, outside CI |
 | `make knee-mismatch RUN=NAME` | The knee over 100 samples at slow and fast, kept in `build/knee-mismatch/NAME`, outside CI |

@@ -86,23 +86,26 @@ The span of review row R14 on the locked corners, the rail at 10 mA on the slow 
 
 ### Sign-off figures
 
-From the sign-off run, limiter extracted, except where a row names another run.
+From the sign-off run in the CI run of commit c57709a, limiter extracted alone in the leakage, step and stability benches and the whole top cell extracted in the surge and system benches, except where a row names another run.
 
 | Figure | tt | slow | fast | Limit or target |
 |---|---|---|---|---|
-| Idle current at 2.6 V, worst of 100 samples | 0.191 uA | 0.135 uA | 0.346 uA | limit 1 uA |
-| Idle current at 2.6 V, worst of 300 samples (`signoff sim signoff/outlim.toml leakage --samples 300`) | 0.193 uA | 0.137 uA | 0.352 uA | target 0.5 uA |
-| Current 200 ns after the 1.0 V to 2.6 V step | 0.526 uA | 0.504 uA | 0.652 uA | limit 1 uA |
-| Phase margin at 1 mA, crossover | 67.3 deg, 9.2 MHz | 60.2 deg, 10.0 MHz | 83.7 deg, 7.1 MHz | |
-| Phase margin at 10 mA, crossover | 77.3 deg, 16.1 MHz | 70.1 deg, 18.6 MHz | 90.1 deg, 10.7 MHz | |
-| Phase margin, worst of the two | 67.3 deg | 60.2 deg | 83.7 deg | limit 45 deg, target 60 deg |
-| Surge peak and settled rail (no overshoot) | 3.221 V | 3.329 V | 3.191 V | limits 3.8 V and 3.6 V, target 3.5 V |
-| Shunt gate at the end of the surge | 2.57 V | 2.66 V | 2.53 V | |
-| Quiescent current of the whole IP | 412.9 nA | | 558.6 nA | limit 500 nA at tt, target 400 nA |
-| System bench, settled rail | 3.333 V | 3.424 V | 3.310 V | limit 3.6 V |
-| System bench, rail peak during the surge (unjudged) | 3.661 V | 3.746 V | 3.634 V | |
+| Idle current at 2.6 V, worst of 100 samples | 0.191 uA | 0.135 uA | 0.345 uA | limit 1 uA |
+| Idle current at 2.6 V, worst of 300 samples (`signoff sim signoff/outlim.toml leakage --samples 300`, 32 um shunt) | 0.193 uA | 0.137 uA | 0.352 uA | target 0.5 uA |
+| Current 200 ns after the 1.0 V to 2.6 V step | 0.585 uA | 0.560 uA | 0.710 uA | limit 1 uA |
+| Phase margin at 1 mA, crossover | 62.4 deg, 10.1 MHz | 55.0 deg, 10.8 MHz | 79.4 deg, 8.0 MHz | |
+| Phase margin at 10 mA, crossover | 56.4 deg, 28.7 MHz | 55.1 deg, 27.1 MHz | 62.2 deg, 27.2 MHz | |
+| Phase margin, worst of the two | 56.4 deg | 55.0 deg | 62.2 deg | limit 45 deg, target 60 deg (55 deg for the 20 mA sizing) |
+| Surge peak and settled rail, 10 mA (no overshoot) | 3.204 V | 3.317 V | 3.161 V | limits 3.8 V and 3.6 V, target 3.5 V |
+| Shunt gate at the end of the 10 mA surge | 1.91 V | 1.97 V | 1.89 V | |
+| Surge peak and settled rail, 20 mA (no overshoot) | 3.247 V | 3.350 V | 3.231 V | limit 3.8 V on the peak |
+| Shunt gate at the end of the 20 mA surge | 2.69 V | 2.78 V | 2.66 V | |
+| Quiescent current of the whole IP | 413.2 nA | | 558.6 nA | limit 500 nA at tt, target 400 nA |
+| System bench, settled rail | 3.202 V | 3.318 V | 3.158 V | limit 3.6 V |
+| System bench, rail peak during the surge | 3.463 V | 3.526 V | 3.390 V | limit 3.8 V |
+| System bench, ripple at the end of the surge, peak to peak | 335 mV | 327 mV | 347 mV | |
 
-The quiescent target of 400 nA is missed by 13 nA. The detector's seven units draw 162 nA at 2.5 V on the typical corner (knee bench curve), against 150 nA in the plan's budget, and eight units fail the step row.
+The quiescent target of 400 nA is missed by 13 nA. The detector's seven units draw 162 nA at 2.5 V on the typical corner (knee bench curve), against 150 nA in the plan's budget, and eight units fail the step row. The phase margin at slow misses the plan's 60 degree target and meets the 55 degrees aimed at for the 20 mA sizing with no margin to spare, while the locked 45 degrees holds by 10 degrees.
 
 ### Sensitivity
 
@@ -225,12 +228,12 @@ Every trim code acts. `make trim` on the final limiter at tt gives a surge settl
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rail at 100 uA from a 2.0 V input | 1.554 V | 1.558 V | 1.551 V | CI run of commit 2499591, startup |
-| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | CI run of commit 2499591, startup |
-| Power-good rise from a discharged rail | 6.96 us | 8.63 us | 5.41 us | CI run of commit 2499591, startup |
-| Rail before and 5 us after the 10 mA surge | 1.5540 V, 1.5541 V | 1.5577 V, 1.5579 V | 1.5510 V, 1.5510 V | CI run of commit 2499591, system |
+| Rail at 100 uA from a 2.0 V input | 1.554 V | 1.558 V | 1.551 V | CI run of commit c57709a, startup |
+| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | CI run of commit c57709a, startup |
+| Power-good rise from a discharged rail | 6.98 us | 8.66 us | 5.43 us | CI run of commit c57709a, startup |
+| Rail before and 5 us after the 10 mA surge | 1.5539 V, 1.5539 V | 1.5575 V, 1.5576 V | 1.5509 V, 1.5509 V | CI run of commit c57709a, system |
 
-Every block is extracted in these runs. With only the limiter extracted, power-good rose at 5.96 us, 7.49 us and 4.44 us.
+The whole top cell is extracted in these runs. With the leaves extracted one by one it rose at 6.96 us, 8.63 us and 5.41 us, and with only the limiter extracted at 5.96 us, 7.49 us and 4.44 us.
 
 The bridge is 80 um NMOS and 200 um PMOS switches, wider than the planned 40 um to 80 um. The fast loaded rail clears the 1.55 V budget by 1 mV. A fully cross-coupled bridge cannot give much more, because the clean rail is capped just below pi/4 times 2.0 V (1.571 V) and the rest is lost to harmonic current through the switch resistance. Loaded-rail attempts at the fast corner, from a rectifier-only deck with a 100 uA current load while sizing:
 1. The planned 40 um to 80 um: 1.62 V to 1.84 V, but only by chattering at 6 to 10 crossings per cycle, so counted as failed.
@@ -247,11 +250,11 @@ The specification names a cross-coupled rectifier, and every row is met with it,
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rise threshold, 100 samples | 1.336 V to 1.363 V | 1.340 V to 1.367 V | 1.333 V to 1.360 V | CI run of commit 2499591, thresholds, every block extracted |
-| Fall threshold, 100 samples | 1.040 V to 1.067 V | 1.034 V to 1.061 V | 1.045 V to 1.071 V | CI run of commit 2499591, thresholds, every block extracted |
-| Quiescent current of the whole IP | 413.2 nA | | 558.6 nA | CI run of commit 2499591, quiescent, every block extracted |
+| Rise threshold, 100 samples | 1.333 V to 1.363 V | 1.337 V to 1.367 V | 1.330 V to 1.360 V | CI run of commit c57709a, thresholds, whole top cell extracted |
+| Fall threshold, 100 samples | 1.039 V to 1.064 V | 1.033 V to 1.059 V | 1.044 V to 1.069 V | CI run of commit c57709a, thresholds, whole top cell extracted |
+| Quiescent current of the whole IP | 413.2 nA | | 558.6 nA | CI run of commit c57709a, quiescent, whole top cell extracted |
 
-With only the limiter extracted, the thresholds were 1.308 V to 1.350 V rising and 1.050 V to 1.086 V falling. The drawn comparator's wiring and its OUT2 capacitor slow the decision node, so both thresholds moved by about 15 mV in the direction of the ramp, and each keeps about 33 mV to its limit.
+With the leaves extracted one by one the thresholds were 1.336 V to 1.367 V rising and 1.034 V to 1.071 V falling over the three corners, and with only the limiter extracted they were 1.308 V to 1.350 V rising and 1.050 V to 1.086 V falling. The drawn comparator's wiring and its OUT2 capacitor slow the decision node, so both thresholds moved by about 15 mV in the direction of the ramp, and each keeps about 33 mV to its limit.
 
 The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 12 below it and a 5-unit hysteresis section, so its DC thresholds are 1.300 V rising and 1.094 V falling. On the 5 mV/us ramp the thresholds of the first cut sat about 28 mV above 1.3 V and 30 mV below 1.1 V: about 10 mV to 13 mV from the tap lagging the rail (about 2.6 us) and 15 mV to 18 mV from comparator delay. Attempts to centre them, all rows being met:
 1. A MIM capacitor from VSTORE to TAP (9, 12 and 15 um square): best 1.319 V and 1.072 V at tt, but the tap then ran ahead of the rail on fast ramps (56 mV at 5 V/us) and PGOOD rose early. Dropped.
@@ -262,14 +265,16 @@ From the power-good decks run while sizing (power-good path with stand-ins for t
 
 ## Layout of the other blocks and the top cell
 
-Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit df1042b:
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit c57709a:
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
+| limiter | 180.0 um x 118.5 um | 380.5 fF | step current, at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
 | rectifier | 86.6 um x 75.0 um | 409.2 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
 | pg_divider | 75.9 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
 | pg_comparator | 169.2 um x 33.6 um | 227.7 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
 | pg_switch | 29.9 um x 22.0 um | 46.0 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
+| outlim | 334.1 um x 252.0 um | 2343.9 fF | 10 mA surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 
 The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. The fingers are 20 um (NMOS, four a device) and 25 um (PMOS, eight a device), because the first draw in 5 um fingers extracted to 112 devices and made CI too slow. The first draw gave 1.5528 V, 1.5557 V and 1.5501 V on the row, so the wider fingers cost nothing there. Its LA, LB, VSTORE and VSS tracks are 10 um wide, but the drop above each strip is limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS). At the 20 mA peak of a latch flip an NMOS drain strip carries about 10 mA, well above the 1 mA per um guide, which is a DC figure at 125 C. The rectifier's unloaded rail, from its own bench with the load switched off, was 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast on the first draw.
 
@@ -310,22 +315,22 @@ Drawing the rectifier made every whole-circuit bench slower, because Magic extra
 
 ## Model
 
-The rail model (`model/outlim_rail.sv`) takes five parameters of the extracted limiter from the model bench at each corner: the rail at 10 uA and at 1 mA, the curve's slope at 1 mA, and the loop's crossover and phase margin at 1 mA, which set the lag. The storage capacitor already gives the model's loop 90 degrees at the crossover, so the lag supplies only the rest of the limiter's phase there, tan(90 deg - PM) / (2 pi f_c). The settled rail at 10 mA is a prediction. Figures of the model bench on the extracted limiter (`signoff sim signoff/outlim.toml model`, run by `make plots`):
+The rail model (`model/outlim_rail.sv`) takes five parameters of the extracted limiter from the model bench at each corner: the rail at 10 uA and at 1 mA, the curve's slope at 1 mA, and the loop's crossover and phase margin at 1 mA, which set the lag. The storage capacitor already gives the model's loop 90 degrees at the crossover, so the lag supplies only the rest of the limiter's phase there, tan(90 deg - PM) / (2 pi f_c). The settled rail at 10 mA is a prediction. Figures of the model bench on the extracted limiter with the 60 um shunt, from the CI run of commit c57709a:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Rail at 10 uA | 3.0718 V | 3.2190 V | 2.9461 V |
-| Rail at 1 mA | 3.1519 V | 3.2770 V | 3.0794 V |
-| Slope at 1 mA | 14.70 Ohm | 10.54 Ohm | 24.97 Ohm |
-| Slope of the exponential through both points, at 1 mA | 17.4 Ohm | 12.6 Ohm | 28.9 Ohm |
-| Crossover and phase margin at 1 mA | 9.22 MHz, 67.3 deg | 10.01 MHz, 60.2 deg | 7.14 MHz, 83.7 deg |
-| Lag | 7.22 ns | 9.09 ns | 2.47 ns |
-| Model's peak, transistors' peak | 3.2093 V, 3.2209 V | 3.3241 V, 3.3290 V | 3.1499 V, 3.1911 V |
-| Model's settled rail | 3.1920 V | 3.3060 V | 3.1461 V |
-| Transistors' settled rail | 3.2209 V | 3.3290 V | 3.1911 V |
-| Error | 29.0 mV | 23.1 mV | 45.1 mV |
+| Rail at 10 uA | 3.0716 V | 3.2188 V | 2.9457 V |
+| Rail at 1 mA | 3.1551 V | 3.2800 V | 3.0825 V |
+| Slope at 1 mA | 13.03 Ohm | 9.25 Ohm | 22.42 Ohm |
+| Slope of the exponential through both points, at 1 mA | 18.1 Ohm | 13.3 Ohm | 29.7 Ohm |
+| Crossover and phase margin at 1 mA | 10.07 MHz, 62.4 deg | 10.82 MHz, 55.0 deg | 7.97 MHz, 79.4 deg |
+| Lag | 8.27 ns | 10.28 ns | 3.75 ns |
+| Model's peak, transistors' peak | 3.2162 V, 3.2046 V | 3.3305 V, 3.3174 V | 3.1591 V, 3.1610 V |
+| Model's settled rail | 3.1968 V | 3.3105 V | 3.1509 V |
+| Transistors' settled rail | 3.2046 V | 3.3174 V | 3.1610 V |
+| Error | 7.8 mV | 6.9 mV | 10.1 mV |
 
-The limiter's curve is steeper at 1 mA than the exponential through its two points at every corner, so the model's curve has no bend and is the plain exponential. The model reads low at every corner, because the limiter's curve steepens in rail voltage above about 3 mA as its gate drive nears its limit (at tt, dV/dI is 6.3 Ohm at 7 mA, 10.7 Ohm at 10 mA and 43 Ohm at 12 mA). The fast corner keeps 5 mV of margin to the 50 mV row. No parameter above 1 mA is taken, so the model cannot see that steepening, and the agreement row would fail first on a limiter with less drive to spare.
+The limiter's curve is steeper at 1 mA than the exponential through its two points at every corner, so the model's curve has no bend and is the plain exponential. With the 32 um shunt the model read 29.0 mV, 23.1 mV and 45.1 mV low, because that limiter's curve steepened in rail voltage above about 3 mA as its gate drive neared its limit (at tt, dV/dI was 6.3 Ohm at 7 mA, 10.7 Ohm at 10 mA and 43 Ohm at 12 mA). The 60 um shunt keeps its gate 0.56 V below the rail even at 20 mA, so the curve stays close to the exponential up to 10 mA, and the error fell to 10 mV or less. No parameter above 1 mA is taken, so the model still cannot see a limiter that runs out of drive, and the agreement row would fail first there.
 
 Attempts on the model's form, on the knee-bench curves of the extracted limiter:
 1. Exponential through the rail at 10 uA and 1 mA: 29.0, 23.1 and 45.1 mV. The narrow-shunt fault was not caught, because the faulty limiter's rail at 1 mA moved only 42 mV and the model settled at 3.25 V, while the transistors rose to 9.2 V.
@@ -415,3 +420,4 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | limiter | A 20 mA surge took the rail to 4.28 V at tt, and 20 mA needed 4.46 V at slow | MP4 left saturation above 13 mA at slow, so the 32 um shunt's gate stopped 0.32 V below the rail | Shunt 60 um, MP3 and MP4 scaled together to 3/24 um at the same ratio, R2 4.2 kOhm |
 | top cell layout | Every bench of the whole top cell stopped with "no such vector xdut.gate" once the limiter was widened | The row-of-blocks script took the limiter's rail drops at fixed x columns, which fell outside the wider surge tracks and shorted GATE to other nets | The floorplan computes every position from the leaves' frames and pins, and stops when a pin is off its edge |
 | model bench | The bench stopped with OverflowError at fast on the narrow-shunt fault of the 60 um shunt, instead of failing its row | The search for the bend's slope tried a slope so small that expm1 overflowed | A trial slope that would overflow counts as far too steep, with a test on a gently bent curve |
+| top cell layout | In the CI run of commit 2b3d345 the build of the detector_stack_short fault stopped with "rectifier: VSTORE pin is not level with the limiter's surge track", so the fault was not caught | The patched limiter has no MID net, so its channel has one track fewer and its VSTORE surge track is 1 um lower, while the top cell required the rectifier's whole VSTORE pin to face that track | Each rail bridge covers only the part of the rectifier's pin that faces its surge track, and at least 8 um of it must; the drawn top cell is unchanged |
