@@ -36,7 +36,7 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 7.8 mV | 6.9 mV | 10.1 mV |
 | Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.197 V | 3.311 V | 3.151 V |
 
-The rows marked "own row" are the project's, unlocked, and are judged like the others. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
 
 At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.15 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings`, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 

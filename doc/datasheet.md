@@ -99,7 +99,7 @@ Every other bench passes at all six crossings, and the 20 mA surge peaks at 3.70
 
 ![Limiter current against rail](limiter-iv.png)
 
-The limiter draws under 1 uA up to about 2.85 V at every locked corner, reaches 10 mA between 3.16 V and 3.32 V and 20 mA between 3.23 V and 3.35 V.
+The limiter draws under 1 uA up to about 2.85 V at every locked corner, reaches 10 mA between 3.16 V and 3.32 V and 20 mA between 3.23 V and 3.35 V. Above about 25 mA the shunt saturates, so the curve flattens: a forced rail of 3.6 V draws 27.9 mA, 26.7 mA and 27.5 mA at tt, slow and fast, and 3.8 V draws 30.6 mA, 29.1 mA and 30.3 mA. A surge above about 26 mA is therefore not held at 3.6 V, and one above about 29 mA not within 3.8 V (knee bench of the `make plots` run, extracted limiter).
 
 ![Surge transient](surge.png)
 
