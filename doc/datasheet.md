@@ -78,8 +78,8 @@ Unjudged figures of the same sign-off run (system), of the knee bench on the ext
 | Shunt gate below the rail at 20 mA | knee | 0.558 V | 0.567 V | 0.571 V |
 | Unloaded rail at a 6 V open-circuit coil peak | field | 3.360 V | 3.377 V | 3.416 V |
 | Highest open-circuit coil peak with the unloaded rail at or below 3.6 V on average | field | 6.50 V | 6.63 V | 6.37 V |
-| Unloaded rail at a 2.0 V open-circuit peak | fade | FADE_UNLOADED |
-| Rail droop 5 us after the field falls from 2.0 V to 1.5 V, unloaded | fade | FADE_DROOP |
+| Unloaded rail at a 2.0 V open-circuit peak | fade | 1.565 V | 1.569 V | 1.561 V |
+| Rail droop 5 us after the field falls from 2.0 V to 1.5 V, unloaded | fade | 184 mV | 279 mV | 179 mV |
 
 The surge rows are met with margin at every locked corner, and the shunt holds twice the rated surge with its gate more than 0.5 V below the rail. The quiescent row misses its 400 nA design target (it meets the specification's 500 nA). The span of the limiter over process, temperature and resistor corner is its weak point, covered in the next section.
 
@@ -115,7 +115,7 @@ A 10 mA surge from 2.5 V settles within about 0.5 us with no overshoot. The dash
 
 ## Rectifier behaviour
 
-The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.565 V at a 2.0 V peak at tt, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 194 mV within 5 us at tt, 284 mV at slow and 186 mV at fast (fade bench), towards pi/4 of the new peak. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
+The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.565 V at a 2.0 V peak at tt, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 184 mV within 5 us at tt, 279 mV at slow and 179 mV at fast (fade bench of the `make plots` run, whole top cell extracted), towards pi/4 of the new peak. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
 In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of 327 mV to 347 mV peak to peak, and its peak reaches 3.39 V to 3.53 V (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.37 V at the worst corner (`make field`).
 
