@@ -220,9 +220,9 @@ The knee-current and R_det times C_DET budgets were replaced by the quiescent an
 
 ### Extraction
 
-The extracted DET carries 10.7 fF, 3.7 fF of it to VSS, and the step row is sensitive to it: in the first floorplan of the first-cut limiter DET had 21 fF and the fast step read 1.17 uA. The MID n-well's junction to the substrate (14.1 um2, 21.4 um of perimeter) is not in the extracted netlist. Adding 5 fF, 10 fF and 20 fF from MID to VSS to the extracted step decks gave 0.57, 0.63 and 0.79 uA at tt, 0.55, 0.62 and 0.81 uA at slow, and 0.69, 0.74 and 0.88 uA at fast, so the row holds with that junction.
+The extracted DET carries 10.7 fF, 3.7 fF of it to VSS, and the step row is sensitive to it: in the first floorplan of the first-cut limiter DET had 21 fF and the fast step read 1.17 uA. The MID n-well's junction to the substrate (14.1 um2, 21.4 um of perimeter) is not in the extracted netlist. Adding 5 fF, 10 fF and 20 fF from MID to VSS to the extracted step decks of the limiter with the 32 um shunt gave 0.57, 0.63 and 0.79 uA at tt, 0.55, 0.62 and 0.81 uA at slow, and 0.69, 0.74 and 0.88 uA at fast, so the row holds with that junction.
 
-Every trim code acts. `make trim` on the final limiter at tt gives a surge settled rail of 3.303 V, 3.263 V, 3.221 V and 3.181 V for codes 00, 01, 10 and 11 (about 41 mV a step), and an idle current at 2.6 V of 0.175 uA, 0.180 uA, 0.187 uA and 0.193 uA.
+Every trim code acts. `make trim` on the limiter with the 32 um shunt at tt gave a surge settled rail of 3.303 V, 3.263 V, 3.221 V and 3.181 V for codes 00, 01, 10 and 11 (about 41 mV a step), and an idle current at 2.6 V of 0.175 uA, 0.180 uA, 0.187 uA and 0.193 uA.
 
 ## Rectifier
 
