@@ -1,8 +1,12 @@
 # OUTLIM limiter layout
 
-import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
 
 # Transistors: name, PCell, total w, l, fingers, drain, gate, source (um)
 FIRST_STAGE = [
@@ -66,48 +70,16 @@ SURGE_W = 10.0
 # Spacing (um)
 RES_PITCH = 2.0
 SLOT_GAP = 1.2
-RING_W = 1.0
-RING_MARGIN = 1.2
 GROUP_GAP = 3.0
 TAP_GAP = 0.62
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("limiter")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
-    "ThickGateOx": (44, 0)}.items()}
+drawing = Drawing("limiter")
+box, place, shapes_of = drawing.box, drawing.place, drawing.shapes_of
 drops = {}
 
 
-def um(value):
-    return f"{value:.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYERS[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, layer):
-    found = []
-    iterator = cell.begin_shapes_rec(layout.layer(*layer))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
 def via1(x, y, height=0.0):
-    rows = max(1, int((height + 0.12) / 0.41))
-    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": rows}, x, y)
+    drawing.via_column("Metal1", "Metal2", x, y, height)
 
 
 # Note a Metal2 drop from a terminal at (x, y) to the net's track, spanning left to right
@@ -173,25 +145,14 @@ def centroid(devices):
     return left + middle + left[::-1]
 
 
-# Round a tap length up so that its contacts end 0.2 um short of both ends
-def tap_length(length):
-    return 0.34 * math.ceil((length - 0.22) / 0.34) + 0.22
-
-
-# Draw a guard ring of tap PCells around a box
-# The sides are rounded to whole contact pitches, because contacts of two taps that meet at a corner
-# otherwise come closer than 0.18 um.
+# Draw a guard ring clear of the drops below it, and take its lower corners to the net's track
 def ring(inner, tap, net):
-    x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1 = x0 + 2 * RING_W + tap_length(inner.width() + 2 * RING_MARGIN)
-    y1 = y0 + 2 * RING_W + tap_length(inner.height() + 2 * RING_MARGIN)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y1 - RING_W)
-    via1(x0 + RING_W / 2, y0 + RING_W / 2)
-    drop(net, x0 + RING_W / 2, y0 + RING_W / 2)
-    return pya.DBox(x0, y0, x1, y1)
+    crossings = [(x + left, x + right) for points in drops.values() for x, y, left, right, top_y in points]
+    frame = drawing.ring(inner, tap, crossings)
+    half = (RING_W - 0.2) / 2
+    for x in (frame.left + RING_W / 2, frame.right - RING_W / 2):
+        drop(net, x, frame.bottom + RING_W / 2, -half, half)
+    return frame
 
 
 # Draw a row of transistor slots inside a guard ring
@@ -308,11 +269,9 @@ for net in sorted(drops, key=TRACKS.index):
     for px, py, left, right, top_end in drops[net]:
         box("Metal2", px + left, y, px + right, top_end)
         columns = max(1, int((right - left + 0.02) / 0.41))
-        place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": columns, "vn_rows": 1},
-              px + (left + right) / 2, y)
+        drawing.via("Metal2", "Metal3", px + (left + right) / 2, y, columns)
     if net in PORTS and net not in SURGE:
-        box("Metal3.pin", min(xs) - 0.5, y - width / 2, min(xs) + 0.5, y + width / 2)
-        top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, min(xs), y))
+        drawing.pin("Metal3", net, pya.DBox(min(xs) - 0.5, y - width / 2, min(xs) + 0.5, y + width / 2))
     y -= width / 2 + TRACK_PITCH - 0.3
 
 # Widen the surge tracks under the shunt, VSTORE down to VSS and VSS below it, and pin them there
@@ -322,10 +281,8 @@ for net in SURGE:
     high, low = spans[net]
     assert high - low >= SURGE_W, f"{net} surge track is only {high - low:.1f} um wide"
     box("Metal3", left, low, right, high)
-    box("Metal3.pin", right - 1.0, low, right, high)
-    top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, right - 0.5, (low + high) / 2))
+    drawing.pin("Metal3", net, pya.DBox(right - 1.0, low, right, high))
 
 # Write the GDS
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/limiter.gds")
-print(f"limiter: wrote build/gds/limiter.gds, {top.dbbox().width():.1f} um by {top.dbbox().height():.1f} um")
+extent = drawing.write()
+print(f"limiter: wrote build/gds/limiter.gds, {extent.width():.1f} um by {extent.height():.1f} um")
