@@ -1,7 +1,12 @@
 # OUTLIM top cell layout
 
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing  # noqa: E402
 
 # Leaf spacing, the bridge from the limiter's surge tracks to the rectifier's rail pins, pin stubs (um)
 GAP = 5.0
@@ -38,20 +43,9 @@ VIA_OHM = 9.0
 PORT_H = 1.0
 LEAVES = ["limiter", "rectifier", "pg_divider", "pg_comparator", "pg_switch"]
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("outlim")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-    "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25)}.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(LAYERS[layer]).insert(shape)
-    return shape
+drawing = Drawing("outlim")
+layout, top, box = drawing.layout, drawing.top, drawing.box
+vias, port = drawing.via_fill, drawing.pin
 
 
 def hwire(layer, x0, x1, y, width=TRACK_W):
@@ -62,29 +56,8 @@ def vwire(layer, x, y0, y1, width=TRACK_W):
     return box(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-# Fill a box with a via array between two metals
-# The PCell spaces columns 0.29 um apart once the array is larger than 3 by 3, rows always 0.22 um.
-def vias(bottom, upper, area):
-    columns = max(1, int((area.width() + 0.12) / 0.41))
-    rows = max(1, int((area.height() + 0.12) / 0.41))
-    if columns > 3 and rows > 3:
-        columns = int((area.width() + 0.19) / 0.48)
-    cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": upper,
-                                                       "vn_columns": columns, "vn_rows": rows})
-    size = cell.dbbox()
-    assert (size.width() <= area.width() + 0.01 or columns == 1) and (size.height() <= area.height() + 0.01 or rows == 1), \
-        f"via array {size} does not fit {area}"
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(area.center().x, area.center().y)))
-    return columns * rows
-
-
 def via(bottom, upper, x, y, size=TRACK_W):
     return vias(bottom, upper, pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-
-
-def port(layer, net, area):
-    top.shapes(LAYERS[layer + ".pin"]).insert(area)
-    top.shapes(LAYERS[layer + ".text"]).insert(pya.DText(net, area.center().x, area.center().y))
 
 
 # Copy a leaf's GDS into this layout, so that PCell variants of different leaves never share a name
@@ -98,9 +71,10 @@ def load(name):
 
 # Find a leaf's labelled Metal3 pins
 def pins(cell):
-    labels = [(text.text_string, text.dtext.position()) for text in cell.shapes(LAYERS["Metal3.text"]).each()]
+    texts = cell.shapes(drawing.layers["Metal3.text"]).each()
+    labels = [(text.text_string, text.dtext.position()) for text in texts]
     found = {}
-    for shape in cell.shapes(LAYERS["Metal3.pin"]).each():
+    for shape in cell.shapes(drawing.layers["Metal3.pin"]).each():
         pin = shape.dbbox()
         names = [name for name, point in labels if pin.contains(point)]
         assert len(names) == 1, f"{cell.name}: pin {pin} has labels {names}"
@@ -138,7 +112,7 @@ limiter_pins = pins(cells["limiter"])
 surge = {}
 for net in ["VSTORE", "VSS"]:
     pin = limiter_pins[net]
-    boxes = [shape.dbbox() for shape in cells["limiter"].shapes(LAYERS["Metal3"]).each()
+    boxes = [shape.dbbox() for shape in cells["limiter"].shapes(drawing.layers["Metal3"]).each()
              if shape.dbbox().contains(pin.center())]
     surge[net] = max(boxes, key=lambda b: b.area())
     assert surge[net].height() >= 10.0, f"limiter: {net} surge track is only {surge[net].height():.1f} um wide"
@@ -324,9 +298,7 @@ for name in ["VSS_D", "VSS_TAP", "VSS_VREF", "VSS_IBIAS", "VSS_C"]:
     via("Metal3", "Metal4", track[name], rails["VSS"].center().y)
 
 # Write the GDS and report the floorplan
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/outlim.gds")
-frame = top.dbbox()
+frame = drawing.write()
 ratio = frame.area() / leaf_area
 print(f"outlim: wrote build/gds/outlim.gds, {frame.width():.1f} um by {frame.height():.1f} um")
 print(f"outlim: box {frame.area():.0f} um2, leaves {leaf_area:.0f} um2, ratio {ratio:.2f}")

@@ -1,8 +1,12 @@
 # OUTLIM power-good divider layout
 
-import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, RING_MARGIN, RING_W, cuts_along, um  # noqa: E402
 
 # Resistor array: 31 equal rhigh units between VSS dummies, mirrored about the centre unit
 # U is the upper leg (14), L the lower leg (12) and H the hysteresis section (5).
@@ -34,50 +38,20 @@ STUB_W = 0.4
 STUB_L = 2.0
 
 # Spacing (um)
-RING_W = 1.0
-RING_MARGIN = 1.2
 GROUP_GAP = 3.0
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("pg_divider")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "ThickGateOx": (44, 0)}.items()}
+drawing = Drawing("pg_divider")
+box, place, shapes_of = drawing.box, drawing.place, drawing.shapes_of
 drops = {}
 
 
-def um(value):
-    return f"{value:.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYERS[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, layer):
-    found = []
-    iterator = cell.begin_shapes_rec(layout.layer(*layer))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
 def via1(x, y):
-    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}, x, y)
+    drawing.via("Metal1", "Metal2", x, y)
 
 
 # Note a Metal2 drop from (x, y) down to the net's track
-def drop(net, x, y):
-    drops.setdefault(net, []).append((x, y))
+def drop(net, x, y, width=0.2):
+    drops.setdefault(net, []).append((x, y, width))
 
 
 # Contact the gate from below with a Metal1 bar
@@ -88,27 +62,6 @@ def gate_bar(cell, x, gate):
     box("Metal1", x - 0.65, -0.52, x + poly.right, -0.24)
     via1(x - 0.5, -0.38)
     drop(gate, x - 0.5, -0.38)
-
-
-# Round a tap length up so that its contacts end 0.2 um short of both ends
-def tap_length(length):
-    return 0.34 * math.ceil((length - 0.22) / 0.34) + 0.22
-
-
-# Draw a guard ring of tap PCells around a box
-# The sides are rounded to whole contact pitches, because contacts of two taps that meet at a corner
-# otherwise come closer than 0.18 um.
-def ring(inner, tap, net):
-    x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1 = x0 + 2 * RING_W + tap_length(inner.width() + 2 * RING_MARGIN)
-    y1 = y0 + 2 * RING_W + tap_length(inner.height() + 2 * RING_MARGIN)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y1 - RING_W)
-    via1(x0 + RING_W / 2, y0 + RING_W / 2)
-    drop(net, x0 + RING_W / 2, y0 + RING_W / 2)
-    return pya.DBox(x0, y0, x1, y1)
 
 
 # Draw one NMOS under thick oxide in a ptap ring tied to VSS
@@ -125,7 +78,12 @@ def switch(device, x):
     gate_bar(cell, start, gate)
     inner = pya.DBox(start - 0.65, -0.52, start + cell.dbbox().right, width)
     box("ThickGateOx", inner.left - 0.6, inner.bottom - 0.6, inner.right + 0.6, inner.top + 0.6)
-    return ring(inner, "ptap1", "VSS")
+
+    # Draw the ring clear of the drops below it, tied to VSS at its lower left corner
+    crossings = [(x - wide / 2, x + wide / 2) for points in drops.values() for x, y, wide in points]
+    frame = drawing.ring(inner, "ptap1", crossings)
+    drop("VSS", frame.left + RING_W / 2, frame.bottom + RING_W / 2, RING_W - 0.2)
+    return frame
 
 
 # Order the units of the series chain
@@ -219,9 +177,9 @@ for net in sorted(drops, key=TRACKS.index):
     tracks[net] = y
     xs = [p[0] for p in drops[net]]
     spans[net] = [min(xs) - 0.5, max(xs) + 0.5]
-    for px, py in drops[net]:
-        box("Metal2", px - 0.1, y, px + 0.1, py)
-        place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}, px, y)
+    for px, py, wide in drops[net]:
+        box("Metal2", px - wide / 2, y, px + wide / 2, py)
+        drawing.via("Metal2", "Metal3", px, y, cuts_along(wide))
     y -= TRACK_W / 2 + TRACK_PITCH - TRACK_W
 
 # Bring each port down to the bottom edge on a stub at the right end of its track
@@ -234,16 +192,13 @@ for net in PORTS:
     below = [n for n in tracks if tracks[n] < tracks[net] and spans[n][0] - 0.5 < x < spans[n][1] + 0.5]
     assert not below, f"{net} stub crosses {below}"
     box("Metal3", x - STUB_W / 2, tracks[net], x + STUB_W / 2, bottom)
-    box("Metal3.pin", x - STUB_W / 2, bottom, x + STUB_W / 2, bottom + 1.0)
-    top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, x, bottom + 0.5))
+    drawing.pin("Metal3", net, pya.DBox(x - STUB_W / 2, bottom, x + STUB_W / 2, bottom + 1.0))
 assert sorted(PORTS, key=stubs.get) == PORTS
 for net, (left, right) in spans.items():
     box("Metal3", left, tracks[net] - TRACK_W / 2, right, tracks[net] + TRACK_W / 2)
 
 # Write the GDS
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/pg_divider.gds")
-bounds = top.dbbox()
+bounds = drawing.write()
 for net in PORTS:
     print(f"pg_divider: {net} at x {stubs[net] - STUB_W / 2:.3f} to {stubs[net] + STUB_W / 2:.3f} on the bottom edge")
 print(f"pg_divider: wrote build/gds/pg_divider.gds, {bounds.width():.1f} um by {bounds.height():.1f} um, box {bounds}")

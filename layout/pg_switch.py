@@ -1,8 +1,12 @@
 # OUTLIM power-good switch layout
 
-import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
 
 # Switch: PCell, total w, l, fingers, drain, gate, source, Metal2 drop width (um)
 SWITCH = ("pmosHV", 60.0, 0.4, 12, "VLOAD", "PGOODB", "VSTORE", 0.5)
@@ -15,47 +19,13 @@ TRACK_GAP = 1.0
 STUB_GAP = 2.0
 PIN_H = 1.0
 
-# Spacing (um)
-RING_W = 1.0
-RING_MARGIN = 1.2
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("pg_switch")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
-    "ThickGateOx": (44, 0)}.items()}
+drawing = Drawing("pg_switch")
+box, place, shapes_of = drawing.box, drawing.place, drawing.shapes_of
 drops = {}
 
 
-def um(value):
-    return f"{value:.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYERS[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, layer):
-    found = []
-    iterator = cell.begin_shapes_rec(layout.layer(*layer))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
 def via1(x, y, height=0.0):
-    rows = max(1, int((height + 0.12) / 0.41))
-    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": rows}, x, y)
+    drawing.via_column("Metal1", "Metal2", x, y, height)
 
 
 # Note a Metal2 drop from a terminal at (x, y) to the net's track
@@ -63,25 +33,13 @@ def drop(net, x, y, width=0.2, top_y=None):
     drops.setdefault(net, []).append((x, width, y if top_y is None else top_y))
 
 
-# Round a tap length up so that its contacts end 0.2 um short of both ends
-def tap_length(length):
-    return 0.34 * math.ceil((length - 0.22) / 0.34) + 0.22
-
-
-# Draw a guard ring of tap PCells around a box
-# The sides are rounded to whole contact pitches, because contacts of two taps that meet at a corner
-# otherwise come closer than 0.18 um.
+# Draw a guard ring clear of the drops below it, and take its lower corners to the net's track
 def ring(inner, tap, net):
-    x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1 = x0 + 2 * RING_W + tap_length(inner.width() + 2 * RING_MARGIN)
-    y1 = y0 + 2 * RING_W + tap_length(inner.height() + 2 * RING_MARGIN)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y1 - RING_W)
-    via1(x0 + RING_W / 2, y0 + RING_W / 2)
-    drop(net, x0 + RING_W / 2, y0 + RING_W / 2)
-    return pya.DBox(x0, y0, x1, y1)
+    crossings = [(x - width / 2, x + width / 2) for points in drops.values() for x, width, top_y in points]
+    frame = drawing.ring(inner, tap, crossings)
+    for x in (frame.left + RING_W / 2, frame.right - RING_W / 2):
+        drop(net, x, frame.bottom + RING_W / 2, RING_W - 0.2)
+    return frame
 
 
 # Place the switch right of the port stubs, its strips strapped to Metal2 along their length
@@ -127,18 +85,15 @@ for net in PORTS:
     box("Metal3", left, y - track, right, y)
     for x, width, top_y in drops[net]:
         box("Metal2", x - width / 2, centre, x + width / 2, top_y)
-        place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": rows}, x, centre)
+        drawing.via("Metal2", "Metal3", x, centre, 1, rows)
 
     # Take the track down to the bottom edge and pin it there
     box("Metal3", left, bottom, left + track, y)
-    box("Metal3.pin", left, bottom, left + track, bottom + PIN_H)
-    top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, left + track / 2, bottom + PIN_H / 2))
+    drawing.pin("Metal3", net, pya.DBox(left, bottom, left + track, bottom + PIN_H))
     print(f"pg_switch: {net} pin from x = {left:.2f} to {left + track:.2f} um at the bottom edge")
     left += track + STUB_GAP
     y -= track + TRACK_GAP
 
 # Write the GDS
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/pg_switch.gds")
-extent = top.dbbox()
+extent = drawing.write()
 print(f"pg_switch: wrote build/gds/pg_switch.gds, {extent.width():.1f} um by {extent.height():.1f} um, box {extent}")
