@@ -1,8 +1,12 @@
 # OUTLIM power-good comparator layout
 
-import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, RING_MARGIN, RING_W, cuts_along, um  # noqa: E402
 
 # Transistors: name, PCell, total w, l, fingers, drain, gate, source (um)
 LOADS = [
@@ -56,59 +60,27 @@ DROP_CLEARANCE = 0.8
 
 # Spacing (um)
 SLOT_GAP = 1.2
-RING_W = 1.0
-RING_MARGIN = 1.2
 GROUP_GAP = 3.0
 
 # The PMOS PCells carry their own thick oxide 0.62 um past the channel, so the row's cover must reach further.
 OXIDE_MARGIN = 0.7
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("pg_comparator")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
-    "ThickGateOx": (44, 0)}.items()}
+drawing = Drawing("pg_comparator")
+box, place, shapes_of = drawing.box, drawing.place, drawing.shapes_of
 drops = {}
 
 
-def um(value):
-    return f"{value:.3f}u"
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYERS[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def shapes_of(cell, layer):
-    found = []
-    iterator = cell.begin_shapes_rec(layout.layer(*layer))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return sorted(found, key=lambda b: (b.left, b.bottom))
-
-
 def via1(x, y, height=0.0):
-    rows = max(1, int((height + 0.12) / 0.41))
-    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": rows}, x, y)
+    drawing.via_column("Metal1", "Metal2", x, y, height)
 
 
-def via2(x, y):
-    place("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}, x, y)
+def via2(x, y, columns=1):
+    drawing.via("Metal2", "Metal3", x, y, columns)
 
 
 # Note a Metal2 drop from a terminal at (x, y) to the net's track
-def drop(net, x, y):
-    drops.setdefault(net, []).append((x, y))
+def drop(net, x, y, width=0.2):
+    drops.setdefault(net, []).append((x, y, width))
 
 
 # Draw one transistor slot and hand its strips and gate to the channel
@@ -140,25 +112,12 @@ def centroid(devices):
     return left + middle + left[::-1]
 
 
-# Round a tap length up so that its contacts end 0.2 um short of both ends
-def tap_length(length):
-    return 0.34 * math.ceil((length - 0.22) / 0.34) + 0.22
-
-
-# Draw a guard ring of tap PCells around a box
-# The sides are rounded to whole contact pitches, because contacts of two taps that meet at a corner
-# otherwise come closer than 0.18 um.
+# Draw a guard ring clear of the drops below it, tied to its net at the lower left corner
 def ring(inner, tap, net):
-    x0, y0 = inner.left - RING_MARGIN - RING_W, inner.bottom - RING_MARGIN - RING_W
-    x1 = x0 + 2 * RING_W + tap_length(inner.width() + 2 * RING_MARGIN)
-    y1 = y0 + 2 * RING_W + tap_length(inner.height() + 2 * RING_MARGIN)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x0, y0)
-    place(tap, {"w": um(RING_W), "l": um(y1 - y0)}, x1 - RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y0)
-    place(tap, {"w": um(x1 - x0 - 2 * RING_W), "l": um(RING_W)}, x0 + RING_W, y1 - RING_W)
-    via1(x0 + RING_W / 2, y0 + RING_W / 2)
-    drop(net, x0 + RING_W / 2, y0 + RING_W / 2)
-    return pya.DBox(x0, y0, x1, y1)
+    crossings = [(x - wide / 2, x + wide / 2) for points in drops.values() for x, y, wide in points]
+    frame = drawing.ring(inner, tap, crossings)
+    drop(net, frame.left + RING_W / 2, frame.bottom + RING_W / 2, RING_W - 0.2)
+    return frame
 
 
 # Draw a row of transistor slots under thick oxide inside a guard ring, noting where each slot starts
@@ -218,9 +177,9 @@ for net in sorted(drops, key=TRACKS.index):
     tracks[net] = y
     xs = [point[0] for point in drops[net]] + ([columns[net]] if net in PORTS else [])
     box("Metal3", min(xs) - 0.5, y - width / 2, max(xs) + 0.5, y + width / 2)
-    for px, py in drops[net]:
-        box("Metal2", px - 0.1, y, px + 0.1, py)
-        via2(px, y)
+    for px, py, wide in drops[net]:
+        box("Metal2", px - wide / 2, y, px + wide / 2, py)
+        via2(px, y, cuts_along(wide))
     y -= width / 2 + TRACK_PITCH - 0.3
 
 # Bring each port down on Metal2 across the lower tracks to its stub, and pin the stub
@@ -232,13 +191,10 @@ for net in PORTS:
     via2(x, tracks[net])
     via2(x, stub_top - 0.2)
     box("Metal3", x - STUB_W / 2, bottom, x + STUB_W / 2, stub_top)
-    box("Metal3.pin", x - STUB_W / 2, bottom, x + STUB_W / 2, stub_top)
-    top.shapes(LAYERS["Metal3.text"]).insert(pya.DText(net, x, bottom + STUB_L / 2))
+    drawing.pin("Metal3", net, pya.DBox(x - STUB_W / 2, bottom, x + STUB_W / 2, stub_top))
     print(f"pg_comparator: {net} at x {x - STUB_W / 2:.3f} to {x + STUB_W / 2:.3f}")
 
 # Write the GDS
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/pg_comparator.gds")
-bbox = top.dbbox()
+bbox = drawing.write()
 print(f"pg_comparator: wrote build/gds/pg_comparator.gds, {bbox.width():.1f} um by {bbox.height():.1f} um, "
       f"box ({bbox.left:.3f}, {bbox.bottom:.3f}) to ({bbox.right:.3f}, {bbox.top:.3f})")
