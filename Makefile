@@ -28,7 +28,7 @@ check-env:
 # and deletes them, so two runs that start together can lose each other's files.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-LAYOUTS := rectifier limiter pg_divider pg_comparator pg_switch outlim
+LAYOUTS := rectifier limiter pg_divider pg_comparator pg_switch pin_diodes outlim
 
 gds:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
