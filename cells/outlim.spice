@@ -5,6 +5,9 @@
 * rectifier
 xrect LA LB VSTORE VSS rectifier
 
+* pin diodes
+xpin LA LB VSTORE VSS pin_diodes
+
 * limiter, loop closed at the shunt gate
 xlim VSTORE GATE GATE TRIM1 TRIM0 VSS limiter
 

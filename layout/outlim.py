@@ -1,5 +1,6 @@
 # OUTLIM top cell layout
 
+import math
 import os
 import sys
 
@@ -40,8 +41,14 @@ RAIL_INSET = 0.3
 SHEET_OHM = 0.088
 VIA_OHM = 9.0
 
+# Via arrays of the pin diodes' feeds stay this far inside the tracks and columns they join,
+# and the VSS straps up to the shunt's surge track (um)
+FEED_INSET = 0.5
+STRAP_W = 10.0
+STRAP_GAP = 2.0
+
 PORT_H = 1.0
-LEAVES = ["limiter", "rectifier", "pg_divider", "pg_comparator", "pg_switch"]
+LEAVES = ["limiter", "rectifier", "pg_divider", "pg_comparator", "pg_switch", "pin_diodes"]
 
 drawing = Drawing("outlim")
 layout, top, box = drawing.layout, drawing.top, drawing.box
@@ -89,7 +96,23 @@ def place(name, orientation, x, y):
     trans = pya.DTrans(pya.DVector(x - turned.left, y - turned.bottom)) * orientation
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     frames[name] = cell.dbbox().transformed(trans)
+    turns[name] = trans
     return {net: pin.transformed(trans) for net, pin in pins(cell).items()}
+
+
+# Find the span along a leaf's lower edge of the Metal3 that holds each of its pins
+def lower_ends(name, found):
+    dbu = layout.dbu
+    frame = frames[name]
+    metal = pya.Region(cells[name].begin_shapes_rec(drawing.layers["Metal3"])).merged()
+    metal.transform(pya.DCplxTrans(turns[name]).to_itrans(dbu))
+    edge = pya.Region(pya.DBox(frame.left, frame.bottom, frame.right, frame.bottom + 1.0).to_itype(dbu))
+    ends = {}
+    for net, pin in found.items():
+        piece = metal.interacting(pya.Region(pin.to_itype(dbu))) & edge
+        if not piece.is_empty():
+            ends[net] = piece.bbox().to_dtype(dbu)
+    return ends
 
 
 # Check that a leaf's pins sit on one edge in the order given, from the bottom up
@@ -104,7 +127,7 @@ def on_edge(name, found, side, order):
 
 print("outlim: reading leaves")
 cells = {name: load(name) for name in LEAVES}
-frames = {}
+frames, turns = {}, {}
 leaf_area = sum(cells[name].dbbox().area() for name in LEAVES)
 
 # Find the limiter's surge tracks, the Metal3 boxes under its VSTORE and VSS pins
@@ -117,14 +140,18 @@ for net in ["VSTORE", "VSS"]:
     surge[net] = max(boxes, key=lambda b: b.area())
     assert surge[net].height() >= 10.0, f"limiter: {net} surge track is only {surge[net].height():.1f} um wide"
 
-# Place the rectifier turned so that its pins face the shunt, its VSS pin level with the limiter's
+# Place the pin diodes along the bottom edge, mirrored so that their tracks face the row above
 print("outlim: placing leaves")
+diodes = place("pin_diodes", pya.DTrans.M0, 0.0, 0.0)
+base = frames["pin_diodes"].top + GAP
+
+# Place the rectifier turned so that its pins face the shunt, its VSS pin level with the limiter's
 rect_turn = pya.DTrans.R270
 rect_frame = cells["rectifier"].dbbox().transformed(rect_turn)
 rect_vss = pins(cells["rectifier"])["VSS"].transformed(rect_turn)
 lim_frame = cells["limiter"].dbbox()
 lift = (rect_vss.bottom - rect_frame.bottom) - (surge["VSS"].bottom - lim_frame.bottom)
-lim_y = max(0.0, lift)
+lim_y = base + max(0.0, lift)
 lim = place("limiter", pya.DTrans.R0, 0.0, lim_y)
 for net in surge:
     surge[net] = surge[net].moved(pya.DVector(-lim_frame.left, lim_y - lim_frame.bottom))
@@ -221,6 +248,33 @@ for net, (start, end) in COIL.items():
     box("Metal5", pin.left, pin.bottom, right, pin.top)
     box("Metal5", left, 0.0, right, pin.top)
     port("Metal5", net, pya.DBox(left, 0.0, right, PORT_H))
+
+# Feed the pin diodes: LA and LB from the coil straps that cross their tracks, VSTORE from the bottom of the
+# rectifier's VSTORE column on Metal4, VSS on Metal3 from the rectifier's VSS column and the shunt's surge track
+ends = lower_ends("rectifier", rect)
+inset = FEED_INSET
+for net, (start, end) in COIL.items():
+    lane = diodes[net]
+    area = pya.DBox(rect[net].left + start + inset, lane.bottom + inset, rect[net].left + end - inset, lane.top - inset)
+    cuts = vias("Metal3", "Metal5", area)
+    print(f"outlim: {net} strap onto the pin diodes' track, {cuts} cuts a via layer")
+column, lane = ends["VSTORE"], diodes["VSTORE"]
+feed = box("Metal4", column.left + inset, lane.bottom + inset, column.right - inset, column.bottom + 2 * lane.height())
+vias("Metal3", "Metal4", pya.DBox(feed.left, feed.bottom, feed.right, lane.top - inset))
+cuts = vias("Metal3", "Metal4", pya.DBox(feed.left, column.bottom + inset, feed.right, feed.top))
+print(f"outlim: VSTORE feed to the pin diodes, {feed.width():.1f} um of Metal4, {cuts} cuts onto the rectifier")
+column, lane, band = ends["VSS"], diodes["VSS"], surge["VSS"]
+assert band.right < column.left, "rectifier: VSS column is not right of the limiter's surge track"
+box("Metal3", band.left + inset, lane.bottom, column.right, column.bottom + inset)
+
+# Rise to the surge track in 10 um straps, because Metal3 wider than 30 um needs slits
+span = band.width() - 2 * inset
+count = max(1, math.floor((span + STRAP_GAP) / (STRAP_W + STRAP_GAP)))
+pitch = (span - STRAP_W) / max(1, count - 1)
+for index in range(count):
+    left = band.left + inset + index * pitch
+    box("Metal3", left, lane.bottom, left + STRAP_W, band.bottom + inset)
+print(f"outlim: VSS to the pin diodes in {count} Metal3 straps {STRAP_W:.0f} um wide")
 
 # Take the switch's VSTORE down to its rail, VLOAD to the bottom edge, PGOODB over to the channel
 for net, offset in FEEDS.items():

@@ -14,7 +14,8 @@ N_DIODE = (20.0, 20.0)
 P_DIODE = (30.0, 30.0)
 
 # Groups from left to right: a clamp NMOS with its dantenna on the pin, or a pin's dpantenna
-GROUPS = [("clamp", "VSTORE"), ("well", "LB"), ("clamp", "LB"), ("well", "LA"), ("clamp", "LA")]
+# The row is mirrored about the VSTORE clamp, so that LA and LB carry the same wiring.
+GROUPS = [("well", "LB"), ("clamp", "LB"), ("clamp", "VSTORE"), ("clamp", "LA"), ("well", "LA")]
 
 # Clamp fingers drawn one by one, so that two neighbouring strips of one net share a 1.4 um drop
 # Each drop carries two fingers, 2 mA of a 10 mA surge, against 2 mA per um of Metal2.
