@@ -6,14 +6,21 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
+from draw import Drawing, RING_MARGIN, RING_W, tap_length, um  # noqa: E402
 
-# Cross-coupled rows: PCell, finger w, l, fingers a device, source, tap, Metal2 drop width (um)
+# Cross-coupled rows: PCell, finger w, l, fingers a device, source, Metal2 drop width (um)
 # Each row is one PCell with twice the fingers, so that both devices of the pair share its sources.
 ROWS = [
-    ("nmosHV", 20.0, 0.45, 4, "VSS", "ptap1", 0.56),
-    ("pmosHV", 25.0, 0.4, 8, "VSTORE", "ntap1", 0.5),
+    ("nmosHV", 20.0, 0.45, 4, "VSS", 0.56),
+    ("pmosHV", 25.0, 0.4, 8, "VSTORE", 0.5),
 ]
+
+# Guard rings of each row against latch-up, inner first: a ring of the row's own tap on its source, then
+# the opposite tap on the other rail; the PMOS well ends at its inner ring
+GUARDS = {
+    "nmosHV": [("ptap1", "VSS"), ("ntap1", "VSTORE")],
+    "pmosHV": [("ntap1", "VSTORE"), ("ptap1", "VSS")],
+}
 
 # Pair devices: drain, gate
 PAIR = {"A": ("LA", "LB"), "B": ("LB", "LA")}
@@ -40,6 +47,7 @@ PAIR_TRACKS = ["LA", "LB"]
 
 # Spacing (um)
 GROUP_GAP = 3.0
+COLLECTOR_GAP = 1.0
 
 drawing = Drawing("rectifier")
 box, place, shapes_of = drawing.box, drawing.place, drawing.shapes_of
@@ -57,7 +65,7 @@ def drop(net, x, y, width=0.2, top_y=None):
 
 # Draw one cross-coupled row: sources and drains alternate, the drains in common-centroid order
 def pair_row(row, x):
-    pcell, finger_w, length, fingers, source, tap, drop_w = row
+    pcell, finger_w, length, fingers, source, drop_w = row
     assert fingers % 4 == 0, f"{pcell}: {fingers} fingers a device, the drain order needs a multiple of 4"
     half = "AB" * (fingers // 4)
     order = half + half[::-1]
@@ -96,7 +104,11 @@ def pair_row(row, x):
 
     inner = pya.DBox(first - 1.5, BARS["outer"][2] - 0.1, last + 1.5, finger_w)
     box("ThickGateOx", inner.left - 0.6, inner.bottom - 0.6, inner.right + 0.6, inner.top + 0.6)
-    return ring(inner, tap, source)
+    for index, (tap, net) in enumerate(GUARDS[pcell]):
+        inner = ring(inner, tap, net)
+        if index == 0 and tap == "ntap1":
+            box("NWell", inner.left, inner.bottom, inner.right, inner.top)
+    return inner
 
 
 # Draw a guard ring clear of the drops below it, and take its lower corners to the net's track
@@ -113,7 +125,6 @@ print("rectifier: drawing")
 stair = len(PORTS) * (TRACK_W + STUB_GAP) - STUB_GAP
 nmos = pair_row(ROWS[0], stair + GROUP_GAP)
 pmos = pair_row(ROWS[1], nmos.right + GROUP_GAP)
-box("NWell", pmos.left, pmos.bottom, pmos.right, pmos.top)
 
 # Draw the channel with Metal2 drops and several vias onto each track
 print(f"rectifier: routing {len(drops)} nets")
@@ -137,6 +148,16 @@ for index, net in enumerate(PORTS):
     box("Metal3", left, bottom, left + TRACK_W, y)
     drawing.pin("Metal3", net, pya.DBox(left, bottom, left + TRACK_W, bottom + PIN_H))
     print(f"rectifier: {net} pin from x = {left:.2f} to {left + TRACK_W:.2f} um at the bottom edge")
+
+# Collect what the rows inject towards the limiter in an n-well strip on VSTORE across the stubs,
+# tied up to the VSTORE stub
+strip_y = bottom + PIN_H + COLLECTOR_GAP
+collector = place("ntap1", {"w": um(tap_length(right)), "l": um(RING_W)}, 0.0, strip_y)
+metal = collector.dbbox(drawing.layers["Metal1"])
+stub = PORTS.index("VSTORE") * (TRACK_W + STUB_GAP)
+cuts = drawing.via_fill("Metal1", "Metal3", pya.DBox(stub + 0.5, strip_y + metal.bottom,
+                                                     stub + TRACK_W - 0.5, strip_y + metal.top))
+print(f"rectifier: n-well collector {tap_length(right):.1f} um long, {cuts} cuts onto the VSTORE stub")
 
 # Write the GDS
 extent = drawing.write()
