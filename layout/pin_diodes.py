@@ -19,8 +19,10 @@ GROUPS = [("well", "LB"), ("clamp", "LB"), ("clamp", "VSTORE"), ("clamp", "LA"),
 
 # Clamp fingers drawn one by one, so that two neighbouring strips of one net share a 1.4 um drop
 # Each drop carries two fingers, 2 mA of a 10 mA surge, against 2 mA per um of Metal2.
+# The drops at the ends of the row serve one finger, 1 mA, and reach further out.
 FINGER_PITCH = 2.0
 STRIP_PAD = 0.1
+END_PAD = 0.4
 
 # Diode contacts onto Metal2: a band of vias along the lower edge and a drop this wide (um)
 BAND_H = 2.0
@@ -107,8 +109,10 @@ def clamp(pin, x):
             runs[-1][2] = centre
         else:
             runs.append([net, centre, centre])
-    for net, first, last in runs:
-        drop(net, first - 0.1 - STRIP_PAD, last + 0.1 + STRIP_PAD, finger_w)
+    for index, (net, first, last) in enumerate(runs):
+        low = first - 0.1 - (END_PAD if index == 0 else STRIP_PAD)
+        high = last + 0.1 + (END_PAD if index == len(runs) - 1 else STRIP_PAD)
+        drop(net, low, high, finger_w)
         if net == "VSS":
             drawing.via("Metal1", "Metal2", (first + last) / 2, -0.38)
     box("ThickGateOx", start - 1.25, -1.12, right + 0.6, finger_w + 0.6)

@@ -8,12 +8,21 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, RING_MARGIN, RING_W, tap_length, um  # noqa: E402
 
-# Cross-coupled rows: PCell, finger w, l, fingers a device, source, Metal2 drop width (um)
-# Each row is one PCell with twice the fingers, so that both devices of the pair share its sources.
+# Cross-coupled rows: PCell, finger w, l, fingers a device, source, finger pitch (um)
+# Each finger is its own PCell, and neighbouring fingers face each other with strips of one net that share
+# a drop: the drains of two fingers of one device, or the sources of an A and a B finger. At 10 mA into the
+# rail a device carries 5 mA on average, so a shared NMOS drop carries 2.5 mA and a PMOS drop 1.25 mA,
+# and the pitch leaves room for 1.63 um and 1.08 um of Metal2 at 2 mA per um.
 ROWS = [
-    ("nmosHV", 20.0, 0.45, 4, "VSS", 0.56),
-    ("pmosHV", 25.0, 0.4, 8, "VSTORE", 0.5),
+    ("nmosHV", 20.0, 0.45, 4, "VSS", 1.9),
+    ("pmosHV", 25.0, 0.4, 8, "VSTORE", 1.3),
 ]
+
+# Metal2 of a drop past the outer edges of its strips, further out at the ends of a row where a drop
+# serves one finger, and the least space between two drops (um)
+STRIP_PAD = 0.2
+END_PAD = 0.4
+DROP_SPACE = 0.21
 
 # Guard rings of each row against latch-up, inner first: a ring of the row's own tap on its source, then
 # the opposite tap on the other rail; the PMOS well ends at its inner ring
@@ -30,7 +39,7 @@ BARS = {
     "inner": (-0.53, -0.46, -0.52, -0.24),
     "outer": (-1.25, -1.18, -1.24, -0.96),
 }
-BAR_VIA = {"inner": 0.7, "outer": 1.2}
+BAR_VIA = {"inner": 0.9, "outer": 1.4}
 
 # Channel, one Metal3 track a port from the top down, each ending in a stub at the bottom edge
 # The stubs step to the right from track to track, so that every port reaches the bottom edge on Metal3.
@@ -63,38 +72,58 @@ def drop(net, x, y, width=0.2, top_y=None):
     drops.setdefault(net, []).append((x, width, y if top_y is None else top_y))
 
 
-# Draw one cross-coupled row: sources and drains alternate, the drains in common-centroid order
+# Draw one cross-coupled row finger by finger, the drains in common-centroid order
 def pair_row(row, x):
-    pcell, finger_w, length, fingers, source, drop_w = row
+    pcell, finger_w, length, fingers, source, pitch = row
     assert fingers % 4 == 0, f"{pcell}: {fingers} fingers a device, the drain order needs a multiple of 4"
     half = "AB" * (fingers // 4)
-    order = half + half[::-1]
+    devices = [device for device in half + half[::-1] for _ in range(2)]
     start = x + RING_W + RING_MARGIN + 1.5
-    cell = place(pcell, {"w": um(finger_w * 2 * fingers), "l": um(length), "ng": str(2 * fingers)}, start, 0)
 
-    # Strap every strip to Metal2 along its length
-    strips = [b for b in shapes_of(cell, (8, 0)) if b.bottom >= 0]
-    assert len(strips) == 2 * fingers + 1
-    for index, strip in enumerate(strips):
-        centre = start + strip.center().x
-        net = source if index % 2 == 0 else PAIR[order[index // 2]][0]
-        via1(centre, finger_w / 2, finger_w)
-        drop(net, centre, finger_w / 2, drop_w, finger_w)
+    # Place the fingers and strap every strip to Metal2 along its length
+    strips, polys = [], []
+    for finger, device in enumerate(devices):
+        left = start + finger * pitch
+        cell = place(pcell, {"w": um(finger_w), "l": um(length), "ng": "1"}, left, 0)
+        drain = PAIR[device][0]
+        nets = (source, drain) if finger % 2 == 0 else (drain, source)
+        for net, strip in zip(nets, [b for b in shapes_of(cell, "Metal1") if b.bottom >= 0]):
+            via1(left + strip.center().x, finger_w / 2, finger_w)
+            strips.append((net, left + strip.left, left + strip.right))
+        polys += [(device, poly.moved(pya.DVector(left, 0))) for poly in shapes_of(cell, "GatPoly")]
+
+    # Drop each run of neighbouring strips of one net on one Metal2 drop
+    runs = []
+    for net, low, high in strips:
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = high
+        else:
+            runs.append([net, low, high])
+    spans = []
+    for index, (net, low, high) in enumerate(runs):
+        low -= END_PAD if index == 0 else STRIP_PAD
+        high += END_PAD if index == len(runs) - 1 else STRIP_PAD
+        drop(net, (low + high) / 2, finger_w / 2, high - low, finger_w)
+        spans.append((low, high))
+    gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
+    widths = [high - low for low, high in spans]
+    assert min(gaps) >= DROP_SPACE, f"{pcell}: drops only {min(gaps):.3f} um apart"
+    print(f"rectifier: {pcell} row of {len(devices)} fingers, shared drops {min(widths[1:-1]):.2f} um wide, "
+          f"end drops {min(widths[0], widths[-1]):.2f} um")
 
     # Contact each gate on the bar of its net, inner and outer swapped between the halves
     contacts = {}
-    for finger, poly in enumerate(shapes_of(cell, (5, 0))):
-        device = order[finger // 2]
+    for finger, (device, poly) in enumerate(polys):
         side = "left" if finger < fingers else "right"
         level = "inner" if (device == "A") == (side == "left") else "outer"
         poly_end, contact_y = BARS[level][:2]
-        centre = start + poly.center().x
-        box("GatPoly", start + poly.left, poly.bottom, start + poly.right, poly_end)
+        centre = poly.center().x
+        box("GatPoly", poly.left, poly.bottom, poly.right, poly_end)
         box("Cont", centre - 0.08, contact_y, centre + 0.08, contact_y + 0.16)
         contacts.setdefault((side, level, PAIR[device][1]), []).append(centre)
 
     # Join each bar and take it to its track at the outer end of the row
-    first, last = start + strips[0].center().x, start + strips[-1].center().x
+    first, last = (strips[0][1] + strips[0][2]) / 2, (strips[-1][1] + strips[-1][2]) / 2
     for (side, level, net), xs in contacts.items():
         bottom, top_y = BARS[level][2:]
         via_x = first - BAR_VIA[level] if side == "left" else last + BAR_VIA[level]
@@ -102,7 +131,7 @@ def pair_row(row, x):
         via1(via_x, (bottom + top_y) / 2)
         drop(net, via_x, (bottom + top_y) / 2)
 
-    inner = pya.DBox(first - 1.5, BARS["outer"][2] - 0.1, last + 1.5, finger_w)
+    inner = pya.DBox(first - 1.8, BARS["outer"][2] - 0.1, last + 1.8, finger_w)
     box("ThickGateOx", inner.left - 0.6, inner.bottom - 0.6, inner.right + 0.6, inner.top + 0.6)
     for index, (tap, net) in enumerate(GUARDS[pcell]):
         inner = ring(inner, tap, net)
@@ -128,7 +157,6 @@ pmos = pair_row(ROWS[1], nmos.right + GROUP_GAP)
 
 # Draw the channel with Metal2 drops and several vias onto each track
 print(f"rectifier: routing {len(drops)} nets")
-rows = int((TRACK_W + 0.12) / 0.41) - 1
 right = max(x + width / 2 for net in drops for x, width, top_y in drops[net]) + 0.5
 channel = min(nmos.bottom, pmos.bottom) - 1.0
 tops = {net: channel - index * (TRACK_W + TRACK_GAP) for index, net in enumerate(PORTS)}
@@ -142,7 +170,7 @@ for index, net in enumerate(PORTS):
     for x, width, top_y in drops[net]:
         end = pair_end if net in PAIR_TRACKS else centre
         box("Metal2", x - width / 2, end, x + width / 2, top_y)
-        drawing.via("Metal2", "Metal3", x, centre, 1, rows)
+        drawing.via_fill("Metal2", "Metal3", pya.DBox(x - width / 2, y - TRACK_W + 0.5, x + width / 2, y - 0.5))
 
     # Take the track down to the bottom edge and pin it there
     box("Metal3", left, bottom, left + TRACK_W, y)
