@@ -1,7 +1,13 @@
 # OUTLIM top cell layout
 
+import math
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing  # noqa: E402
 
 # Leaf spacing, the bridge from the limiter's surge tracks to the rectifier's rail pins, pin stubs (um)
 GAP = 5.0
@@ -35,23 +41,18 @@ RAIL_INSET = 0.3
 SHEET_OHM = 0.088
 VIA_OHM = 9.0
 
+# Via arrays of the pin diodes' feeds stay this far inside the tracks and columns they join,
+# and the VSS straps up to the shunt's surge track (um)
+FEED_INSET = 0.5
+STRAP_W = 10.0
+STRAP_GAP = 2.0
+
 PORT_H = 1.0
-LEAVES = ["limiter", "rectifier", "pg_divider", "pg_comparator", "pg_switch"]
+LEAVES = ["limiter", "rectifier", "pg_divider", "pg_comparator", "pg_switch", "pin_diodes"]
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("outlim")
-LAYERS = {name: layout.layer(*spec) for name, spec in {
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-    "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25)}.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(LAYERS[layer]).insert(shape)
-    return shape
+drawing = Drawing("outlim")
+layout, top, box = drawing.layout, drawing.top, drawing.box
+vias, port = drawing.via_fill, drawing.pin
 
 
 def hwire(layer, x0, x1, y, width=TRACK_W):
@@ -62,29 +63,8 @@ def vwire(layer, x, y0, y1, width=TRACK_W):
     return box(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-# Fill a box with a via array between two metals
-# The PCell spaces columns 0.29 um apart once the array is larger than 3 by 3, rows always 0.22 um.
-def vias(bottom, upper, area):
-    columns = max(1, int((area.width() + 0.12) / 0.41))
-    rows = max(1, int((area.height() + 0.12) / 0.41))
-    if columns > 3 and rows > 3:
-        columns = int((area.width() + 0.19) / 0.48)
-    cell = layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": upper,
-                                                       "vn_columns": columns, "vn_rows": rows})
-    size = cell.dbbox()
-    assert (size.width() <= area.width() + 0.01 or columns == 1) and (size.height() <= area.height() + 0.01 or rows == 1), \
-        f"via array {size} does not fit {area}"
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(area.center().x, area.center().y)))
-    return columns * rows
-
-
 def via(bottom, upper, x, y, size=TRACK_W):
     return vias(bottom, upper, pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-
-
-def port(layer, net, area):
-    top.shapes(LAYERS[layer + ".pin"]).insert(area)
-    top.shapes(LAYERS[layer + ".text"]).insert(pya.DText(net, area.center().x, area.center().y))
 
 
 # Copy a leaf's GDS into this layout, so that PCell variants of different leaves never share a name
@@ -98,9 +78,10 @@ def load(name):
 
 # Find a leaf's labelled Metal3 pins
 def pins(cell):
-    labels = [(text.text_string, text.dtext.position()) for text in cell.shapes(LAYERS["Metal3.text"]).each()]
+    texts = cell.shapes(drawing.layers["Metal3.text"]).each()
+    labels = [(text.text_string, text.dtext.position()) for text in texts]
     found = {}
-    for shape in cell.shapes(LAYERS["Metal3.pin"]).each():
+    for shape in cell.shapes(drawing.layers["Metal3.pin"]).each():
         pin = shape.dbbox()
         names = [name for name, point in labels if pin.contains(point)]
         assert len(names) == 1, f"{cell.name}: pin {pin} has labels {names}"
@@ -115,7 +96,23 @@ def place(name, orientation, x, y):
     trans = pya.DTrans(pya.DVector(x - turned.left, y - turned.bottom)) * orientation
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     frames[name] = cell.dbbox().transformed(trans)
+    turns[name] = trans
     return {net: pin.transformed(trans) for net, pin in pins(cell).items()}
+
+
+# Find the span along a leaf's lower edge of the Metal3 that holds each of its pins
+def lower_ends(name, found):
+    dbu = layout.dbu
+    frame = frames[name]
+    metal = pya.Region(cells[name].begin_shapes_rec(drawing.layers["Metal3"])).merged()
+    metal.transform(pya.DCplxTrans(turns[name]).to_itrans(dbu))
+    edge = pya.Region(pya.DBox(frame.left, frame.bottom, frame.right, frame.bottom + 1.0).to_itype(dbu))
+    ends = {}
+    for net, pin in found.items():
+        piece = metal.interacting(pya.Region(pin.to_itype(dbu))) & edge
+        if not piece.is_empty():
+            ends[net] = piece.bbox().to_dtype(dbu)
+    return ends
 
 
 # Check that a leaf's pins sit on one edge in the order given, from the bottom up
@@ -130,7 +127,7 @@ def on_edge(name, found, side, order):
 
 print("outlim: reading leaves")
 cells = {name: load(name) for name in LEAVES}
-frames = {}
+frames, turns = {}, {}
 leaf_area = sum(cells[name].dbbox().area() for name in LEAVES)
 
 # Find the limiter's surge tracks, the Metal3 boxes under its VSTORE and VSS pins
@@ -138,19 +135,23 @@ limiter_pins = pins(cells["limiter"])
 surge = {}
 for net in ["VSTORE", "VSS"]:
     pin = limiter_pins[net]
-    boxes = [shape.dbbox() for shape in cells["limiter"].shapes(LAYERS["Metal3"]).each()
+    boxes = [shape.dbbox() for shape in cells["limiter"].shapes(drawing.layers["Metal3"]).each()
              if shape.dbbox().contains(pin.center())]
     surge[net] = max(boxes, key=lambda b: b.area())
     assert surge[net].height() >= 10.0, f"limiter: {net} surge track is only {surge[net].height():.1f} um wide"
 
-# Place the rectifier turned so that its pins face the shunt, its VSS pin level with the limiter's
+# Place the pin diodes along the bottom edge, mirrored so that their tracks face the row above
 print("outlim: placing leaves")
+diodes = place("pin_diodes", pya.DTrans.M0, 0.0, 0.0)
+base = frames["pin_diodes"].top + GAP
+
+# Place the rectifier turned so that its pins face the shunt, its VSS pin level with the limiter's
 rect_turn = pya.DTrans.R270
 rect_frame = cells["rectifier"].dbbox().transformed(rect_turn)
 rect_vss = pins(cells["rectifier"])["VSS"].transformed(rect_turn)
 lim_frame = cells["limiter"].dbbox()
 lift = (rect_vss.bottom - rect_frame.bottom) - (surge["VSS"].bottom - lim_frame.bottom)
-lim_y = max(0.0, lift)
+lim_y = base + max(0.0, lift)
 lim = place("limiter", pya.DTrans.R0, 0.0, lim_y)
 for net in surge:
     surge[net] = surge[net].moved(pya.DVector(-lim_frame.left, lim_y - lim_frame.bottom))
@@ -248,6 +249,33 @@ for net, (start, end) in COIL.items():
     box("Metal5", left, 0.0, right, pin.top)
     port("Metal5", net, pya.DBox(left, 0.0, right, PORT_H))
 
+# Feed the pin diodes: LA and LB from the coil straps that cross their tracks, VSTORE from the bottom of the
+# rectifier's VSTORE column on Metal4, VSS on Metal3 from the rectifier's VSS column and the shunt's surge track
+ends = lower_ends("rectifier", rect)
+inset = FEED_INSET
+for net, (start, end) in COIL.items():
+    lane = diodes[net]
+    area = pya.DBox(rect[net].left + start + inset, lane.bottom + inset, rect[net].left + end - inset, lane.top - inset)
+    cuts = vias("Metal3", "Metal5", area)
+    print(f"outlim: {net} strap onto the pin diodes' track, {cuts} cuts a via layer")
+column, lane = ends["VSTORE"], diodes["VSTORE"]
+feed = box("Metal4", column.left + inset, lane.bottom + inset, column.right - inset, column.bottom + 2 * lane.height())
+vias("Metal3", "Metal4", pya.DBox(feed.left, feed.bottom, feed.right, lane.top - inset))
+cuts = vias("Metal3", "Metal4", pya.DBox(feed.left, column.bottom + inset, feed.right, feed.top))
+print(f"outlim: VSTORE feed to the pin diodes, {feed.width():.1f} um of Metal4, {cuts} cuts onto the rectifier")
+column, lane, band = ends["VSS"], diodes["VSS"], surge["VSS"]
+assert band.right < column.left, "rectifier: VSS column is not right of the limiter's surge track"
+box("Metal3", band.left + inset, lane.bottom, column.right, column.bottom + inset)
+
+# Rise to the surge track in 10 um straps, because Metal3 wider than 30 um needs slits
+span = band.width() - 2 * inset
+count = max(1, math.floor((span + STRAP_GAP) / (STRAP_W + STRAP_GAP)))
+pitch = (span - STRAP_W) / max(1, count - 1)
+for index in range(count):
+    left = band.left + inset + index * pitch
+    box("Metal3", left, lane.bottom, left + STRAP_W, band.bottom + inset)
+print(f"outlim: VSS to the pin diodes in {count} Metal3 straps {STRAP_W:.0f} um wide")
+
 # Take the switch's VSTORE down to its rail, VLOAD to the bottom edge, PGOODB over to the channel
 for net, offset in FEEDS.items():
     pin = sw[net]
@@ -324,9 +352,7 @@ for name in ["VSS_D", "VSS_TAP", "VSS_VREF", "VSS_IBIAS", "VSS_C"]:
     via("Metal3", "Metal4", track[name], rails["VSS"].center().y)
 
 # Write the GDS and report the floorplan
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/outlim.gds")
-frame = top.dbbox()
+frame = drawing.write()
 ratio = frame.area() / leaf_area
 print(f"outlim: wrote build/gds/outlim.gds, {frame.width():.1f} um by {frame.height():.1f} um")
 print(f"outlim: box {frame.area():.0f} um2, leaves {leaf_area:.0f} um2, ratio {ratio:.2f}")
