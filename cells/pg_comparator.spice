@@ -4,7 +4,8 @@
 
 * mirror the bias
 xmb IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u $ long channel so the copies track, takes the 50 nA bias
-xmt TAIL IBIAS VSS VSS sg13_hv_nmos w=4u l=4u $ tail, 1:1 with xmb
+xmt TAIL IBIAS TAILS VSS sg13_hv_nmos w=4u l=4u $ tail, 1:1 with xmb
+xmr TAILS VREF VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ gated by VREF, so that a missing reference leaves the pair unbiased; a few mV at 0.6 V and 50 nA, slow corner
 
 * compare tap and reference
 xm1 D1 TAP TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 $ W/L 20 keeps it in weak inversion, 80 um2 for low offset
