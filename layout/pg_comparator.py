@@ -20,7 +20,8 @@ PMOS_LOGIC = [
 ]
 BIAS = [
     ("xmb", "nmosHV", 4.0, 4.0, 1, "IBIAS", "IBIAS", "VSS"),
-    ("xmt", "nmosHV", 4.0, 4.0, 1, "TAIL", "IBIAS", "VSS"),
+    ("xmt", "nmosHV", 4.0, 4.0, 1, "TAIL", "IBIAS", "TAILS"),
+    ("xmr", "nmosHV", 20.0, 0.45, 2, "TAILS", "VREF", "VSS"),
 ]
 FOLD = [
     ("xm8", "nmosHV", 8.0, 4.0, 2, "OUT2", "DN", "VSS"),
@@ -43,7 +44,7 @@ PAIR_UNITS = {
 
 # Routing channel, one Metal3 track a net from the top down
 # TAP and VREF take neighbouring tracks of one width, so the two inputs see the same wiring.
-TRACKS = ["VSTORE", "D1", "D2", "DN", "OUT2", "TAIL", "TAP", "VREF", "IBIAS", "PGI", "PGOODB", "PGOOD", "VSS"]
+TRACKS = ["VSTORE", "D1", "D2", "DN", "OUT2", "TAIL", "TAILS", "TAP", "VREF", "IBIAS", "PGI", "PGOODB", "PGOOD", "VSS"]
 TRACK_W = {"VSS": 1.0, "VSTORE": 1.0}
 TRACK_PITCH = 1.0
 
@@ -193,7 +194,7 @@ print("pg_comparator: drawing")
 pmos, _ = group(centroid(LOADS) + [(d, 1) for d in PMOS_LOGIC], 0.0, "ntap1", "VSTORE")
 box("NWell", pmos.left, pmos.bottom, pmos.right, pmos.top)
 pair = [(PAIR_UNITS[letter], 1) for letter in PAIR]
-nmos, starts = group(pair + [(d, 1) for d in BIAS] + centroid(FOLD) + [(d, 1) for d in NMOS_LOGIC],
+nmos, starts = group(pair + [(d, d[4]) for d in BIAS] + centroid(FOLD) + [(d, 1) for d in NMOS_LOGIC],
                      pmos.right + GROUP_GAP, "ptap1", "VSS")
 
 # Place the port columns: TAP and VREF mirrored about the pair, the rest spread evenly
