@@ -17,8 +17,9 @@ rload load_node 0 15k
 tran 0.5n 28u 0 0.5n
 
 * power-good rise
-* The flag counts only once the rail is above 1 V, so a glitch near 0 V is not taken as the rise.
-let pg_margin = v(PGOOD) - 0.5*v(VSTORE) - 0.5*(v(VSTORE) lt 1.0)
+* Take the flag as high 10 mV above half the rail, at every rail. The offset keeps nanovolt solver
+* noise on a 0 V rail from reading as a rise.
+let pg_margin = v(PGOOD) - 0.5*v(VSTORE) - 0.01
 meas tran pg_rise_s when pg_margin=0 rise=1
 let pg_rise_us = pg_rise_s*1e6
 

@@ -26,8 +26,11 @@ class BenchRun:
         return self.returncode != 0 or "Error" in self.log
 
 
-def run_bench(tmp_path, deck, case):
-    """Run benches/DECK with the stub cells of tests/cases/CASE in place of the circuit."""
+def run_bench(tmp_path, deck, case, params=None):
+    """Run benches/DECK with the stub cells of tests/cases/CASE in place of the circuit.
+
+    PARAMS maps a .param of the deck to the value that replaces the deck's own, as signoff's at does.
+    """
     benches = tmp_path / "benches"
     cells = tmp_path / "cells"
     benches.mkdir()
@@ -37,6 +40,12 @@ def run_bench(tmp_path, deck, case):
     for source in (ROOT / "benches").glob("*.inc"):
         shutil.copy(source, benches)
     lines = (ROOT / "benches" / deck).read_text().splitlines(keepends=True)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)\S+")
+        matches = [index for index, line in enumerate(lines) if pattern.match(line)]
+        assert matches, f"{deck} has no .param {name}"
+        for index in matches:
+            lines[index] = pattern.sub(rf"\g<1>{value}", lines[index])
     (benches / deck).write_text(lines[0] + CORNER_PARAMS + "".join(lines[1:]))
     (benches / ".spiceinit").write_text("set num_threads=1\n")
 
@@ -55,6 +64,6 @@ def run_bench(tmp_path, deck, case):
 
 @pytest.fixture
 def bench(tmp_path):
-    def run(deck, case):
-        return run_bench(tmp_path, deck, case)
+    def run(deck, case, params=None):
+        return run_bench(tmp_path, deck, case, params)
     return run

@@ -30,3 +30,9 @@ def test_startup_flag_falling_before_the_load_prints_no_figure(bench):
     run = bench("startup.sp", "startup_pgood_falls_early")
     assert "pg_rise_us" not in run.figures
     assert "loaded_rail_v" not in run.figures
+
+
+def test_startup_flag_above_half_a_low_rail_is_the_rise(bench):
+    run = bench("startup.sp", "startup_low_rail_glitch")
+    assert "pg_rise_us" not in run.figures
+    assert "loaded_rail_v" not in run.figures

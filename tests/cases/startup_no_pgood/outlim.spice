@@ -7,9 +7,9 @@ vrail rail ripple pwl(0 0 1u 1.8 20.6u 1.8 21u 1.6)
 vripple ripple VSS sin(0 20m 13.56meg)
 rrail rail VSTORE 1
 
-* flag with a 0.3 V glitch on a low rail, and never high
+* flag coupled up to under half of a low rail, and never high
 vstate state VSS 0
-vglitch glitch VSS pwl(0 0 0.1u 0.3 0.3u 0.3 0.4u 0)
+vglitch glitch VSS pwl(0 0 0.2u 0.15 0.3u 0.15 0.4u 0)
 bpgood PGOOD VSS v = max(v(glitch), v(VSTORE)*v(state))
 
 * coil terminals on a resistor, two zero crossings a cycle

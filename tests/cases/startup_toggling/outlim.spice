@@ -7,9 +7,9 @@ vrail rail ripple pwl(0 0 1u 1.8 20.6u 1.8 21u 1.6)
 vripple ripple VSS sin(0 20m 13.56meg)
 rrail rail VSTORE 1
 
-* flag with a 0.3 V glitch on a low rail, then high from 3 us to 10 us and from 12 us on
+* flag coupled up to under half of a low rail, then high from 3 us to 10 us and from 12 us on
 vstate state VSS pwl(0 0 3u 0 3.01u 1 10u 1 10.01u 0 12u 0 12.01u 1)
-vglitch glitch VSS pwl(0 0 0.1u 0.3 0.3u 0.3 0.4u 0)
+vglitch glitch VSS pwl(0 0 0.2u 0.15 0.3u 0.15 0.4u 0)
 bpgood PGOOD VSS v = max(v(glitch), v(VSTORE)*v(state))
 
 * coil terminals on a resistor, six zero crossings a cycle

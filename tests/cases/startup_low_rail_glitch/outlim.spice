@@ -1,0 +1,21 @@
+* Start-up stand-in: a 0.3 V flag glitch on a 0.4 V rail, then power-good at 3 us
+
+.subckt outlim LA LB VSTORE VLOAD PGOOD VREF IBIAS TRIM1 TRIM0 VSS
+
+* rail with coil-frequency ripple that whole cycles average out
+vrail rail ripple pwl(0 0 1u 1.8 20.6u 1.8 21u 1.6)
+vripple ripple VSS sin(0 20m 13.56meg)
+rrail rail VSTORE 1
+
+* flag with a 0.3 V glitch on a low rail, then high from 3 us on
+vstate state VSS pwl(0 0 3u 0 3.01u 1)
+vglitch glitch VSS pwl(0 0 0.1u 0.3 0.3u 0.3 0.4u 0)
+bpgood PGOOD VSS v = max(v(glitch), v(VSTORE)*v(state))
+
+* coil terminals on a resistor, two zero crossings a cycle
+rcoil LA LB 100
+rground LB VSS 1meg
+rload VLOAD VSS 1meg
+rbias IBIAS VSS 1meg
+rref VREF VSS 1g
+.ends outlim
