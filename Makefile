@@ -10,7 +10,7 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field sensitivity knee-mismatch trim plots clean
+.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures sensitivity knee-mismatch trim plots clean
 
 all: system
 
@@ -81,6 +81,10 @@ crossings: check-env gds
 # Highest open-circuit coil peak that keeps the unloaded rail at or below 3.6 V on average, outside CI
 field: check-env gds
 	signoff sim crossings/outlim.toml field --corner tt,slow,fast --samples 0 -j 3 --out build/field
+
+# Static power-good thresholds and fall delay at the three corners, outside CI
+pg-figures: check-env gds
+	signoff sim crossings/outlim.toml pg_static --corner tt,slow,fast --samples 0 -j 2 --out build/pg-figures
 
 # Knee against one factor at a time and against mismatch at tt, outside CI
 # RUN names the folder under build/sensitivity, so that each attempt's runs are kept.
