@@ -25,7 +25,7 @@ bref vref_source 0 v = {vref}*rise_shape(arrival(reference_delay))
 rref vref_source VREF 10k
 bbias VSTORE IBIAS i = {ibias}*rise_shape(arrival(bias_delay))
 
-* mark the end of the run, 1 V on the flag once both sources are up
+* mark the end of the run once the flag is high with both sources up
 bdone done 0 v = (v(PGOOD) > 1.2 && v(timer) > sources_ready) ? 1 : 0
 
 .ic v(VSTORE)=0 v(timer)=0
