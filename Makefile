@@ -10,7 +10,7 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field sensitivity knee-mismatch trim plots clean
+.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field sensitivity knee-mismatch trim plots clean negative-surge hbm
 
 all: system
 
@@ -46,6 +46,10 @@ system: check-env gds
 # One bench at one corner, for example: make surge CORNER=slow
 $(filter-out system,$(BENCHES)): check-env gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Negative surge out of each pin at one corner, outside CI; the runs are kept in build/negative-surge
+negative-surge: check-env gds
+	signoff sim $(CONFIG) negative_surge --corner $(CORNER) --at pin=LA,LB,VSTORE -j 2 --out build/negative-surge
 
 # Tests of the benches' own measurements on signals with known answers
 test-measures: check-env

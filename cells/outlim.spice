@@ -13,4 +13,7 @@ xdiv VSTORE TAP PGOODB VSS pg_divider
 xcmp VSTORE TAP VREF IBIAS PGOOD PGOODB VSS pg_comparator
 xsw VSTORE VLOAD PGOODB VSS pg_switch
 
+* pin protection
+xpin LA LB VSTORE VSS pin_diodes
+
 .ends outlim

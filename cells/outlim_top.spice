@@ -5,4 +5,5 @@
 .include pg_divider.spice
 .include pg_comparator.spice
 .include pg_switch.spice
+.include pin_diodes.spice
 .include outlim.spice
