@@ -48,8 +48,16 @@ $(filter-out system,$(BENCHES)): check-env gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Negative surge out of each pin at one corner, outside CI; the runs are kept in build/negative-surge
+# SIM_FLAGS=--schematic simulates the schematics, pin diodes included, in place of the extracted top cell.
+SIM_FLAGS ?=
 negative-surge: check-env gds
-	signoff sim $(CONFIG) negative_surge --corner $(CORNER) --at pin=LA,LB,VSTORE -j 2 --out build/negative-surge
+	signoff sim $(CONFIG) negative_surge --corner $(CORNER) --at pin=LA,LB,VSTORE -j 2 \
+	  --out build/negative-surge $(SIM_FLAGS)
+
+# HBM-style discharges into each pin at every level, bare and with the 1 nF mounted; runs kept in build/hbm
+hbm: check-env gds
+	signoff sim $(CONFIG) hbm --corner $(CORNER) --at pin=LA,LB,VSTORE --at level=250,500,1000,2000 \
+	  --at mounted=0,1 -j 2 --out build/hbm $(SIM_FLAGS)
 
 # Tests of the benches' own measurements on signals with known answers
 test-measures: check-env
