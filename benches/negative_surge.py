@@ -43,9 +43,22 @@ isurge {pin} 0 pwl(0 0 {start:.6g} 0 {top:.6g} {current:.6g} {fall:.6g} {current
 .option chgtol=1e-16 abstol=1e-13
 
 .control
-* run to the surge's end, and on until power-good is high
-stop when time > {end:.6g} when v(PGOOD) > {pg_stop}
+* run to the surge's end
+stop when time > {end:.6g}
 tran 0.5n {last:.6g} 0 0.5n
+
+* Run on in 0.5 us steps until power-good is high, because a stop on the flag itself ended
+* the run at once with the flag still low.
+let stopped_at = time[length(time) - 1]
+let flag = v(PGOOD)[length(time) - 1]
+while stopped_at < {last_guard:.6g} & flag < {pg_stop}
+  let next_stop = stopped_at + 0.5u
+  delete all
+  stop when time > $&next_stop
+  resume
+  let stopped_at = time[length(time) - 1]
+  let flag = v(PGOOD)[length(time) - 1]
+end
 
 * hold 2 us more for the limiter's release, unless the run has ended
 let stopped_at = time[length(time) - 1]

@@ -12,9 +12,8 @@ xdn_b VSS LB dantenna w=20u l=20u $ matches xdn_a
 xdn_s VSS VSTORE dantenna w=20u l=20u $ matches xdn_a
 
 * clamp the coil pins above the rail
-* The rectifier's PMOS drain junctions share this path while a surge holds the rail low, and the
-* diode must take at least ten times their current at ss, 0 C.
-xdp_a LA VSTORE dpantenna w=100u l=100u $ 10000 um2: junction share 0.059 at slow, 0.15 at 75 um, 0.95 at 30 um
-xdp_b LB VSTORE dpantenna w=100u l=100u $ matches xdp_a
+* The rectifier's PMOS drain junctions share this path while a surge pulls the rail down.
+xdp_a LA VSTORE dpantenna w=30u l=30u $ the widest diode whose Metal1 needs no slit; a rail surge wants 100 um squares (design notes)
+xdp_b LB VSTORE dpantenna w=30u l=30u $ matches xdp_a
 
 .ends pin_diodes

@@ -11,7 +11,7 @@ from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
 # Sizes as in cells/pin_diodes.spice: clamp NMOS total w, l, fingers; dantenna and dpantenna w, l (um)
 CLAMP = (200.0, 0.6, 10)
 N_DIODE = (20.0, 20.0)
-P_DIODE = (100.0, 100.0)
+P_DIODE = (30.0, 30.0)
 
 # Groups from left to right: a clamp NMOS with its dantenna on the pin, or a pin's dpantenna
 # The row is mirrored about the VSTORE clamp, so that LA and LB carry the same wiring.

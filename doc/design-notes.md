@@ -246,6 +246,80 @@ From the same rectifier-only decks: the rail falls from 3.2 V back to within 50 
 
 The specification names a cross-coupled rectifier, and every row is met with it, so this version keeps the bridge. A later mode replaces the PMOS pair with active diodes: comparator-driven PMOS switches that conduct only while the coil terminal is above the rail. They would lift the unloaded rail from about pi/4 of the peak towards the peak and stop the back-draw from the rail into the coil. With them the rail no longer returns after a surge through back-conduction, so the system bench's 5 us return guard must then be revisited, because today the rail returns only through the bridge's 0.95 mA to 2.0 mA of back-current.
 
+## Pin protection
+
+`pin_diodes` is the negative-surge path of the coil pins and the rail, built from devices that Magic extracts, because the kit's ESD diodes are not extracted. Each of LA, LB and VSTORE has a grounded-gate sg13_hv_nmos of 200/0.6 um in ten fingers (gate, source and body on VSS) and a 20 um square dantenna from VSS. A pin below VSS turns the clamp on as a MOS with the pin as its source and forward-biases its drain. LA and LB each have a 30 um square dpantenna to VSTORE for the positive path. The clamp's length is the rated 0.6 um, because its gate-drain sees the whole rail. The dantenna model carries about 550 Ohm of series resistance at 400 um2 (its `rs` scales with area), so the clamp carries most of the current.
+
+The negative-surge bench (`benches/negative_surge.py`) starts the whole circuit from an initial condition (rail at 1.55 V, bridge latched, PGOOD high, 15 kOhm on VLOAD, 2.0 V field), draws 10 mA with 10 ns edges for 2 us out of one pin and runs on until PGOOD is high again, then 2 us more. It reads the extracted netlist, sorts the devices by their nets (the rectifier is every MOS whose gate is LA or LB, the pin diodes every dantenna, dpantenna and MOS with gate and source on VSS and drain on a pin, the shunt the widest NMOS group from VSTORE to VSS under one gate), saves their currents, and sums them. The rectifier's junction current is the sum of its devices' bulk currents (`ibe` of the kit's PSP devices, positive for a forward junction in NMOS and PMOS alike). Its rows run on VSTORE at tt, slow and fast in CI, and `make negative-surge` runs the three pins at one corner.
+
+Out of LA or LB, the rectifier's own NMOS channel carries nearly all of the surge: its gate is the other coil pin, which sits near the rail or is driven there by the coil. The pin dips to about -0.65 V and the junctions carry a few nanoamps to 0.2 uA, so the rows hold with and without the pin diodes, except the ratio row, which has no pin diodes to compare with. Figures on the whole extracted top cell, 10 mA out of LA:
+
+| Corner | Version | Lowest LA | Rectifier junctions | Pin diodes | Ratio | PGOOD return | Shunt after |
+|---|---|---|---|---|---|---|---|
+| tt | without pin diodes | -0.692 V | 7.16 nA | none | not printed | 0 us | 0.51 pA |
+| tt | with pin diodes | -0.648 V | 5.14 nA | 77.1 uA | 6.7e-5 | 0 us | 0.51 pA |
+| slow | without pin diodes | -0.696 V | 1.36 nA | none | not printed | 0 us | 0.02 pA |
+| slow | with pin diodes | -0.665 V | 1.26 nA | 37.6 uA | 3.3e-5 | 0 us | 0.02 pA |
+| fast | without pin diodes | -0.734 V | 641 nA | none | not printed | 0 us | 45 pA |
+| fast | with pin diodes | -0.655 V | 186 nA | 214 uA | 8.7e-4 | 0 us | 45 pA |
+
+"Without" is the top cell as drawn before the pin diodes (`signoff sim signoff/outlim.toml negative_surge --at pin=LA`, before they were placed), "with" the final top cell (same command, `-j 3` over the three corners). Out of LB at tt with the pin diodes: lowest LB -0.677 V, junctions 7.63 nA, pin diodes 73.7 uA, ratio 1.0e-4.
+
+Out of VSTORE the storage capacitor empties in about 0.2 us, and the coil then feeds the rail through the bridge: the NMOS channel holds a coil pin near VSS and the PMOS drain junction of that pin conducts into the rail. That junction is in the rectifier's double-ringed well, and it shares the current with the pin diodes' dpantenna. The rail stays above -0.21 V (extracted, slow), so the clamp on VSTORE barely conducts. The ratio row is missed there, and it is listed in `signoff/pending`. Attempts, all on the dpantenna of each coil pin, on the schematic with the pin diodes (negative-surge bench while sizing, mean over the surge):
+
+| dpantenna | tt | slow | fast |
+|---|---|---|---|
+| 30 um square | 0.954 | | |
+| 60 um square | 0.147 | | |
+| 75 um square | 0.072 | 0.152 | 0.077 |
+| 100 um square | 0.030 | 0.059 | 0.045 |
+| 120 um square | | 0.033 | |
+| 130 um square | 0.015 | | |
+
+The 100 um squares meet the row on the schematic, but they cost 7 mV of loaded rail at tt (1.5468 V against 1.5539 V, schematic) and 12 mV at fast (1.5431 V), about 8 pF on each coil pin. Drawn, a 100 um dpantenna fails the kit's rule that Metal1 wider than 30 um needs slits (Slt.c.M1), and the pin diodes grow to 374 um, where they run under the power-good channel's tracks to the bottom edge and short every port to VSS in LVS. The 30 um squares are the widest single diodes without slits, so they stay, and the extracted layout reads 1.97 (tt), 3.26 (slow) and 2.19 (fast) on the VSTORE ratio (extracted junction areas are larger than the schematic's). A lower-voltage positive path, for example a PMOS from each coil pin to the rail, was not tried.
+
+The pin diodes' own configuration (`signoff/pin_diodes.toml`) draws 10 mA out of LA of the extracted block with the rail held at 1.55 V. The extracted block reads -0.945 V, -0.977 V and -0.902 V against -1.0 V, and the schematic -1.026 V, -1.054 V and -1.003 V, because Magic extracts each of the ten unshared drains with its own junction, about twice the area that the ng=10 schematic models. The row's margin therefore rests on the drawing.
+
+### HBM-style discharge
+
+The HBM-style bench (`benches/hbm.py`) discharges 100 pF charged to the level through 1.5 kOhm and 7.5 uH (about 10 ns of rise) into one pin against VSS, both polarities, with the circuit unpowered, every other pin open with 1 GOhm to VSS, and no storage capacitor or with 1 nF mounted. It prints each pin's peak, the largest drain-source and gate voltage of any MOS, and the peak current in each pin diode against a rating scaled by perimeter from the kit's diodevss_2kv (1.33 A per 58.08 um of perimeter, an assumption, because the kit states no current for its antenna diodes). The models have no snapback and no MOS breakdown, so above the junctions' 12 V the figures only show that the IP alone is far from a tester's levels. CI runs 1 kV into VSTORE at each corner (stretch rows on the drain-source voltage, at most 5.3 V, which gate nothing), and `make hbm` sweeps the pins and levels.
+
+Largest drain-source or gate voltage of any MOS, `make hbm SIM_FLAGS=--schematic` at tt with the 100 um dpantennas:
+
+| Level | LA or LB, + | LA or LB, - | VSTORE, + | VSTORE, - |
+|---|---|---|---|---|
+| 250 V, no capacitor | 10.5 V | 2.94 V | 9.2 V | 2.62 V |
+| 250 V, 1 nF mounted | 7.98 V | 2.84 V | 6.99 V | 2.48 V |
+| 500 V, no capacitor | 14.3 V | 4.79 V | 12.1 V | 3.86 V |
+| 1 kV, no capacitor | 19.2 V | 7.7 V | 12.6 V | 6.2 V |
+| 2 kV, no capacitor | 21.3 V | 10.8 V | no result | no result |
+
+The worst devices are the rectifier NMOS and, for a discharge into VSTORE, the comparator's output stage. At 2 kV the three runs with the capacitor mounted stopped with "timestep too small" at about 20 ns, and the bare VSTORE discharge at +2 kV was stopped after 15 minutes. At 1 kV into VSTORE, on the extracted top cell with the 30 um dpantennas (sign-off bench, slow), VSTORE peaks at +16.5 V and -4.84 V, and the pin diodes carry 7.8 mA and 30.7 mA at the peak. The IP on its own holds a negative discharge of 250 V at every pin within its ratings and no positive one. The chip's pad ring must add a clamp from VSTORE to VSS that carries amperes, because the limiter sinks tens of milliamps, and low-resistance diodes from each coil pin to VSS and to the rail.
+
+### Latch-up rings and current in the metal
+
+Every guard ring is drawn by one function in `layout/draw.py` and tied to its net by a via row on every side, cut wherever a Metal2 drop crosses it. Each NMOS row of the rectifier has a ptap ring on VSS inside an ntap ring on VSTORE, its PMOS well an ntap ring on VSTORE inside a ptap ring on VSS, and an ntap collector strip on VSTORE runs along the rectifier's edge facing the limiter, tied by 44 cuts. Each pin-diode clamp sits with its dantenna in a ptap ring on VSS, and each dpantenna in an ntap ring on VSTORE inside a ptap ring. The rectifier is drawn finger by finger at 1.9 um (NMOS) and 1.3 um (PMOS) pitch, so that neighbouring strips of one net share a wide drop, and it still extracts 24 devices.
+
+Current in the metal with 10 mA sunk continuously from one coil pin, against the kit's DC density (technology LEF: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut on Via1 to Via4):
+
+| Path | Average current | Drawn | Capacity |
+|---|---|---|---|
+| Rectifier NMOS shared drain or source drop | 2.5 mA | 1.63 um Metal2 | 3.26 mA |
+| Rectifier NMOS end source drop | 1.25 mA | 0.76 um Metal2 | 1.52 mA |
+| Rectifier NMOS Via1, per strip | 1.25 mA | 49 cuts | 19.6 mA |
+| Rectifier NMOS Via2, per shared drop | 2.5 mA | 66 cuts | 26 mA |
+| Rectifier PMOS shared drop | 1.25 mA | 1.08 um Metal2 | 2.16 mA |
+| Rectifier PMOS end drop | 0.625 mA | 0.76 um Metal2 | 1.52 mA |
+| Rectifier PMOS Via1 per strip, Via2 per drop | 0.625 mA, 1.25 mA | 61 cuts, 44 cuts | 24 mA, 17.6 mA |
+| Rectifier tracks and stubs | 10 mA | 10 um Metal3 | 20 mA |
+| Shunt drop, per strip (15 fingers) | 0.67 mA | 1.3 um Metal2 | 2.6 mA |
+| Shunt Via1, per strip | 0.67 mA | 10 cuts | 4 mA |
+| Shunt Via2, per drop | 0.67 mA | 3 cuts | 1.2 mA |
+| Shunt surge tracks | 10 mA | 10 um Metal3 | 20 mA |
+| Pin diodes' tracks | 10 mA | 6 um Metal3 | 12 mA |
+
+The shunt's three Via2 cuts a drop hold 10 mA continuous, but not the 1.33 mA a drop of a continuous 20 mA, which the rated surge never is. The dpantennas' well rings collect their current through 0.8 um Metal2 rails into two 3 um VSTORE ties, which were not sized for 10 mA.
+
 ## Power-good path
 
 | Figure | tt | slow | fast | Run |
@@ -262,6 +336,34 @@ The divider is 31 equal rhigh units of 810 kOhm (25.1 MOhm), 14 above the tap, 1
 3. A 4.8-unit hysteresis section, for a DC fall at exactly 1.100 V: dropped, because a 1.1 V rail would then sit on the threshold.
 
 From the power-good decks run while sizing (power-good path with stand-ins for the rectifier and limiter): the offset referred to the rail is 6.0 mV (rising) and 4.8 mV (falling) at one sigma; the switch drops 29 mV (tt), 37 mV (slow) and 25 mV (fast) at 100 uA from a 1.1 V rail with its gate held low; with 20 mV of overdrive the comparator decides correctly down to a 0.78 V rail at the slow corner.
+
+### Late reference and bias
+
+A reference and a bias powered from the rail come up after it. `benches/startup_late.sp` starts the whole circuit from a discharged rail through the coil at a 2.0 V peak, with VREF (behind its 10 kOhm) and IBIAS at zero until the rail first crosses 1.0 V. A bench-side timer counts from that crossing, and each source then rises from zero over 1 us, about the time a rail-powered reference core on a microamp takes to charge a picofarad. `bias_lead` sets the order: 6 us runs the bias first, -6 us the reference first. The rows take the rail and VREF at the first rise of PGOOD above half the rail plus 10 mV: the rail at least 1.2 V and VREF at least 0.3 V. The run stops 1 us after PGOOD holds above 1.2 V with both sources up.
+
+Before the fix, with the bias 6 us ahead at tt (schematic), PGOOD rose at 4.27 us with VREF at 0.1 mV and the rail at 1.569 V. With the bias and no reference, the whole tail current flows on the TAP side, so the comparator reads a missing reference as a good rail. The first decision after the bias arrives takes about 4.1 us, so a lead of 1.5 us did not show the fault (PGOOD rose at 6.08 us, after VREF). In a weak field (coil peak 1.45 V, rail about 1.28 V) PGOOD rose at 5.47 us with VREF at 0.03 mV. Attempts (schematic):
+1. An NMOS of 30/0.45 um with its gate on VREF in series with the PGOODB pull-down xm12. With a 2.0 V field and the bias first, PGOOD rose at 7.00 us with VREF at 0.553 V. At a 1.25 V coil peak (rail 1.13 V) it rose at 7.72 us with the rail at 1.126 V and fell about 4 us later, because the comparator had already decided "good" and the gate released it while VREF was still near TAP. Dropped.
+2. An NMOS xmr of 20/0.45 um in two fingers under the tail device, gate on VREF (kept). With VREF absent the input pair has no current, so the comparator cannot decide at all. With VREF at 0.6 V it is common to both inputs and does not move the trip point. In the weak field (rail 1.13 V at tt, 1.145 V at slow, 1.068 V at fast) PGOOD never rose, and peaked at 0.158 V, 0.186 V and 0.122 V while the rail came up.
+
+| Figure, nominal sample, schematic | tt | slow | fast |
+|---|---|---|---|
+| Rise threshold, before and after xmr | 1.3353 V, 1.3356 V | 1.3387 V, 1.3411 V | 1.3328 V, 1.3328 V |
+| Fall threshold, before and after xmr | 1.0617 V, 1.0615 V | 1.0576 V, 1.0557 V | 1.065 V, 1.065 V |
+| Quiescent current, before and after xmr | 412.6 nA, 410.9 nA | 340.2 nA, 323.2 nA | 558.2 nA, 557.9 nA |
+
+xmr's gate sees only VREF, so its short length needs no rating. The drawn comparator grows from 169.2 um to 173.0 um. The startup bench now takes the flag at every rail, 10 mV above half the rail, because below about 10 ns on a 0 V rail the solver's nanovolt noise read as a rise. Below 1.2 V PGOOD stayed at least 0.12 V below half the rail (extracted, tt, from 0.1 us on).
+
+### Static thresholds and delay
+
+`make pg-figures` runs `benches/pg_static.sp` on the whole extracted top cell outside CI. It ramps the rail at 0.5 mV/us from 1.25 V to 1.37 V and back from 1.18 V to 1.04 V, then lets it fall at 0.1 V/us from 1.40 V to 0.98 V and hold. The delay is taken from the rail's crossing of the static fall threshold.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Rise threshold at 0.5 mV/us | 1.3109 V | 1.3118 V | 1.3101 V |
+| Fall threshold at 0.5 mV/us | 1.0857 V | 1.0843 V | 1.0858 V |
+| PGOOD fall delay, rail falling at 0.1 V/us | 5.70 us | 7.48 us | 4.45 us |
+
+On a rail that collapses at 0.1 V/us to 0.5 V (schematic), PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it never fell and followed the rail down. The comparator's 50 nA tail cannot slew OUT2 before the rail leaves its operating range, so the switch stays on through such a collapse. The delay ramp therefore stops at 0.98 V. This is stated in the datasheet.
 
 ## Layout of the other blocks and the top cell
 
