@@ -7,8 +7,9 @@ rcoil coil_mid coil_tune 6.39
 ctune coil_tune LA 91.8p
 
 * Hold the floating coil nodes with 10 MOhm, because 1 GOhm stalled the solver at latch flips.
-rfloat_source coil_src 0 10meg
-rfloat_tune coil_tune 0 10meg
+.param rhold=10meg
+rfloat_source coil_src 0 {rhold}
+rfloat_tune coil_tune 0 {rhold}
 
 * Add a 1 pS shunt on every node and tighten trtol, because gear alone stopped with
 * "timestep too small" at latch flips carrying 10 mA to 20 mA of coil current.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus. Rows D1 to D3, D6 and D9 come from a reading of the drawn version with the top cell extracted whole, and rows V1, V2 and V5 from a reading of the plan's second version by hand.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus. Rows D1 to D3, D6 and D9 come from a reading of the drawn version with the top cell extracted whole, rows V1 to V5 from a reading of the plan's second version by hand, rows D4, D5, D7 and D8 from the same reading of the drawn version, and rows E3 to E5 from a reading of the whole drawn circuit with its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,48 @@ The plan was reviewed before design work by reading it against the specification
      - major
      - ``.ci/run`` prints the CPU time of the whole run beside its wall time, and the README gives both from the CI run. The field sweep and the crossings stay make targets outside CI.
      - CI wall and CPU time, printed by ``.ci/run``
+   * - D4
+     - In the system bench at slow LA reached 4.27 V, 0.68 V above the rail, and LB -0.40 V, and at a 6 V field LA to LB reached 4.85 V. Nothing but the rectifier's own drain junctions held the coil pins, beside the limiter's 2 MOhm DET node.
+     - major
+     - A new leaf, ``pin_diodes``, at the bottom edge of the top cell: a grounded-gate 200/0.6 um sg13_hv_nmos and a 20 um square dantenna on each of LA, LB and VSTORE, and a 30 um square dpantenna from each coil pin to the rail, each group in its own guard ring. The rectifier's rows have double guard rings and an n-well collector on VSTORE faces the limiter. The 10 mA negative surge is run out of each pin. Out of LA the pin stays above -0.67 V at every corner, and out of LB above -0.68 V at tt. Out of VSTORE the rectifier's PMOS junctions still carry about twice the pin diodes' current, which stays open in ``signoff/pending``.
+     - ``negative_surge`` out of VSTORE at tt, slow and fast in CI, ``make negative-surge`` for LA and LB, ``signoff/pin_diodes.toml``
+   * - D5
+     - Every ring of the limiter and rectifier joined its net through one Via1 and a 0.2 um Metal2 drop, and the rectifier's drain drops were 0.50 um to 0.56 um, about 1 mA by the kit's DC density, against about 2.5 mA on an NMOS strip with 10 mA sunk continuously.
+     - major
+     - One guard-ring function in ``layout/draw.py`` for every block, tied by a via row on every side. The rectifier is drawn finger by finger so that neighbouring strips share drops of 1.63 um (NMOS) and 1.08 um (PMOS), 3.26 mA and 2.16 mA of capacity. The current per strip and per via row is tabulated in the design notes.
+     - DRC and LVS of every block's configuration and of ``outlim_top``; the current table in the design notes
+   * - D7
+     - At 5 mV/us about 35 mV to 50 mV of each threshold figure is the comparator path's delay: 1.347 V and 1.052 V against 1.310 V and 1.086 V at 0.5 mV/us, nominal sample at tt.
+     - minor
+     - The row keeps its ramp. ``make pg-figures`` gives the static thresholds at 0.5 mV/us (1.3101 V to 1.3118 V rising, 1.0843 V to 1.0858 V falling) and the delay on a rail falling at 0.1 V/us (4.45 us to 7.48 us) at the three corners. A rail collapsing to 0.5 V at 0.1 V/us left PGOOD high at slow, which the datasheet states.
+     - ``make pg-figures`` outside CI, recorded in the design notes
+   * - D8
+     - The fixtures held VREF and IBIAS from t = 0, and the startup bench ignored PGOOD below a 1 V rail.
+     - major
+     - ``startup_late`` starts from a discharged rail with VREF and IBIAS absent until the rail reaches 1.0 V, each rising over 1 us after it, the bias 6 us first or the reference 6 us first. Rows of the project's own: the rail at the first rise of PGOOD at least 1.2 V, and VREF then at least 0.3 V. The startup bench takes the flag at every rail, 10 mV above half of it.
+     - ``startup_late`` at tt, slow and fast, both orders (``spec:pg_late_*``)
+   * - V3
+     - With TAP at 0.46 V and VREF at 0, a bias arriving first sends the tail current to the TAP side and raises PGOOD. On the schematic at tt with a 6 us lead, PGOOD rose at 4.27 us with VREF at 0.1 mV.
+     - blocking
+     - xmr, a 20/0.45 um NMOS under the comparator's tail with its gate on VREF, so that the pair has no current until the reference is present. A device in series with the PGOODB pull-down was tried first and raised PGOOD at a 1.126 V rail in a weak field.
+     - ``startup_late`` with the bias first, every corner; thresholds and quiescent rows
+   * - V4
+     - Magic does not extract the kit's ESD diodes, so a path built from them would fail LVS or vanish from the extracted benches.
+     - blocking
+     - The path is built from devices that Magic extracts: grounded-gate sg13_hv_nmos, dantenna and dpantenna.
+     - LVS in ``signoff/pin_diodes.toml`` and ``signoff/outlim_top.toml``
+   * - E3
+     - 10 mA out of LA while running loaded: LA reached -0.603 / -0.607 / -0.646 V with no pin diodes, so a row of at least -1.0 V would pass without the part.
+     - major
+     - The row that guards the part compares currents from the devices themselves: the rectifier's forward junction current (its devices' bulk current) at most a tenth of what the pin diodes carry. With no pin diodes the bench prints no ratio and the row fails. Out of LA the rectifier's NMOS channel carries the surge, and its junctions carry at most 0.2 uA with or without the part (design notes, side by side). The rows run out of VSTORE in CI, where the ratio is missed and listed.
+     - ``negative_surge`` with and without the pin diodes, recorded in the design notes
+   * - E4
+     - The review table gave the system peak of a sizing run, the README that of the CI run.
+     - minor
+     - Each figure in the review table, the design notes, the README and the datasheet names the run that made it.
+     - reading
+   * - E5
+     - ``signoff/pending`` did not list the negative-surge path or the HBM-style bench that the specification names.
+     - minor
+     - Both are built. Whatever of them misses a row stays in ``signoff/pending`` with its figures and attempts.
+     - the list that CI prints

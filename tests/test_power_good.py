@@ -18,6 +18,11 @@ def test_quiescent_known_current(bench):
     assert abs(run.figures["rail_na"] - 450) < 2
 
 
+def test_quiescent_leaves_out_the_coil_hold_resistors(bench):
+    run = bench("quiescent.sp", "quiescent_lb_latched")
+    assert abs(run.figures["rail_na"] - 450) < 2
+
+
 def test_quiescent_with_flag_low_prints_nothing(bench):
     run = bench("quiescent.sp", "quiescent_pgood_low")
     assert "rail_na" not in run.figures

@@ -55,22 +55,23 @@ At three crossings of the corner ranges, where rhigh's corner adds to the MOS co
 
 ## Ratings
 
-The shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V (3.71 V at the worst crossing) for up to 2 us during a surge. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. A negative-surge path is not part of this version.
+The shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V (3.71 V at the worst crossing) for up to 2 us during a surge. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. The pin diodes (`cells/pin_diodes.spice`) hold LA, LB and VSTORE when they are pulled below VSS. Out of LA or LB the rectifier's low-side switch carries a 10 mA negative surge and the pin stays above -0.67 V. Out of VSTORE the rectifier's PMOS junctions carry about twice the pin diodes' current, against a tenth planned, which stays open. The IP alone holds an HBM-style discharge of -250 V and no positive level, so the chip's pad ring must add a clamp from VSTORE to VSS and diodes at the coil pins (`doc/datasheet.md`, Ratings).
 
 The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes from (Bourgeat et al., "Local ESD protection structure based on Silicon Controlled Rectifier achieving very low overshoot voltage", section II). The kit has no SCR model, and a latching device would hold the harvested rail down after the surge has passed.
 
 ## Layout
 
-Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), and `layout/outlim.py` places the five leaf layouts around the limiter. The VSTORE and VSS pins are Metal5 boxes over the limiter's surge tracks, tied to them by via arrays across their width (about 0.01 Ohm from each pin to the shunt by hand, 0.12 Ohm at most, against 1 Ohm), and TAP, VREF, IBIAS and PGOOD run between VSS tracks, away from PGOODB. The bounding box is 1.55 times the leaves' own area. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
+Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), with the layer table and drawing primitives (box, via stack, guard ring tied by a via row on every side, pin label) in `layout/draw.py`, and `layout/outlim.py` places the six leaf layouts around the limiter, the pin diodes along the bottom edge. The rectifier's NMOS rows sit in a ptap ring inside an ntap ring and its PMOS well in an ntap ring inside a ptap ring, with an n-well collector on VSTORE facing the limiter. The VSTORE and VSS pins are Metal5 boxes over the limiter's surge tracks, tied to them by via arrays across their width (about 0.01 Ohm from each pin to the shunt by hand, 0.12 Ohm at most, against 1 Ohm), and TAP, VREF, IBIAS and PGOOD run between VSS tracks, away from PGOODB. The bounding box is 1.62 times the leaves' own area. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
 
 | Block | Script | Size | Extracted wiring | Own row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| rectifier | `layout/rectifier.py` | 86.6 um x 75.0 um | 409 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 380 fF | step current, at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
+| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5537 V | 1.5573 V | 1.5507 V |
+| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF | step current, at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
 | pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
-| pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | offset on a 1 mV/us ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
-| pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
-| outlim | `layout/outlim.py` | 334.1 um x 252.0 um | 2344 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 236 fF | offset on a 1 mV/us ramp, within 30 mV | 10.69 mV | 10.78 mV | 10.93 mV |
+| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
+| pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF | lowest LA with 10 mA drawn out, at least -1.0 V | -0.945 V | -0.977 V | -0.902 V |
+| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3103 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -92,10 +93,10 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block (`rectifier`, `limiter`, `pg_divider`, `pg_comparator`, `pg_switch`), the top cell `outlim` that connects them, and `outlim_top.spice`, which brings them together for the top cell's LVS |
-| `layout/` | One KLayout Python script a block and `outlim.py`, which places and wires them |
+| `cells/` | One SPICE subcircuit a block (`rectifier`, `limiter`, `pg_divider`, `pg_comparator`, `pg_switch`, `pin_diodes`), the top cell `outlim` that connects them, and `outlim_top.spice`, which brings them together for the top cell's LVS |
+| `layout/` | One KLayout Python script a block, `outlim.py`, which places and wires them, and `draw.py`, the primitives they share |
 | `model/` | The real-number model of the rail (`outlim_rail.sv`), its self-checking testbench and the surge testbench that the model bench runs |
-| `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `fixture.inc` with the storage capacitor, reference and bias of the whole-circuit benches around it, and `model.py`, the model bench |
+| `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `board.inc` with the storage capacitor and pin loads of the whole-circuit benches, `fixture.inc`, which adds the reference and bias, the command benches `model.py`, `negative_surge.py` and `hbm.py`, and `devices.py`, which sorts an extracted netlist's devices by their nets for the last two |
 | `signoff/` | One sign-off configuration a drawn block, the top cell's, `outlim.toml` with every row of the specification, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs and the field sweep's bench, outside CI |
 | `tests/` | Measurement and model tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
@@ -114,10 +115,13 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | The knee and the shortest benches at the crossings of the corner ranges, kept in `build/crossings`, outside CI |
 | `make field` | The unloaded rail against the open-circuit coil peak from 3 V to 8 V at the three corners, and the highest peak that keeps it at or below 3.6 V on average, kept in `build/field`, outside CI |
-| `signoff sim signoff/rectifier.toml rectifier` and likewise for `divider`, `comparator`, `pg_switch` | A drawn block's own bench on its extracted layout |
+| `signoff sim signoff/rectifier.toml rectifier` and likewise for `divider`, `comparator`, `pg_switch`, `pin_diodes` | A drawn block's own bench on its extracted layout |
 | `make sensitivity RUN=NAME` | The knee against process, temperature and resistor corner alone, and over 100 samples at tt, kept in `build/sensitivity/NAME`, outside CI |
 | `make knee-mismatch RUN=NAME` | The knee over 100 samples at slow and fast, kept in `build/knee-mismatch/NAME`, outside CI |
 | `make plots` | Regenerates the datasheet plots and layout pictures in `doc/` from `signoff sim` runs and `build/gds` (`doc/plots.py`), outside CI |
 | `make trim` | Leakage and surge at each trim code, outside CI |
+| `make negative-surge` | 10 mA drawn out of LA, LB and VSTORE in turn at `CORNER`, kept in `build/negative-surge`, outside CI |
+| `make hbm` | The HBM-style discharge into LA, LB and VSTORE at 250 V, 500 V, 1 kV and 2 kV, both polarities, with and without the 1 nF, at tt, kept in `build/hbm`, outside CI |
+| `make pg-figures` | Power-good thresholds at 0.5 mV/us and the fall delay on a rail falling at 0.1 V/us, at the three corners, kept in `build/pg-figures`, outside CI |
 
 A missing tool or kit stops `make` and CI with a message naming it.

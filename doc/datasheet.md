@@ -1,6 +1,6 @@
 # OUTLIM datasheet
 
-OUTLIM rectifies a 13.56 MHz coil voltage onto a storage rail, keeps that rail below 3.6 V while it sinks a 10 mA surge (3.35 V at most for a 20 mA surge), and connects a load once the rail is high enough to run it. It is built on IHP SG13G2 from sg13_hv MOS devices and rhigh resistors only, and it needs an external coil with its tuning capacitor, a 1 nF storage capacitor, a 0.6 V reference and a 50 nA bias current.
+OUTLIM rectifies a 13.56 MHz coil voltage onto a storage rail, keeps that rail below 3.6 V while it sinks a 10 mA surge (3.35 V at most for a 20 mA surge), and connects a load once the rail is high enough to run it. It is built on IHP SG13G2 from sg13_hv MOS devices and rhigh resistors only, and it needs an external coil with its tuning capacitor, a 1 nF storage capacitor, a 0.6 V reference and a 50 nA bias current. Its pins carry a negative-surge path of their own, but it needs the chip's pad ring for ESD.
 
 ```
         LA ──┐                                   ┌── VLOAD (to load)
@@ -20,7 +20,9 @@ The cross-coupled bridge charges VSTORE from the coil. Its four switches are dri
 
 The limiter is a static-triggered clamp. A detector made of a 2.0 MOhm rhigh resistor over a stack of two long diode-connected devices draws under 0.2 uA below its knee. Above the knee, a two-stage amplifier drives the gate of a 60 um NMOS shunt, which sinks the surge current from VSTORE to VSS. The limiter has no latch, so the shunt turns off as soon as the rail falls back below the knee. The trim pins move the knee in steps and are held at code 2'b10 at every corner.
 
-The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises when the rail crosses 1.3 V, and then a hysteresis section of the divider is switched in, so PGOOD falls only when the rail drops below 1.1 V. While PGOOD is high, the power-good switch connects VLOAD to VSTORE.
+The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises when the rail crosses 1.3 V, and then a hysteresis section of the divider is switched in, so PGOOD falls only when the rail drops below 1.1 V. While PGOOD is high, the power-good switch connects VLOAD to VSTORE. The comparator's tail current flows only while VREF is present, so PGOOD stays low until the reference has come up, whether the bias arrives before it or after it.
+
+The pin diodes hold LA, LB and VSTORE when they are pulled below VSS: each pin has a grounded-gate NMOS clamp and a junction diode to VSS, and each coil pin a junction diode to VSTORE. Out of a coil pin, the rectifier's own low-side switch carries most of a negative surge, and the pin stays above -0.7 V at 10 mA.
 
 ## Pins
 
@@ -29,7 +31,7 @@ The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises wh
 | LA, LB | inout | Coil terminals, series-tuned coil (1.5 uH, Q of 20, 91.8 pF) |
 | VSTORE | inout | Storage rail, external 1 nF to VSS |
 | VLOAD | output | Switched rail for the load |
-| PGOOD | output | Power-good flag, CMOS level referred to VSTORE |
+| PGOOD | output | Power-good flag, CMOS level referred to VSTORE, low until VREF is present |
 | VREF | input | 0.6 V reference, through 10 kOhm or less |
 | IBIAS | input | 50 nA bias, sourced from VSTORE into the pin |
 | TRIM1, TRIM0 | input | Limiter trim, static, referred to VSTORE; tie to code 2'b10 (TRIM1 to VSTORE, TRIM0 to VSS) |
@@ -45,6 +47,8 @@ The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises wh
 | Storage capacitor |  | 1 | | nF |
 | Load on VLOAD | | 100 | | uA |
 | Surge current into VSTORE | | | 10 | mA for 2 us (20 mA held within the 3.8 V peak) |
+| Current drawn out of LA, LB or VSTORE below VSS | | | 10 | mA for 2 us |
+| VREF and IBIAS after the rail | any order | | | |
 
 ## Electrical characteristics
 
@@ -113,6 +117,14 @@ A 10 mA surge from 2.5 V settles within about 0.5 us with no overshoot. The dash
 
 ![Rail when the field fades](fade.png)
 
+## Power-good behaviour
+
+The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. On a 0.5 mV/us ramp PGOOD rises at 1.3101 V to 1.3118 V and falls at 1.0843 V to 1.0858 V over the three corners, and on a rail falling at 0.1 V/us it falls 5.70 us (tt), 7.48 us (slow) and 4.45 us (fast) after the rail crosses the fall threshold (`make pg-figures`, whole top cell extracted, nominal sample).
+
+The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us to 0.5 V, PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it stayed high and followed the rail down (schematic). If your load can pull the rail down that fast, do not rely on PGOOD to disconnect it.
+
+With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 us after it, PGOOD rises only once VREF is present, in either order (`startup_late`, rows below). VREF and IBIAS may therefore come from circuits powered by the rail itself.
+
 ## Rectifier behaviour
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.565 V at a 2.0 V peak at tt, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 184 mV within 5 us at tt, 279 mV at slow and 179 mV at fast (fade bench of the `make plots` run, whole top cell extracted), towards pi/4 of the new peak. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
@@ -121,7 +133,13 @@ In a weak field (2.0 V peak) the tank current keeps flowing through the bridge i
 
 ## Ratings
 
-During a surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V at the locked corners and 3.71 V at the worst crossing for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's drain strips carry up to about 10 mA at the peak of a latch flip on 0.5 um to 0.56 um of Metal2, above the kit's DC current-density guide of about 1 mA per um. Their lifetime under that current was not analysed. A negative-surge path is not part of this version, so LA, LB and VSTORE must not be driven below VSS.
+During a surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V at the locked corners and 3.71 V at the worst crossing for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's and the shunt's strips, drops and via rows carry 10 mA continuous within the kit's DC current density, as do the pin diodes' tracks (design notes, section Pin protection).
+
+### Negative surges and ESD
+
+Drawing 10 mA for 2 us out of LA or LB while the circuit runs loaded leaves the pin above -0.67 V, and PGOOD does not fall. The rectifier's low-side switch carries the surge, and the rectifier's junctions carry less than 0.2 uA. Out of VSTORE, the storage capacitor empties within about 0.2 us, PGOOD falls and the rail stays above -0.21 V, because the coil then feeds the rail through the bridge. PGOOD is high again about 5 us after the surge (negative-surge figures below). In that case the rectifier's PMOS drain junctions, inside their double guard rings, carry about twice the current of the pin diodes, against a tenth planned, so that row is open. Do not rely on the IP to keep VSTORE's substrate injection low when the rail is pulled below VSS.
+
+The IP is not an ESD protection on its own. In an HBM-style discharge (100 pF through 1.5 kOhm, unpowered) it holds -250 V on every pin with every MOS within its ratings, and no positive level: at +250 V a coil pin reaches about 10 V and VSTORE about 9 V (schematic, tt). At 1 kV into VSTORE the extracted circuit reaches +16.5 V and -4.8 V at slow. The models have no snapback or MOS breakdown, so these are only a bound on what the IP alone can hold. The chip's pad ring must add a clamp from VSTORE to VSS that carries amperes, because the limiter sinks tens of milliamps, and low-resistance diodes from each coil pin to VSS and to VSTORE. The kit's ESD diodes (diodevss_2kv, diodevdd_2kv) serve there, outside this IP.
 
 ## Why an NMOS shunt
 
@@ -172,20 +190,21 @@ I_QUIESCENT is the draw of everything but the limiter, which the static curve al
 
 ## Layout
 
-Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells, and the top cell `outlim` places the five blocks around the limiter. `make gds` writes every GDS under `build/gds/`. Sizes and extracted wiring come from the CI run of commit c57709a.
+Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells, with the drawing primitives shared in `layout/draw.py`, and the top cell `outlim` places the six blocks around the limiter, with the pin diodes along its bottom edge. `make gds` writes every GDS under `build/gds/`. Sizes come from `make gds` of this tree and extracted wiring from each block's own configuration while it was redrawn.
 
 | Block | Script | Size | Extracted wiring | Pins |
 |---|---|---|---|---|
-| outlim | `layout/outlim.py` | 334.1 um x 252.0 um | 2344 fF | VSTORE and VSS on Metal5 over the shunt, the others on the bottom edge |
-| rectifier | `layout/rectifier.py` | 86.6 um x 75.0 um | 409 fF | LA LB VSTORE VSS on Metal3, 10 um wide, left to right on its bottom edge |
-| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 380 fF | DRIVE, TRIM0, TRIM1, GATE on Metal3 track ends, VSTORE and VSS 10 um wide under the shunt |
+| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3103 fF | VSTORE and VSS on Metal5 over the shunt, the others on the bottom edge |
+| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF | LA LB VSTORE VSS on Metal3, 10 um wide, left to right on its bottom edge |
+| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF | DRIVE, TRIM0, TRIM1, GATE on Metal3 track ends, VSTORE and VSS 10 um wide under the shunt |
 | pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | VSTORE TAP PGOODB VSS on Metal3, on its bottom edge |
-| pg_comparator | `layout/pg_comparator.py` | 169.2 um x 33.6 um | 228 fF | VSTORE TAP VREF IBIAS PGOOD PGOODB VSS on Metal3, on its bottom edge |
-| pg_switch | `layout/pg_switch.py` | 29.9 um x 22.0 um | 46 fF | VSTORE VLOAD PGOODB VSS on Metal3, on its bottom edge |
+| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 236 fF before xmr | VSTORE TAP VREF IBIAS PGOOD PGOODB VSS on Metal3, on its bottom edge |
+| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF | VSTORE VLOAD PGOODB VSS on Metal3, on its bottom edge |
+| pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF | LA LB VSTORE VSS on Metal3 tracks, 6 um wide |
 
 Every block and the top cell give zero DRC errors in the kit's KLayout deck and an LVS match in their own configurations. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets that load nothing (1002 fF of the divider's figure).
 
-The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um and 9.4 um wide, that lie over the limiter's shunt inside the cell. Connect your rail and ground to them from above, on Metal5 or the top metals, and place the storage capacitor's connection there, because the shunt's current flows through them: the drawn resistance from each pin to the shunt is about 0.01 Ohm. The other pins sit on the bottom edge. Their centres, from the cell's lower left corner in `build/gds/outlim.gds`:
+The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um and 9.4 um wide, that lie over the limiter's shunt inside the cell, centred at x = 152.3 um and y = 150.9 um and 139.2 um. Connect your rail and ground to them from above, on Metal5 or the top metals, and place the storage capacitor's connection there, because the shunt's current flows through them: the drawn resistance from each pin to the shunt is about 0.01 Ohm. The other pins sit on the bottom edge. Their centres, from the cell's lower left corner in `build/gds/outlim.gds`:
 
 | Pin | Layer | Width | Centre x |
 |---|---|---|---|
@@ -193,12 +212,14 @@ The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um an
 | TRIM1 | Metal4 | 0.6 um | 85.0 um |
 | LB | Metal5 | 10 um | 192.0 um |
 | LA | Metal5 | 10 um | 204.0 um |
-| VLOAD | Metal3 | 1 um | 265.5 um |
-| VREF | Metal3 | 1 um | 277.5 um |
-| IBIAS | Metal3 | 1 um | 283.5 um |
-| PGOOD | Metal3 | 1 um | 289.5 um |
+| VLOAD | Metal3 | 1 um | 269.7 um |
+| VREF | Metal3 | 1 um | 281.7 um |
+| IBIAS | Metal3 | 1 um | 287.7 um |
+| PGOOD | Metal3 | 1 um | 293.7 um |
 
 VREF, IBIAS and PGOOD have a VSS track between each pair. Route your own fast signals away from VREF and IBIAS, and keep Metal4 and Metal5 free over the power-good channel, where PGOODB crosses it. TopMetal1 and TopMetal2 are free over the whole cell.
+
+The layout pictures below were rendered before the pin diodes, the double rings and the finger-by-finger rectifier were drawn.
 
 ![Top cell](layout-outlim.png)
 

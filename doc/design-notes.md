@@ -1,6 +1,6 @@
 # OUTLIM design notes
 
-These notes record the figures used for sizing, the limiter's corner spread and the attempts to narrow it, and each design failure with its cause and fix. The run that made each figure is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. Every block and the top cell are drawn. A bench that instantiates the top cell `outlim` (surge, surge20, startup, thresholds, quiescent, system, fade) simulates the whole top cell extracted from its layout, and a bench that instantiates one block (leakage, step, stability, knee, model and each block's own bench) simulates that block's extraction. Extraction is capacitance only.
+These notes record the figures used for sizing, the limiter's corner spread and the attempts to narrow it, and each design failure with its cause and fix. The run that made each figure is named beside it. "Sign-off run" means `signoff run signoff/outlim.toml` on this tree, whose per-corner values land in `build/signoff/outlim/spec/values.csv`. Every block and the top cell are drawn. A bench that instantiates the top cell `outlim` (surge, surge20, startup, startup_late, thresholds, quiescent, system, fade, negative_surge, hbm) simulates the whole top cell extracted from its layout, and a bench that instantiates one block (leakage, step, stability, knee, model and each block's own bench) simulates that block's extraction. Extraction is capacitance only.
 
 ## Kit figures used for sizing
 
@@ -367,24 +367,27 @@ On a rail that collapses at 0.1 V/us to 0.5 V (schematic), PGOOD fell only at a 
 
 ## Layout of the other blocks and the top cell
 
-Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. Each script stands alone, so the few drawing helpers (the layer table, a box, a PCell placement, a via stack, a Metal2 drop and the guard ring) repeat from script to script. The guard ring is the same function in every script and rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um. The limiter and the divider first drew their rings unrounded, which passed DRC only at the sizes they had. Figures from each configuration's `signoff run` in the CI run of commit c57709a:
+Each block is drawn by its own script under `layout/` and signed off alone by its own configuration, with one row at tt, slow and fast on the extracted block. The scripts share `layout/draw.py`, which holds the kit's layer table and the drawing primitives (box, PCell placement, via stack and via fill, tap length, guard ring, pin label) and places no device of its own. The guard ring rounds its sides to whole contact pitches, because the contacts of two taps that meet at a corner otherwise come closer than 0.18 um, and ties to Metal2 by a via row on every side. Each script ties its rings to the net with 0.8 um Metal2 drops at both lower corners, and the divider and comparator at the left corner only, which keeps their pins where they were. Against the GDS drawn before the module, the converted blocks differ only in the rings' Metal2, Via1 and Via2, the rectifier's tracks by 0.1 um and the switch by 0.4 um of width. Figures from each configuration's `signoff run` while the blocks were redrawn (pin diodes with 30 um dpantennas, comparator before xmr for its row):
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| limiter | 180.0 um x 118.5 um | 380.5 fF | step current, at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
-| rectifier | 86.6 um x 75.0 um | 409.2 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| pg_divider | 75.9 um x 264.3 um | 1041.7 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
-| pg_comparator | 169.2 um x 33.6 um | 227.7 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.66 mV | 10.76 mV | 10.90 mV |
-| pg_switch | 29.9 um x 22.0 um | 46.0 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
-| outlim | 334.1 um x 252.0 um | 2343.9 fF | 10 mA surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| limiter | 180.0 um x 118.5 um | 386.1 fF | step current, at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
+| rectifier | 107.8 um x 79.2 um | 576.8 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5537 V | 1.5573 V | 1.5507 V |
+| pg_divider | 75.9 um x 264.3 um | 1041.8 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
+| pg_comparator | 169.2 um x 33.6 um | 236.2 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.69 mV | 10.78 mV | 10.93 mV |
+| pg_switch | 30.3 um x 22.0 um | 49.9 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
+| pin_diodes | 234.0 um x 67.7 um | 469.7 fF | lowest LA with 10 mA drawn out, at least -1.0 V | -0.945 V | -0.977 V | -0.902 V |
+| outlim | 338.3 um x 345.7 um | 3103.4 fF | 10 mA surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 
-The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. The fingers are 20 um (NMOS, four a device) and 25 um (PMOS, eight a device), because the first draw in 5 um fingers extracted to 112 devices and made CI too slow. The first draw gave 1.5528 V, 1.5557 V and 1.5501 V on the row, so the wider fingers cost nothing there. Its LA, LB, VSTORE and VSS tracks are 10 um wide, but the drop above each strip is limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS). At the 20 mA peak of a latch flip an NMOS drain strip carries about 10 mA, well above the 1 mA per um guide, which is a DC figure at 125 C. The rectifier's unloaded rail, from its own bench with the load switched off, was 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast on the first draw.
+With xmr the comparator is 173.0 um x 34.6 um, and its own row read 11.83 mV at its worst corner (`signoff run signoff/pg_comparator.toml`). The pin diodes lie along the bottom edge of the top cell, mirrored so that their Metal3 tracks face the blocks above. The Metal5 coil straps drop onto their LA and LB tracks through via stacks of 228 cuts, a 9 um Metal4 feed joins VSTORE to the bottom of the rectifier's VSTORE column, and five 10 um Metal3 straps join their VSS track to the shunt's VSS surge track. One wide plate failed the Metal3 slit rule, so the straps stay 10 um. Placing them lifts every other block by 72.7 um, and the limiter is lifted further to keep its VSS surge track level with the rectifier's taller VSS pin, which leaves about 61 um of empty height between the pin diodes and the limiter.
+
+The rectifier's pairs are each one PCell with twice the fingers, the drains alternating A B in the first half and mirrored in the second, so each pair is interdigitated about a common centroid, and each gate is contacted on the bar of its own cross-coupled net. The fingers are 20 um (NMOS, four a device) and 25 um (PMOS, eight a device), because the first draw in 5 um fingers extracted to 112 devices and made CI too slow. The first draw gave 1.5528 V, 1.5557 V and 1.5501 V on the row, so the wider fingers cost nothing there. Its LA, LB, VSTORE and VSS tracks are 10 um wide. The fingers are now drawn one by one, so that two neighbouring strips of one net share a drop sized for 10 mA continuous (section Pin protection). The drops were limited by the finger pitch to 0.56 um (NMOS) and 0.5 um (PMOS) before. The rectifier's unloaded rail, from its own bench with the load switched off, was 1.5636 V, 1.5673 V and 1.5606 V at tt, slow and fast on the first draw.
 
 The divider's 31 units and two end dummies are one array in the order `-ULULUHLULULUHLU H ULHLULULUHLULUL-` (U upper leg, L lower leg, H hysteresis section), mirrored about the centre unit, so all three legs have their centroid on unit 16. Of its 1041.7 fF of extracted wiring, 1002.5 fF sits on the 33 rhigh bodies, which Magic extracts as floating nets that load nothing, so only 39.2 fF loads the chain. The limiter has the same effect on 137 fF of its 343 fF.
 
 The comparator's input pair is `-ABBABAAB-` in 10 um single fingers between dummies, the PMOS loads and their copies share one row (xm7 xm3 xm4 xm5 xm7), and TAP and VREF run on neighbouring tracks of the same width. Its offset figure is mostly delay on the ramp: before the OUT2 capacitor was added, it fell from about 9 mV to 2.34 mV rising and 1.90 mV falling at 0.1 mV/us, extracted. The OUT2 capacitor (xmc) adds about 1.6 mV to the offset and about 10 mV to the rail thresholds of the whole path on the 5 mV/us ramp, because the decision node is slower.
 
-The top cell is placed around the limiter, so that the rail pins sit on the shunt. The limiter lies at the bottom left. The rectifier is turned by 270 degrees on its right, with its VSS and VSTORE pins level with the limiter's 10 um Metal3 surge tracks, and each pair is joined by a 4 um Metal3 bridge 10 um wide. The divider lies on its side above both, with its pins on its right end, and the comparator stands upright on the right with its TAP pin level with the divider's. The switch sits above the rectifier. The VSTORE and VSS pins are Metal5 boxes directly over the surge tracks, joined to them by via arrays across their whole width, so they are reached from above, and Metal4 rails run on from them to the other blocks. Every other port is at the bottom edge. `layout/outlim.py` computes every position from the leaves' frames and pins and stops if a pin is off its edge or out of order. It is 334.1 um by 252.0 um (84,198 um2) around 54,233 um2 of leaves, 1.55 times their area. `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits, and `signoff/outlim.toml` lists it with its layout beside the leaves, so every bench that instantiates `outlim` simulates the whole extracted top cell.
+The top cell is placed around the limiter, so that the rail pins sit on the shunt. The limiter lies at the left, above the pin diodes. The rectifier is turned by 270 degrees on its right, with its VSS and VSTORE pins level with the limiter's 10 um Metal3 surge tracks, and each pair is joined by a 4 um Metal3 bridge 10 um wide. The divider lies on its side above both, with its pins on its right end, and the comparator stands upright on the right with its TAP pin level with the divider's. The switch sits above the rectifier. The VSTORE and VSS pins are Metal5 boxes directly over the surge tracks, joined to them by via arrays across their whole width, so they are reached from above, and Metal4 rails run on from them to the other blocks. Every other port is at the bottom edge. `layout/outlim.py` computes every position from the leaves' frames and pins and stops if a pin is off its edge or out of order. It is 339.3 um by 345.7 um (117,286 um2) around 72,416 um2 of leaves, 1.62 times their area (`make gds` of the final tree). `signoff run signoff/outlim_top.toml` extracts it whole against `cells/outlim_top.spice`, which brings the leaf subcircuits, and `signoff/outlim.toml` lists it with its layout beside the leaves, so every bench that instantiates `outlim` simulates the whole extracted top cell.
 
 The rail resistance from each pin to the shunt is a hand figure, because the extraction is capacitance only. It uses the kit's typical sheet resistance of 0.088 Ohm a square for Metal3 to Metal5 and 9 Ohm a cut for Via3 and Via4 (`libs.tech/parasitics/itf/sg13g2_typ.itf`); Magic's extraction rules give 0.103 Ohm a square and 20 Ohm a cut at the high corner, about 2.2 times the via figure. The via counts are those that `make gds` prints.
 
@@ -523,3 +526,14 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | top cell layout | Every bench of the whole top cell stopped with "no such vector xdut.gate" once the limiter was widened | The row-of-blocks script took the limiter's rail drops at fixed x columns, which fell outside the wider surge tracks and shorted GATE to other nets | The floorplan computes every position from the leaves' frames and pins, and stops when a pin is off its edge |
 | model bench | The bench stopped with OverflowError at fast on the narrow-shunt fault of the 60 um shunt, instead of failing its row | The search for the bend's slope tried a slope so small that expm1 overflowed | A trial slope that would overflow counts as far too steep, with a test on a gently bent curve |
 | top cell layout | In the CI run of commit 2b3d345 the build of the detector_stack_short fault stopped with "rectifier: VSTORE pin is not level with the limiter's surge track", so the fault was not caught | The patched limiter has no MID net, so its channel has one track fewer and its VSTORE surge track is 1 um lower, while the top cell required the rectifier's whole VSTORE pin to face that track | Each rail bridge covers only the part of the rectifier's pin that faces its surge track, and at least 8 um of it must; the drawn top cell is unchanged |
+| pin_diodes | 10 mA out of VSTORE: the rectifier's junctions carried 0.95 times the pin diodes' current with 30 um dpantennas (schematic, tt) | The rectifier's PMOS drain junctions conduct into the rail in parallel with the dpantenna, and the kit's model gives the dpantenna about 190 Ohm of series resistance | 100 um squares meet the row on the schematic, but fail the Metal1 slit rule and the floorplan; the row stays open with its attempts |
+| pin_diodes layout | DRC Slt.c.M1 and an LVS short of every port to VSS with 100 um dpantennas | The dpantenna's Metal1 covers the diode whole, and the 374 um cell ran under the power-good channel's tracks | dpantennas kept at 30 um squares |
+| negative-surge bench | "timestep too small" in a dantenna at 8.4 us while the rail recovered from a VSTORE surge | Default charge and current tolerances | `.option chgtol=1e-16 abstol=1e-13` in the deck |
+| negative-surge bench | The run ended 2 us after the surge with PGOOD still low, so no return time was printed | Two conditions in one ngspice `stop` did not wait for the flag, and a stop on the flag alone fired at once | The run steps on in 0.5 us stops until the flag is high, then holds 2 us |
+| HBM bench | "timestep too small" at the slow corner | reltol of 1e-3 | reltol of 1e-4 |
+| pg_comparator | A bias arriving 6 us before the reference raised PGOOD with VREF at 0.1 mV | With VREF at 0 V the whole tail current flows on the TAP side, which reads as a good rail | xmr under the tail, gate on VREF |
+| pg_comparator | A VREF-gated device in series with the PGOODB pull-down raised PGOOD at a 1.126 V rail in a weak field | The comparator had already decided "good" with no reference, and the gate let go while VREF was still near TAP | Dropped for xmr |
+| startup bench | With the 1 V mask removed, the first 10 ns on a 0 V rail read as a rise | Nanovolt solver noise against half of a 0 V rail | The flag counts 10 mV above half the rail |
+| comparator layout | The converted comparator came out 32.8 um high against 33.6 um | A loop variable reused the name of the track width | Variable renamed; the GDS comparison found it |
+| top cell layout | DRC Slt.c.M3 on the VSS plate from the pin diodes to the shunt, twice | Metal3 wider than 30 um needs slits, and a strap count rounded up merged the straps into one plate | Five 10 um straps, counted by floor |
+| rectifier layout | End drops of 0.56 um carried 1.25 mA against 1.12 mA | One finger's share of 10 mA at the row's ends | End drops widened outward to 0.76 um |
