@@ -16,27 +16,37 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the five leaves: a bench that instantiates the top cell (surge, surge20, startup, thresholds, quiescent, system) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit c57709a (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the six leaves: a bench that instantiates the top cell (surge, surge20, startup, startup_late, thresholds, quiescent, system, negative_surge, hbm) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit ee2fc58 (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted top cell | at most 3.6 V | 3.202 V | 3.318 V | 3.158 V |
-| Rail peak during that surge (system, own row) | extracted top cell | at most 3.8 V | 3.463 V | 3.526 V | 3.390 V |
+| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted top cell | at most 3.6 V | 3.205 V | 3.319 V | 3.161 V |
+| Rail peak during that surge (system, own row) | extracted top cell | at most 3.8 V | 3.424 V | 3.528 V | 3.393 V |
 | Surge peak from a 2.5 V rail, 10 mA (surge) | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
 | Surge settled rail, 10 mA (surge) | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 | Surge peak from a 2.5 V rail, 20 mA (surge20, own row) | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
-| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 6.98 us | 8.66 us | 5.43 us |
-| Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| Power-good rise threshold, 100 samples (thresholds) | extracted top cell | 1.2 V to 1.4 V | 1.333 V to 1.363 V | 1.337 V to 1.367 V | 1.330 V to 1.360 V |
-| Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.039 V to 1.064 V | 1.033 V to 1.059 V | 1.044 V to 1.069 V |
-| Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 413.2 nA | not a row | 558.6 nA |
-| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.2 deg |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.136 uA | 0.345 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
+| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
+| Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
+| Power-good rise threshold, 100 samples (thresholds) | extracted top cell | 1.2 V to 1.4 V | 1.328 V to 1.362 V | 1.335 V to 1.369 V | 1.325 V to 1.358 V |
+| Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
+| Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 412.0 nA | not a row | 559.9 nA |
+| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
 | Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 7.8 mV | 6.9 mV | 10.1 mV |
 | Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.197 V | 3.311 V | 3.151 V |
+| Rail at the first rise of power-good, bias 6 us before the reference, both after a 1.0 V rail (startup_late, own row) | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
+| VREF at that rise (startup_late, own row) | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Rail at the first rise of power-good, reference 6 us first (startup_late, own row) | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
+| VREF at that rise (startup_late, own row) | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (negative_surge, own row) | extracted top cell | at least -1.0 V | -0.042 V | -0.204 V | +0.084 V |
+| Rectifier's junction current over the pin diodes' in that surge (negative_surge, own row) | extracted top cell | at most 0.1 | **1.97** | **3.26** | **2.19** |
+| Limiter shunt current after that surge (negative_surge, own row) | extracted top cell | at most 1 uA | 0.5 pA | 0.02 pA | 45 pA |
+| Power-good high again after that surge (negative_surge, own row) | extracted top cell | at most 20 us | 5.03 us | 6.19 us | 4.40 us |
+| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (hbm, stretch) | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
+| The same, -1 kV (hbm, stretch) | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
 
-The rows marked "own row" are the project's, unlocked, and are judged like the others. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
 
 At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.15 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings`, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
@@ -87,7 +97,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all seven configurations at once. On a clean clone of commit c57709a with 8 cores it took 1336 s of wall time and 129 CPU minutes (7643 s user and 84 s system), every configuration SIGNOFF PASS. Most of it goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell and the six start-up and system runs through the coil (about 5 to 6 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all eight configurations at once. On a clean clone of commit ee2fc58 with 8 cores and an empty HOME it took 1728 s of wall time and 209 CPU minutes (12422 s user and 87 s system). Seven configurations ended SIGNOFF PASS and `signoff/outlim.toml` SIGNOFF OPEN, its one failing row being listed in `signoff/pending`. Most of the time goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell, the start-up, late-reference start-up, system and negative-surge runs through the coil (about 3 to 8 minutes each), which signoff starts last.
 
 ## Tree
 

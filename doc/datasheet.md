@@ -52,32 +52,42 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS: each pin h
 
 ## Electrical characteristics
 
-Every row is judged by `signoff run` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures below come from the sign-off run of commit c57709a (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on extracted layouts (capacitance only): the whole top cell for the benches that instantiate it, the limiter alone for leakage, step and stability. The model rows compare the SystemVerilog model with the extracted limiter. Rows marked "own row" are the project's, beyond the specification.
+Every row is judged by `signoff run` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures below come from the sign-off run of commit ee2fc58 (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on extracted layouts (capacitance only): the whole top cell for the benches that instantiate it, the limiter alone for leakage, step and stability. The model rows compare the SystemVerilog model with the extracted limiter. Rows marked "own row" are the project's, beyond the specification. The row marked open misses its limit and is listed in `signoff/pending` (section Ratings).
 
 | Row | Bench | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | Rail peak, 10 mA surge with 10 ns rise for 2 us from 2.5 V | surge | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
 | Rail settled at the end of that surge | surge | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 | Rail peak, 20 mA surge with 10 ns rise for 2 us from 2.5 V (own row) | surge20 | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
-| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted limiter | at most 1 uA | 0.585 uA | 0.560 uA | 0.710 uA |
-| Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted top cell | at most 20 us | 6.98 us | 8.66 us | 5.43 us |
-| Rail with the 100 uA load on after power-good | startup | extracted top cell | at least 1.5 V | 1.554 V | 1.558 V | 1.551 V |
-| Power-good rise threshold on a 5 mV/us ramp, 100 samples | thresholds | extracted top cell | 1.2 V to 1.4 V | 1.333 V to 1.363 V | 1.337 V to 1.367 V | 1.330 V to 1.360 V |
-| Power-good fall threshold on that ramp, 100 samples | thresholds | extracted top cell | 1.0 V to 1.2 V | 1.039 V to 1.064 V | 1.033 V to 1.059 V | 1.044 V to 1.069 V |
-| Quiescent current at 2.5 V, power-good high, no load | quiescent | extracted top cell | at most 500 nA (tt only) | 413.2 nA | not a row | |
-| Same, stretch row | quiescent | extracted top cell | at most 1000 nA (fast only) | | not a row | 558.6 nA |
-| Rail settled under a 10 mA surge through the coil, loaded | system | extracted top cell | at most 3.6 V | 3.202 V | 3.318 V | 3.158 V |
-| Rail peak during that surge (own row) | system | extracted top cell | at most 3.8 V | 3.463 V | 3.526 V | 3.390 V |
-| Limiter loop phase margin, worst of 1 mA and 10 mA | stability | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.2 deg |
+| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted limiter | at most 1 uA | 0.191 uA | 0.136 uA | 0.345 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
+| Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
+| Rail with the 100 uA load on after power-good | startup | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
+| Power-good rise threshold on a 5 mV/us ramp, 100 samples | thresholds | extracted top cell | 1.2 V to 1.4 V | 1.328 V to 1.362 V | 1.335 V to 1.369 V | 1.325 V to 1.358 V |
+| Power-good fall threshold on that ramp, 100 samples | thresholds | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
+| Quiescent current at 2.5 V, power-good high, no load | quiescent | extracted top cell | at most 500 nA (tt only) | 412.0 nA | not a row | |
+| Same, stretch row | quiescent | extracted top cell | at most 1000 nA (fast only) | | not a row | 559.9 nA |
+| Rail settled under a 10 mA surge through the coil, loaded | system | extracted top cell | at most 3.6 V | 3.205 V | 3.319 V | 3.161 V |
+| Rail peak during that surge (own row) | system | extracted top cell | at most 3.8 V | 3.424 V | 3.528 V | 3.393 V |
+| Limiter loop phase margin, worst of 1 mA and 10 mA | stability | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
 | Model against transistors, settled rail at 10 mA | model | model and extracted limiter | at most 50 mV | 7.8 mV | 6.9 mV | 10.1 mV |
 | Model's own settled rail at 10 mA (own row) | model | model | at most 3.6 V | 3.197 V | 3.311 V | 3.151 V |
+| Rail at the first rise of power-good, bias 6 us before the reference (own row) | startup_late | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
+| VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Rail at the first rise of power-good, reference 6 us first (own row) | startup_late | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
+| VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (own row) | negative_surge | extracted top cell | at least -1.0 V | -0.042 V | -0.204 V | +0.084 V |
+| Rectifier's junction current over the pin diodes' in that surge (own row, open) | negative_surge | extracted top cell | at most 0.1 | 1.97 | 3.26 | 2.19 |
+| Limiter shunt current after that surge (own row) | negative_surge | extracted top cell | at most 1 uA | 0.5 pA | 0.02 pA | 45 pA |
+| Power-good high again after that surge (own row) | negative_surge | extracted top cell | at most 20 us | 5.03 us | 6.19 us | 4.40 us |
+| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (stretch) | hbm | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
+| The same, -1 kV (stretch) | hbm | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
 
 Unjudged figures of the same sign-off run (system), of the knee bench on the extracted limiter (knee, `signoff sim signoff/outlim.toml knee --corner tt,slow,fast`), of `make field` (field, whole top cell extracted) and of the `make plots` run of the fade bench (fade, whole top cell extracted):
 
 | Figure | Bench | tt | slow | fast |
 |---|---|---|---|---|
-| Rail ripple at the end of the surge through the coil, peak to peak | system | 335 mV | 327 mV | 347 mV |
+| Rail ripple at the end of the surge through the coil, peak to peak | system | 332 mV | 324 mV | 343 mV |
 | Rail with 20 mA in the limiter | knee | 3.248 V | 3.350 V | 3.231 V |
 | Shunt gate below the rail at 20 mA | knee | 0.558 V | 0.567 V | 0.571 V |
 | Unloaded rail at a 6 V open-circuit coil peak | field | 3.360 V | 3.377 V | 3.416 V |
@@ -129,7 +139,7 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.565 V at a 2.0 V peak at tt, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 184 mV within 5 us at tt, 279 mV at slow and 179 mV at fast (fade bench of the `make plots` run, whole top cell extracted), towards pi/4 of the new peak. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
-In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of 327 mV to 347 mV peak to peak, and its peak reaches 3.39 V to 3.53 V (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.37 V at the worst corner (`make field`).
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of 324 mV to 343 mV peak to peak, and its peak reaches 3.39 V to 3.53 V (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.37 V at the worst corner (`make field`).
 
 ## Ratings
 
@@ -137,7 +147,7 @@ During a surge the shunt, the power-good switch, the rectifier PMOS and the powe
 
 ### Negative surges and ESD
 
-Drawing 10 mA for 2 us out of LA or LB while the circuit runs loaded leaves the pin above -0.67 V, and PGOOD does not fall. The rectifier's low-side switch carries the surge, and the rectifier's junctions carry less than 0.2 uA. Out of VSTORE, the storage capacitor empties within about 0.2 us, PGOOD falls and the rail stays above -0.21 V, because the coil then feeds the rail through the bridge. PGOOD is high again about 5 us after the surge (negative-surge figures below). In that case the rectifier's PMOS drain junctions, inside their double guard rings, carry about twice the current of the pin diodes, against a tenth planned, so that row is open. Do not rely on the IP to keep VSTORE's substrate injection low when the rail is pulled below VSS.
+Drawing 10 mA for 2 us out of LA or LB while the circuit runs loaded leaves the pin above -0.67 V, and PGOOD does not fall. The rectifier's low-side switch carries the surge, and the rectifier's junctions carry less than 0.2 uA. Out of VSTORE, the storage capacitor empties within about 0.2 us, PGOOD falls and the rail stays above -0.21 V, because the coil then feeds the rail through the bridge. PGOOD is high again 4.4 us to 6.2 us after the surge (negative-surge rows above). In that case the rectifier's PMOS drain junctions, inside their double guard rings, carry about twice the current of the pin diodes, against a tenth planned, so that row is open. Do not rely on the IP to keep VSTORE's substrate injection low when the rail is pulled below VSS.
 
 The IP is not an ESD protection on its own. In an HBM-style discharge (100 pF through 1.5 kOhm, unpowered) it holds -250 V on every pin with every MOS within its ratings, and no positive level: at +250 V a coil pin reaches about 10 V and VSTORE about 9 V (schematic, tt). At 1 kV into VSTORE the extracted circuit reaches +16.5 V and -4.8 V at slow. The models have no snapback or MOS breakdown, so these are only a bound on what the IP alone can hold. The chip's pad ring must add a clamp from VSTORE to VSS that carries amperes, because the limiter sinks tens of milliamps, and low-resistance diodes from each coil pin to VSS and to VSTORE. The kit's ESD diodes (diodevss_2kv, diodevdd_2kv) serve there, outside this IP.
 

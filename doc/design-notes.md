@@ -537,3 +537,4 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | comparator layout | The converted comparator came out 32.8 um high against 33.6 um | A loop variable reused the name of the track width | Variable renamed; the GDS comparison found it |
 | top cell layout | DRC Slt.c.M3 on the VSS plate from the pin diodes to the shunt, twice | Metal3 wider than 30 um needs slits, and a strap count rounded up merged the straps into one plate | Five 10 um straps, counted by floor |
 | rectifier layout | End drops of 0.56 um carried 1.25 mA against 1.12 mA | One finger's share of 10 mA at the row's ends | End drops widened outward to 0.76 um |
+| quiescent bench | The quiescent row read 912.0 nA at tt on the first CI run with the pin diodes, against 413 nA before | The idle bridge latched with LB on the rail instead of LA, and the coil network's two 10 MOhm hold resistors, a solver aid of the benches, then drew 500 nA from the rail through the coil | The bench takes the hold resistors' current out of the figure, whichever way the bridge latches |
