@@ -6,7 +6,7 @@ OUTLIM start-up with a late reference and bias
 * order and timing of the reference and bias, in us after the rail first reaches 1.0 V
 * A positive bias_lead brings the bias up first and the reference that much later, a negative one the reverse.
 * Each rises over 1 us, about as long as a rail-powered reference core on a microamp takes to
-* charge its picofarad output node. The lead is 6 us, because the comparator's first decision after
+* charge its picofarad output node. bias_lead is 6 us, because the comparator's first decision after
 * the bias arrives takes about 4 us at tt, and a shorter lead would end before a missing reference shows.
 .param bias_lead=6 source_rise=1.0
 .param reference_delay={max(bias_lead, 0)} bias_delay={max(-bias_lead, 0)}
