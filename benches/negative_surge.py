@@ -84,15 +84,16 @@ wrdata negative_surge.txt pin rail pgood diodes junction shunt others
 """
 
 
-def board():
-    """The board fixture of the benches, with the cells and the coil taken from their own paths."""
+def board(name="fixture.inc"):
+    """The board fixture of the benches inlined, leaving out the cells, which come from signoff's netlist."""
     lines = []
-    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+    for line in (ROOT / "benches" / name).read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"] and words[1].endswith("outlim.spice"):
             continue
         if words[:1] == [".include"]:
-            line = f".include {ROOT / 'benches' / words[1]}"
+            lines.append(board(words[1]))
+            continue
         lines.append(line)
     return "\n".join(lines)
 
