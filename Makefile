@@ -10,7 +10,7 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim plots clean
+.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim conditions plots clean
 
 all: system
 
@@ -97,6 +97,21 @@ field: check-env gds
 # Static power-good thresholds and fall delay at the three corners, outside CI
 pg-figures: check-env gds
 	signoff sim crossings/outlim.toml pg_static --corner tt,slow,fast --samples 0 -j 2 --out build/pg-figures
+
+# Operating conditions for the datasheet, outside CI, kept in build/conditions: the limiter loop and the
+# surge and start-up with other storage capacitors and ESR, the thresholds with VREF and IBIAS off their
+# nominal values, and the pin levels
+conditions: check-env gds
+	signoff sim $(CONFIG) stability --corner tt,slow,fast --samples 0 --at cstore=0.47n,1n,2.2n \
+	  --at esr=0.01,0.1,1 -j 4 --out build/conditions/stability
+	signoff sim $(CONFIG) surge startup --corner tt,slow,fast --samples 0 --at cstore=0.47n,2.2n -j 4 \
+	  --out build/conditions/capacitor
+	signoff sim $(CONFIG) thresholds --corner tt,slow,fast --samples 0 --at vref=0.588,0.612 -j 4 \
+	  --out build/conditions/vref
+	signoff sim $(CONFIG) thresholds --corner tt,slow,fast --samples 0 --at ibias=40n,60n -j 4 \
+	  --out build/conditions/ibias
+	signoff sim crossings/outlim.toml pin_levels --corner tt,slow,fast --samples 0 -j 3 \
+	  --out build/conditions/pins
 
 # Knee against one factor at a time and against mismatch at tt, outside CI
 # RUN names the folder under build/sensitivity, so that each attempt's runs are kept.

@@ -10,7 +10,8 @@ etrim1 TRIM1 0 VSTORE 0 {trim1}
 etrim0 TRIM0 0 VSTORE 0 {trim0}
 
 * storage capacitor
-cstore VSTORE 0 1n
+.param cstore=1n
+cstore VSTORE 0 {cstore}
 
 * coil, series tuned, with its solver options
 .include coil.inc

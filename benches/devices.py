@@ -8,6 +8,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 PINS = ("la", "lb", "vstore")
 RAILS = ("vss", "vstore")
 
@@ -283,6 +285,20 @@ def interpolate(time, values, at):
 
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def inline(name="fixture.inc"):
+    """A bench file with its includes inlined, leaving out the cells, which come from signoff's netlist."""
+    lines = []
+    for line in (ROOT / "benches" / name).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and words[1].endswith("outlim.spice"):
+            continue
+        if words[:1] == [".include"]:
+            lines.append(inline(words[1]))
+            continue
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def prepare(folder, header):

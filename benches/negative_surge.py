@@ -84,20 +84,6 @@ wrdata negative_surge.txt pin rail pgood diodes junction shunt others
 """
 
 
-def board(name="fixture.inc"):
-    """The board fixture of the benches inlined, leaving out the cells, which come from signoff's netlist."""
-    lines = []
-    for line in (ROOT / "benches" / name).read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".include"] and words[1].endswith("outlim.spice"):
-            continue
-        if words[:1] == [".include"]:
-            lines.append(board(words[1]))
-            continue
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(pin, header, netlist, groups):
     """The deck, with the saved vectors and the sums that the figures need."""
     net = pin.lower()
@@ -114,7 +100,8 @@ def deck(pin, header, netlist, groups):
     start = SURGE_AT
     end = start + SURGE_HOLD + 2 * SURGE_RISE
     return DECK.format(
-        pin=pin, header=header, netlist=netlist, board=board(), saves="\n".join(f".save {name}" for name in saves),
+        pin=pin, header=header, netlist=netlist, board=devices.inline(),
+        saves="\n".join(f".save {name}" for name in saves),
         sums="\n".join(sums), start=start, top=start + SURGE_RISE, fall=start + SURGE_RISE + SURGE_HOLD,
         end=end, current=SURGE_CURRENT, pg_stop=PG_STOP_V, last=end + RUN_AFTER,
         last_guard=end + RUN_AFTER - 10e-9, hold=HOLD_AFTER)

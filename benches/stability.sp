@@ -3,10 +3,11 @@ Limiter loop stability by double injection
 .include ../cells/limiter.spice
 
 * current into the rail for the limiter to sink, external 1 nF with its ESR
+.param cstore=1n esr=0.1
 iload 0 rail dc 1m
 rleak rail 0 10meg
-cext ext 0 1n
-resr rail ext 0.1
+cext ext 0 {cstore}
+resr rail ext {esr}
 
 * limiter broken between DRIVE and GATE, both sides loaded
 xlim rail drive gate rail 0 0 limiter
