@@ -10,13 +10,13 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim plots clean
+.PHONY: all system check-env gds lef $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim plots clean
 
 all: system
 
 # Check the tools and the kit before anything runs
 check-env:
-	@for tool in signoff ngspice python3 iverilog vvp; do \
+	@for tool in signoff ngspice python3 iverilog vvp magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \
@@ -38,6 +38,18 @@ gds:
 	  TMPDIR=$$tmp klayout -zz -r layout/$$cell.py; status=$$?; rm -rf $$tmp; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
+
+# Write the top cell's LEF abstract from its GDS, with the kit's Magic set-up
+# Magic's log goes to build/lef/lef.log, and its tail is printed when the script fails.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: check-env gds
+	@test -f "$(MAGICRC)" || { echo "error: Magic set-up not found at $(MAGICRC)"; exit 1; }
+	@mkdir -p build/lef && rm -f build/lef/outlim.lef
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null >build/lef/lef.log 2>&1 || \
+	  { tail -20 build/lef/lef.log; exit 1; }
+	@test -s build/lef/outlim.lef || { echo "error: Magic wrote no build/lef/outlim.lef"; exit 1; }
+	@echo "wrote build/lef/outlim.lef"
 
 # Main job: the whole circuit through the coil at the typical corner
 system: check-env gds
@@ -66,7 +78,7 @@ test-measures: check-env
 
 # Whole sign-off on every configuration, all at once, because the short ones would otherwise leave cores idle
 # Each run's output is printed whole when it ends, and each run has its own TMPDIR for the same reason as gds.
-signoff: check-env gds
+signoff: check-env gds lef
 	$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
