@@ -85,6 +85,37 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
+## Views
+
+### LEF abstract
+
+`make lef` reads `build/gds/outlim.gds` into Magic with the kit's set-up and runs `layout/lef.tcl`, which writes the abstract to `build/lef/outlim.lef`. The LEF is built from the GDS every time and never committed. `make test` writes it before sign-off, and the lef check of `signoff/outlim_top.toml` and `signoff/outlim.toml` compares it with the layout.
+
+The macro `outlim` is of class BLOCK, 339.29 um by 345.68 um, with its origin at the GDS origin. The script takes this outline from the GDS, because Magic grows a p-well 0.1 um beyond the diffusion at the cell's edges and would otherwise write a larger macro with a shifted origin. Each pin is the labelled metal of its net on the pin's layer:
+
+| Pin | Direction | Use | Layer | Shape |
+|---|---|---|---|---|
+| LA, LB | INOUT | SIGNAL | Metal5 | 10 um wide, from the bottom edge |
+| VSTORE | INOUT | POWER | Metal5 | 54.9 um by 11.4 um over the shunt |
+| VLOAD, PGOOD | OUTPUT | SIGNAL | Metal3 | 1 um wide, from the bottom edge |
+| VREF, IBIAS | INPUT | SIGNAL | Metal3 | 1 um wide, from the bottom edge |
+| TRIM1, TRIM0 | INPUT | SIGNAL | Metal4 | 0.6 um wide, from the bottom edge |
+| VSS | INOUT | GROUND | Metal5 | 54.9 um by 9.4 um over the shunt |
+
+All other GatPoly and Metal1 to Metal5 is covered by obstructions, one set a layer, cut back around each pin by the layer's spacing (Magic's `lef write -hide`). TopMetal1 and TopMetal2 carry no obstruction, because the cell leaves them free. The VSTORE and VSS pins lie inside the Metal5 obstruction, so you reach them from above through TopVia1, as the Layout section of `doc/datasheet.md` describes.
+
+### Symbol
+
+`xschem/outlim.sym` is the xschem symbol of `outlim`, with LA, LB and VSTORE on the left, VLOAD and PGOOD on the right, VREF, IBIAS, TRIM1 and TRIM0 in a group below them on the left, and VSS at the bottom. To use it, add the folder to the library path in your xschemrc:
+
+    append XSCHEM_LIBRARY_PATH :/path/to/outlim/xschem
+
+and place `outlim.sym`. In a SPICE netlist each instance becomes one line, its name followed by its nets in the port order of `.subckt outlim` and then `outlim`, and the netlist includes `/path/to/outlim/cells/outlim_top.spice` once. That file brings in the subcircuit `outlim` of `cells/outlim.spice` and its six blocks. The symbol finds it from its own place, so keep `xschem/` and `cells/` side by side. Your testbench adds the kit's models and corners. `tests/test_symbol.py` netlists `tests/cases/symbol/outlim_use.sch` with xschem in batch and checks the order of the nets.
+
+### Model
+
+For chip-level simulations, the real-number model of the rail is described in the section "Real-number model" of `doc/datasheet.md`.
+
 ## Set-up
 
 You need a machine with ngspice, KLayout, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
@@ -110,6 +141,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `signoff/` | One sign-off configuration a drawn block, the top cell's, `outlim.toml` with every row of the specification, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs and the field sweep's bench, outside CI |
 | `tests/` | Measurement and model tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
+| `xschem/` | The xschem symbol of the top cell, `outlim.sym` |
 | `doc/` | The datasheet, design notes, review table, datasheet plots and `plots.py`, which generates them |
 
 ## Make targets
@@ -119,6 +151,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make system` | The whole circuit through the coil at the typical corner (`CORNER=slow` for another) |
 | `make surge`, `make surge20`, `make leakage`, ... | One bench at `CORNER` (default tt) |
 | `make gds` | Draws every block and the top cell into `build/gds/`, run before every sign-off |
+| `make lef` | Writes the top cell's LEF abstract from its GDS to `build/lef/outlim.lef` with Magic, run before every sign-off |
 | `make model` | The model bench at `CORNER`: the limiter's parameters, the model and the transistor surge |
 | `make fade` | The rail when the field fades from 2.0 V to 1.5 V, at `CORNER` |
 | `make knee` | Limiter current against rail voltage, for the knee |
