@@ -89,7 +89,7 @@ The limiter's R_det and R1 are one common-centroid array with dummies, its mirro
 
 ### LEF abstract
 
-`make lef` reads `build/gds/outlim.gds` into Magic with the kit's set-up and runs `layout/lef.tcl`, which writes the abstract to `build/lef/outlim.lef`. The LEF is built from the GDS every time and never committed. `make test` writes it before sign-off, and the lef check of `signoff/outlim_top.toml` and `signoff/outlim.toml` compares it with the layout.
+`make lef` reads `build/gds/outlim.gds` into Magic with the kit's set-up and runs `layout/lef.tcl`, which writes the abstract to `build/lef/outlim.lef`. The LEF is built from the GDS every time and never committed. `make test` writes it before sign-off, and the lef check of `signoff/outlim_top.toml` compares it with the layout.
 
 The macro `outlim` is of class BLOCK, 339.29 um by 345.68 um, with its origin at the GDS origin. The script takes this outline from the GDS, because Magic grows a p-well 0.1 um beyond the diffusion at the cell's edges and would otherwise write a larger macro with a shifted origin. Each pin is the labelled metal of its net on the pin's layer:
 
