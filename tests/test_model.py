@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
 MODEL = ROOT / "model"
+BUGS = ["model_double_capacitor", "model_load_sign", "model_nan_current", "model_thresholds_exchanged",
+        "model_no_hysteresis", "model_load_while_low", "model_idle_doubled", "model_ceiling_halved",
+        "model_trim_sign", "model_switch_doubled", "model_no_delay"]
+FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+# Exponential through 3.0 V at 10 uA and 3.1 V at 1 mA, with no idle term, ceiling, lag or quiescent draw
+KNOWN_CURVE = {"V_10UA": 3.0, "V_1MA": 3.1, "I_IDLE": 0.0, "I_CEILING": 1e9, "T_LAG": 0.0, "I_QUIESCENT": 0.0}
+DECADE_V = 0.1 / math.log(100.0)
 
 
 def run_testbench(folder):
@@ -25,6 +33,23 @@ def run_testbench(folder):
     return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
 
 
+def run_model_bench(folder, bench, params):
+    """Run model/BENCH.sv on the model with PARAMS in FOLDER, and return its exit code and its figures."""
+    binary = folder / f"{bench}.vvp"
+    overrides = [item for name, value in params.items() for item in ("-P", f"{bench}.{name}={value}")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, str(MODEL / "outlim_rail.sv"),
+                               str(MODEL / f"{bench}.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    print(f"running {bench} with {params}")
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
 def test_rail_model_passes_its_testbench(tmp_path):
     shutil.copytree(MODEL, tmp_path / "model")
     print("running tb_outlim_rail on the model")
@@ -33,7 +58,7 @@ def test_rail_model_passes_its_testbench(tmp_path):
     assert "tb_outlim_rail: PASS" in result.stdout
 
 
-@pytest.mark.parametrize("bug", ["model_double_capacitor", "model_load_sign", "model_nan_current"])
+@pytest.mark.parametrize("bug", BUGS)
 def test_rail_model_testbench_catches_planted_bug(tmp_path, bug):
     shutil.copytree(MODEL, tmp_path / "model")
     print(f"running tb_outlim_rail on the model with {bug}")
@@ -43,6 +68,23 @@ def test_rail_model_testbench_catches_planted_bug(tmp_path, bug):
     result = run_testbench(tmp_path / "model")
     assert result.returncode != 0
     assert "FAIL" in result.stdout
+
+
+# v = 3.1 V + DECADE_V ln(i / 1 mA) on the known curve, with no lag and so no overshoot
+@pytest.mark.parametrize("surge, settled", [(10e-3, 3.15), (20e-3, 3.1 + DECADE_V * math.log(20.0))],
+                         ids=["10mA", "20mA"])
+def test_surge_bench_on_a_known_curve(tmp_path, surge, settled):
+    code, figures = run_model_bench(tmp_path, "tb_surge", {**KNOWN_CURVE, "I_SURGE": surge})
+    assert code == 0
+    assert figures["settled_v"] == pytest.approx(settled, abs=0.001)
+    assert figures["peak_v"] == pytest.approx(settled, abs=0.001)
+    assert (tmp_path / "tb_surge_rail.txt").stat().st_size > 0
+
+
+def test_surge_bench_refuses_a_falling_curve(tmp_path):
+    code, figures = run_model_bench(tmp_path, "tb_surge", {**KNOWN_CURVE, "V_1MA": 2.9})
+    assert code != 0
+    assert "peak_v" not in figures and "settled_v" not in figures
 
 
 # 1/i = A exp(-(v - 3.1)/slope) + 1/i_max; the gentle curve's first trial slope is far too steep for expm1
