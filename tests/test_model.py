@@ -87,6 +87,38 @@ def test_surge_bench_refuses_a_falling_curve(tmp_path):
     assert "peak_v" not in figures and "settled_v" not in figures
 
 
+# A 5 mV/us ramp puts each edge the delay's worth of ramp past its threshold: 1.31 + 0.01 V and 1.085 - 0.02 V
+def test_ramp_bench_of_known_thresholds(tmp_path):
+    code, figures = run_model_bench(tmp_path, "tb_ramp", {"T_PG_RISE": 2e-6, "T_PG_FALL": 4e-6, "I_QUIESCENT": 0.0,
+                                                          "T_STEP": 10e-9})
+    assert code == 0
+    assert figures["rise_v"] == pytest.approx(1.320, abs=0.001)
+    assert figures["fall_v"] == pytest.approx(1.065, abs=0.001)
+    assert (tmp_path / "tb_ramp.txt").stat().st_size > 0
+
+
+def test_ramp_bench_fails_without_a_rise(tmp_path):
+    code, figures = run_model_bench(tmp_path, "tb_ramp", {"V_PG_RISE": 1.6, "T_STEP": 10e-9})
+    assert code != 0
+    assert "rise_v" not in figures and "fall_v" not in figures
+
+
+# 200 uA settle the rail at 3.1 V + DECADE_V ln(0.2), and 10.2 mA during a surge at 3.1 V + DECADE_V ln(10.2)
+def test_record_bench_on_a_known_curve(tmp_path):
+    code, figures = run_model_bench(tmp_path, "tb_record", {**KNOWN_CURVE, "T_STEP": 20e-9})
+    assert code == 0
+    assert figures["record_steps"] == 50000
+    assert figures["record_pgood_rises"] == 1
+    assert figures["record_final_v"] == pytest.approx(3.1 + DECADE_V * math.log(0.2), abs=0.001)
+    assert figures["record_peak_v"] == pytest.approx(3.1 + DECADE_V * math.log(10.2), abs=0.001)
+
+
+def test_record_bench_fails_on_a_rail_that_is_not_finite(tmp_path):
+    code, figures = run_model_bench(tmp_path, "tb_record", {"I_QUIESCENT": "1e400", "T_STEP": 20e-9})
+    assert code != 0
+    assert not figures
+
+
 # 1/i = A exp(-(v - 3.1)/slope) + 1/i_max; the gentle curve's first trial slope is far too steep for expm1
 @pytest.mark.parametrize("slope, i_max", [(0.02, 5e-3), (0.05, 2.5e-3)], ids=["sharp", "gentle"])
 def test_drive_limit_of_a_known_bent_curve(slope, i_max):
