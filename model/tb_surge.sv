@@ -58,6 +58,7 @@ module tb_surge;
   always #1 $fwrite(waveform, "%e %e\n", $realtime * 1.0e-9, v_rail);
 
   initial begin
+    $display("tb_surge: running");
     #3500;
     $fclose(waveform);
     if (settled_count == 0 || settled_sum != settled_sum || settled_sum - settled_sum != 0.0 || peak != peak
