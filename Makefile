@@ -16,7 +16,7 @@ all: system
 
 # Check the tools and the kit before anything runs
 check-env:
-	@for tool in signoff ngspice python3 iverilog vvp magic; do \
+	@for tool in signoff ngspice python3 iverilog vvp verilator magic; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || \

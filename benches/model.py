@@ -315,6 +315,36 @@ def verilog(folder, bench, parameters, span_label):
     return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+def record(folder, parameters):
+    """Build the millisecond record with Verilator and run it; return its log and the run's CPU seconds.
+
+    Icarus spends about 0.75 us on an empty event, so a millisecond at 1 ns steps cannot run in about a
+    second there; the record takes a compiled simulator, as a chip simulation of that length would. The
+    build is not timed.
+    """
+    build = folder / "record"
+    command = ["verilator", "--binary", "--timing", "-O3", "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "tb_record", "-Mdir", str(build)]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise RuntimeError(f"model parameter {name} is {value}")
+        command.append(f"-G{name}={value:.9g}")
+    command += [str(ROOT / "model" / "outlim_rail.sv"), str(ROOT / "model" / "tb_record.sv")]
+    print("model: verilator tb_record (1 ms)", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "record_build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (build / "Vtb_record").is_file():
+        raise RuntimeError("verilator failed on tb_record, see record_build.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run([str(build / "Vtb_record")], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / "tb_record.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError("the model record failed, see tb_record.log")
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def start(folder):
     header = devices.prepare(folder, os.environ["SIGNOFF_HEADER"])
     return {"header": header, "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
@@ -377,8 +407,10 @@ def limiter(folder):
     print(f"settled_error_20ma_mv = {error_mv(model['settled_v'], transistors['transistor_settled_v']):.3f}")
 
     # Time a millisecond of the model against the transistor surge of the same run
-    log, model_cpu = verilog(folder, "tb_record", parameters, "1 ms")
-    figures(log, ["record_steps", "record_final_v"])
+    log, model_cpu = record(folder, parameters)
+    steps = figures(log, ["record_steps", "record_final_v"])["record_steps"]
+    if steps != round(RECORD_SPAN_S / 1e-9):
+        raise RuntimeError(f"the record took {steps:.0f} steps, not one every nanosecond")
     transistor_cpu = results[10][2]
     print(f"transistor_surge_cpu_s = {transistor_cpu:.3f}")
     print(f"model_record_cpu_s = {model_cpu:.3f}")

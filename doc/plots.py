@@ -125,7 +125,7 @@ def surge():
         time, rail, gate = read_columns(folder / "spec" / "surge" / corner / "surge_rail.txt", 3)
         axes.plot([t * 1e6 for t in time], rail, color=f"C{index}", label=f"{LABELS[corner]}, circuit")
         gate_axes.plot([t * 1e6 for t in time], gate, color=f"C{index}", linewidth=0.9)
-        time, rail = read_columns(model_folder / "spec" / "model" / corner / "tb_surge_rail.txt")
+        time, rail = read_columns(model_folder / "spec" / "model" / corner / "tb_surge_10ma_rail.txt")
         axes.plot([t * 1e6 for t in time], rail, color=f"C{index}", linestyle="--", linewidth=0.9,
                   label=f"{LABELS[corner]}, model")
     axes.axhline(3.6, color="0.5", linestyle="--", linewidth=0.8)
@@ -146,13 +146,17 @@ def surge():
 
 def thresholds():
     folder, run, views = simulate("thresholds", CORNERS, samples=100, jobs=6)
+    model_folder, model_run, _ = simulate("model_power_good", CORNERS)
     figure, (axes, spread_axes) = plt.subplots(1, 2, figsize=(8.4, 4.2), gridspec_kw={"width_ratios": [3, 2]})
 
-    # plot the flag against the rail on the slow ramp up and down, first mismatch sample
-    for corner in CORNERS:
+    # plot the flag against the rail on the slow ramp up and down, first mismatch sample, and the model's
+    for index, corner in enumerate(CORNERS):
         ramp = folder / "spec" / "thresholds" / f"{corner}_sample_1" / "thresholds_ramp.txt"
         time, rail, flag = read_columns(ramp, 3)
-        axes.plot(rail, flag, label=LABELS[corner], linewidth=0.9)
+        axes.plot(rail, flag, color=f"C{index}", label=f"{LABELS[corner]}, circuit", linewidth=0.9)
+        time, rail, flag = read_columns(model_folder / "spec" / "model_power_good" / corner / "tb_ramp.txt", 3)
+        axes.plot(rail, [r * f for r, f in zip(rail, flag)], color=f"C{index}", linestyle="--", linewidth=0.8,
+                  label=f"{LABELS[corner]}, model")
     for rail_v in (1.0, 1.2, 1.4):
         axes.axvline(rail_v, color="0.6", linestyle="--", linewidth=0.7)
     axes.set_xlim(0.9, 1.55)
@@ -160,7 +164,7 @@ def thresholds():
     axes.set_ylabel("PGOOD (V)")
     axes.set_title("PGOOD on the ramp, sample 1", fontsize=10)
     axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=8, loc="upper left")
+    axes.legend(fontsize=6.5, loc="upper left")
 
     # plot every sample's rise and fall threshold at each corner
     values = read_values(folder / "spec" / "values.csv")
@@ -179,7 +183,7 @@ def thresholds():
     spread_axes.set_title("100 mismatch samples", fontsize=10)
     spread_axes.grid(True, axis="y", linewidth=0.4)
     figure.suptitle("Power-good rises in 1.2 V to 1.4 V and falls in 1.0 V to 1.2 V")
-    footnote(figure, run, views)
+    footnote(figure, f"{run}` and `{model_run}", views)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, "thresholds.png", run)
 
