@@ -1,18 +1,13 @@
 # Rail model and model bench
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
 from conftest import CASES, ROOT
-
-sys.path.insert(0, str(ROOT / "benches"))
-import model  # noqa: E402
 
 MODEL = ROOT / "model"
 BUGS = ["model_double_capacitor", "model_load_sign", "model_nan_current", "model_thresholds_exchanged",
@@ -118,89 +113,3 @@ def test_record_bench_fails_on_a_rail_that_is_not_finite(tmp_path):
     assert code != 0
     assert not figures
 
-
-# 1/i = A exp(-(v - 3.1)/slope) + 1/i_max; the gentle curve's first trial slope is far too steep for expm1
-@pytest.mark.parametrize("slope, i_max", [(0.02, 5e-3), (0.05, 2.5e-3)], ids=["sharp", "gentle"])
-def test_drive_limit_of_a_known_bent_curve(slope, i_max):
-    a = 1 / 1e-3 - 1 / i_max
-    v_10ua = 3.1 - slope * math.log((1 / 10e-6 - 1 / i_max) / a)
-    r_1ma = slope / (1e-3 ** 2 * a)
-    assert model.drive_limit(v_10ua, 3.1, r_1ma) == pytest.approx(i_max, rel=1e-3)
-
-
-def test_drive_limit_of_a_steepening_curve_is_infinite():
-    assert model.drive_limit(3.0, 3.1, 15.0) == math.inf
-
-
-@pytest.mark.parametrize("points", [(3.1, 3.0, 20.0), (3.0, 3.1, 0.0), (3.0, 3.1, float("nan"))])
-def test_drive_limit_refuses_a_garbled_curve(points):
-    with pytest.raises(RuntimeError):
-        model.drive_limit(*points)
-
-
-def test_lag_of_a_known_crossover():
-    assert model.lag_s(1.0, 45.0) == pytest.approx(159.155e-9, rel=1e-4)
-    assert model.lag_s(1.0, 60.0) == pytest.approx(91.888e-9, rel=1e-4)
-    assert model.lag_s(2.0, 60.0) == pytest.approx(45.944e-9, rel=1e-4)
-    assert model.lag_s(1.0, 95.0) == 0.0
-    with pytest.raises(RuntimeError):
-        model.lag_s(0.0, 60.0)
-    with pytest.raises(RuntimeError):
-        model.lag_s(1.0, float("nan"))
-
-
-def test_settled_error_in_both_orders():
-    assert model.settled_error_mv(3.20, 3.15) == pytest.approx(50.0)
-    assert model.settled_error_mv(3.15, 3.20) == pytest.approx(50.0)
-
-
-def test_figures_refuse_missing_or_garbled_values():
-    assert model.figures("a_v = 3.1\nb_v = 2e-3\n", ["a_v", "b_v"]) == {"a_v": 3.1, "b_v": 2e-3}
-    with pytest.raises(RuntimeError):
-        model.figures("a_v = 3.1\n", ["a_v", "b_v"])
-    with pytest.raises(RuntimeError):
-        model.figures("a_v = nan\n", ["a_v"])
-
-
-def test_model_surge_on_a_known_curve(tmp_path):
-    # The exponential through 3.0 V at 10 uA and 3.1 V at 1 mA gives 10 mA at 3.15 V
-    figures = model.model_surge(tmp_path, 3.0, 3.1, math.inf, 10e-9)
-    assert figures["settled_v"] == pytest.approx(3.15, abs=0.001)
-
-
-def test_model_surge_past_the_drive_limit_runs_away(tmp_path):
-    # A curve bent towards 5 mA leaves 5 mA of a 10 mA surge on 1 nF for 2 us
-    figures = model.model_surge(tmp_path, 3.0, 3.1, 5e-3, 10e-9)
-    assert figures["settled_v"] > 10.0
-
-
-def run_bench(tmp_path, case):
-    """Run benches/model.py on the stand-in limiter of tests/cases/CASE."""
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=2.5\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CASES / case / "limiter.spice")}
-    print(f"running the model bench on case {case}")
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def test_model_bench_on_an_exponential_limiter(tmp_path):
-    result = run_bench(tmp_path, "model_exponential")
-    assert result.returncode == 0, result.stderr
-    found = model.figures(result.stdout, ["v_10ua_v", "v_1ma_v", "r_1ma_ohm", "fc_1ma_mhz", "pm_1ma_deg", "settled_v",
-                                          "transistor_settled_v", "settled_error_mv"])
-    assert found["v_10ua_v"] == pytest.approx(3.0, abs=0.001)
-    assert found["v_1ma_v"] == pytest.approx(3.1, abs=0.001)
-    assert found["r_1ma_ohm"] == pytest.approx(21.71, rel=0.005)
-    assert found["fc_1ma_mhz"] == pytest.approx(7.33, rel=0.03)
-    assert found["pm_1ma_deg"] > 85.0
-    assert found["settled_v"] == pytest.approx(3.15, abs=0.002)
-    assert found["transistor_settled_v"] == pytest.approx(3.15, abs=0.002)
-    assert found["settled_error_mv"] < 3.0
-
-
-def test_model_bench_fails_on_a_broken_limiter(tmp_path):
-    result = run_bench(tmp_path, "model_broken")
-    assert result.returncode != 0
-    assert "settled_error_mv" not in result.stdout

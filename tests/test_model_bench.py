@@ -133,7 +133,7 @@ def test_model_bench_on_a_limiter_with_the_model_curve(tmp_path):
 
     # Exponential share of 10 uA less 0.24 uA of idle current, and 1 mA at 3.1 V less 5 uV
     a = 1 / 1e-3 - 1 / 30e-3
-    assert found["v_10ua_v"] == pytest.approx(3.1 - 0.02 * math.log(a / (1 / 9.7544e-6 - 1 / 30e-3)), abs=2e-4)
+    assert found["v_10ua_v"] == pytest.approx(3.1 - 0.02 * math.log((1 / 9.7595e-6 - 1 / 30e-3) / a), abs=2e-4)
     assert found["v_1ma_v"] == pytest.approx(3.1, abs=2e-4)
     assert found["i_idle_ua"] == pytest.approx(0.2, rel=1e-3)
     assert found["i_ceiling_ma"] == pytest.approx(30.0, rel=1e-3)
