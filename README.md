@@ -118,7 +118,7 @@ For chip-level simulations, the real-number model of the rail is described in th
 
 ## Set-up
 
-You need a machine with ngspice, KLayout, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+You need a machine with ngspice, KLayout (with its Python module), Magic, xschem, Icarus Verilog, Verilator with a C++ compiler, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 Run the main job, the whole circuit through the coil at the typical corner, which prints its figures:
 
@@ -136,8 +136,8 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 |---|---|
 | `cells/` | One SPICE subcircuit a block (`rectifier`, `limiter`, `pg_divider`, `pg_comparator`, `pg_switch`, `pin_diodes`), the top cell `outlim` that connects them, and `outlim_top.spice`, which brings them together for the top cell's LVS |
 | `layout/` | One KLayout Python script a block, `outlim.py`, which places and wires them, and `draw.py`, the primitives they share |
-| `model/` | The real-number model of the rail (`outlim_rail.sv`), its self-checking testbench and the surge testbench that the model bench runs |
-| `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `board.inc` with the storage capacitor and pin loads of the whole-circuit benches, `fixture.inc`, which adds the reference and bias, the command benches `model.py`, `negative_surge.py` and `hbm.py`, and `devices.py`, which sorts an extracted netlist's devices by their nets for the last two |
+| `model/` | The real-number model of the rail, the limiter and the power-good switch (`outlim_rail.sv`), its self-checking testbench, and the surge, ramp and one-millisecond testbenches that the model bench runs |
+| `benches/` | One ngspice deck a bench, `coil.inc` with the coil network and its solver options, `board.inc` with the storage capacitor and pin loads of the whole-circuit benches, `fixture.inc`, which adds the reference and bias, the command benches `model.py` (its limiter and power-good parts), `negative_surge.py` and `hbm.py`, and `devices.py`, which runs their decks and sorts an extracted netlist's devices by their nets |
 | `signoff/` | One sign-off configuration a drawn block, the top cell's, `outlim.toml` with every row of the specification, the copy of the locked limits and the list of open items |
 | `crossings/` | Extra corners for the crossing runs and the field sweep's bench, outside CI |
 | `tests/` | Measurement and model tests on stand-in circuits with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
@@ -152,7 +152,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make surge`, `make surge20`, `make leakage`, ... | One bench at `CORNER` (default tt) |
 | `make gds` | Draws every block and the top cell into `build/gds/`, run before every sign-off |
 | `make lef` | Writes the top cell's LEF abstract from its GDS to `build/lef/outlim.lef` with Magic, run before every sign-off |
-| `make model` | The model bench at `CORNER`: the limiter's parameters, the model and the transistor surge |
+| `make model` | The model bench at `CORNER`: the limiter's parameters from the extracted limiter, the model and the transistor surges at 10 mA and 20 mA, and the speed figure (`signoff sim signoff/outlim.toml model_power_good --corner tt` runs its power-good part) |
 | `make fade` | The rail when the field fades from 2.0 V to 1.5 V, at `CORNER` |
 | `make knee` | Limiter current against rail voltage, for the knee |
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
@@ -162,7 +162,8 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make sensitivity RUN=NAME` | The knee against process, temperature and resistor corner alone, and over 100 samples at tt, kept in `build/sensitivity/NAME`, outside CI |
 | `make knee-mismatch RUN=NAME` | The knee over 100 samples at slow and fast, kept in `build/knee-mismatch/NAME`, outside CI |
 | `make plots` | Regenerates the datasheet plots and layout pictures in `doc/` from `signoff sim` runs and `build/gds` (`doc/plots.py`), outside CI |
-| `make trim` | Leakage and surge at each trim code, outside CI |
+| `make trim` | Leakage and surge at each trim code at `CORNER` (`CORNER=tt,slow,fast` for all three), kept in `build/trim`, outside CI |
+| `make conditions` | The loop with 0.68 nF to 2.2 nF and 0.01 Ohm to 1 Ohm of ESR, surge and start-up with 0.68 nF and 2.2 nF, thresholds with VREF and IBIAS off nominal, and the pin levels (`benches/pin_levels.sp`), at the three corners, kept in `build/conditions`, outside CI |
 | `make negative-surge` | 10 mA drawn out of LA, LB and VSTORE in turn at `CORNER`, kept in `build/negative-surge`, outside CI |
 | `make hbm` | The HBM-style discharge into LA, LB and VSTORE at 250 V, 500 V, 1 kV and 2 kV, both polarities, with and without the 1 nF, at tt, kept in `build/hbm`, outside CI |
 | `make pg-figures` | Power-good thresholds at 0.5 mV/us and the fall delay on a rail falling at 0.1 V/us, at the three corners, kept in `build/pg-figures`, outside CI |
