@@ -6,7 +6,7 @@ export PDK_ROOT
 
 CONFIG := signoff/outlim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := surge surge20 leakage knee step startup thresholds quiescent system stability model fade
+BENCHES := surge surge20 leakage knee step startup thresholds quiescent system stability model model_power_good fade
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
