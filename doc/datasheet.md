@@ -28,12 +28,12 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 
 | Pin | Direction | Range | Drive or load | Description |
 |---|---|---|---|---|
-| LA, LB | inout | VSS to VSTORE in operation, down to §LA_MIN§ with 10 mA drawn out for 2 us | Series-tuned coil, 1.5 uH with Q of 20 and 91.8 pF | Coil terminals |
-| VSTORE | inout | 1.0 V to 2.5 V in operation, held at or below 3.6 V under a 10 mA surge | §CAP_RANGE§ to VSS | Storage rail |
-| VLOAD | output | VSTORE less the switch's drop while PGOOD is high, open while it is low | Up to 100 uA, §SWITCH§ | Switched rail for the load |
-| PGOOD | output | CMOS level between VSS and VSTORE | A CMOS input of up to 1 pF, §PGOOD_R§ | Power-good flag, low until VREF is present |
-| VREF | input | §VREF_RANGE§ | Source resistance of 10 kOhm or less, §VREF_I§ | Reference of the power-good comparator |
-| IBIAS | input | §IBIAS_RANGE§, sourced from VSTORE into the pin | The pin sits at §IBIAS_PIN§ | Bias of the power-good comparator |
+| LA, LB | inout | VSS to VSTORE in operation, down to -0.68 V with 10 mA drawn out for 2 us | Series-tuned coil, 1.5 uH with Q of 20 and 91.8 pF | Coil terminals |
+| VSTORE | inout | 1.0 V to 2.5 V in operation, held at or below 3.6 V under a 10 mA surge | 0.68 nF to 2.2 nF, ESR up to 1 Ohm, to VSS | Storage rail |
+| VLOAD | output | VSTORE less the switch's drop while PGOOD is high, open while it is low | Up to 100 uA, 8.5 mV to 11.3 mV of drop at 100 uA from a 2.5 V rail and 22.5 mV to 32.0 mV from a 1.15 V rail | Switched rail for the load |
+| PGOOD | output | CMOS level between VSS and VSTORE | A CMOS input of up to 1 pF, 4.2 kOhm to 5.2 kOhm of output resistance | Power-good flag, low until VREF is present |
+| VREF | input | 0.588 V to 0.612 V | Source resistance of 10 kOhm or less, draws 4.2 pA or less | Reference of the power-good comparator |
+| IBIAS | input | 40 nA to 60 nA, sourced from VSTORE into the pin | The pin sits at 0.43 V to 0.60 V above VSS at 50 nA, so the source needs that much compliance below the rail's 1.0 V minimum | Bias of the power-good comparator |
 | TRIM1, TRIM0 | input | Static, VSS or VSTORE | Gates only | Limiter trim, code 2'b10 at every corner (TRIM1 to VSTORE, TRIM0 to VSS) |
 | VSS | ground | | | Ground and substrate |
 
@@ -41,20 +41,26 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| Open-circuit coil peak at 13.56 MHz | 2.0 | | §FIELD_MAX§ | V | startup rows; `make field` |
+| Open-circuit coil peak at 13.56 MHz | 2.0 | | 6.33 | V | startup rows; `make field` |
 | Rail VSTORE in operation | 1.0 | | 2.5 | V | |
-| Temperature | 0 | 27 | 70 | C | |
-| Storage capacitor | §CAP_MIN§ | 1 | 2.2 | nF | `make conditions` |
+| Temperature | 0 | 27 | 70 | C | the three corners |
+| Storage capacitor | 0.68 | 1 | 2.2 | nF | `make conditions` |
 | Its ESR | 0.01 | 0.1 | 1 | Ohm | `make conditions` |
-| VREF | §VREF_MIN§ | 0.6 | §VREF_MAX§ | V | `make conditions` |
+| VREF | 0.588 | 0.6 | 0.612 | V | `make conditions` |
 | IBIAS | 40 | 50 | 60 | nA | `make conditions` |
-| Load on PGOOD | | 20 | 1000 | fF | |
+| Load on PGOOD | | 20 | 1000 | fF | benches (20 fF); `make conditions` (output resistance) |
 | Current drawn from VLOAD | | | 100 | uA | startup rows |
 | Surge current into VSTORE, for 2 us | | | 10 | mA | surge rows (20 mA held within 3.8 V) |
 | Current drawn out of LA, LB or VSTORE below VSS, for 2 us | | | 10 | mA | negative-surge rows |
 | VREF and IBIAS | after the rail, in either order | | | | startup_late rows |
 
-§CONDITIONS_TEXT§
+The ranges of the storage capacitor, VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, whose circuits are those of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
+
+- **Storage capacitor.** With 0.68 nF and 0.01 Ohm of ESR the limiter loop keeps 47.4 degrees of phase margin at slow, against the 45 degrees of the stability row, and with 0.47 nF it fell to 38.7 degrees. More ESR adds margin, 58.7 degrees at slow with 1 nF and 1 Ohm. With 0.68 nF and with 2.2 nF the 10 mA surge settles as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rises within 9.40 us and the rail with the 100 uA load stays at 1.548 V or more. A 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
+- **VREF.** The thresholds scale with VREF. At 0.588 V and 0.612 V the nominal sample rises at 1.318 V to 1.380 V and falls at 1.020 V to 1.078 V over the three corners. The mismatch spread of the thresholds rows (up to 14 mV above and 19 mV below the nominal sample at slow) then just fits the specification's windows, so treat 2% as the largest error of your reference.
+- **IBIAS.** At 40 nA and 60 nA the nominal sample rises at 1.341 V to 1.359 V and falls at 1.040 V to 1.059 V. A lower bias slows the comparator, which moves both thresholds outward on a ramp.
+- **PGOOD load.** The flag is a CMOS output with 4.2 kOhm to 5.2 kOhm of output resistance (1 uA drawn out of a high flag at a 1.5 V rail, and pushed into a low one at 1.2 V). A 1 pF load therefore adds about 10 ns to its edges, against a delay of about 9 us from the rail's crossing.
+- **VLOAD.** The switch's drop at 100 uA is 8.5 mV to 11.3 mV from a 2.5 V rail and 22.5 mV to 32.0 mV from a 1.15 V rail. The load current is rated at 100 uA, because the rectifier holds the rail at 1.5 V or more with that load at the weakest field.
 
 ## Electrical characteristics
 
@@ -94,7 +100,7 @@ Each miss is listed in `signoff/pending`. If your product can see ff transistors
 
 ![Limiter current against rail](limiter-iv.png)
 
-§IV_TEXT§
+The limiter draws under 1 uA up to 3.03 V at tt, 3.19 V at slow and 2.86 V at fast, reaches 10 mA at 3.205 V, 3.317 V and 3.161 V and 20 mA at 3.247 V, 3.350 V and 3.231 V. Above about 25 mA the shunt runs out of gate drive, so the curve flattens: a forced rail of 3.6 V draws 27.9 mA, 26.7 mA and 27.5 mA, and 3.8 V draws 30.6 mA, 29.1 mA and 30.3 mA. A surge above about 26 mA is therefore not held at 3.6 V, and one above about 29 mA not within 3.8 V (knee bench of the `make plots` run at commit 9d11860, extracted limiter).
 
 ![Surge transient](surge.png)
 
@@ -112,7 +118,7 @@ The dashed lines are the model's flag on the same ramp.
 
 ## Power-good behaviour
 
-The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. §PG_STATIC_TEXT§
+The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. On a 0.5 mV/us ramp PGOOD rises at 1.3101 V to 1.3117 V and falls at 1.0843 V to 1.0858 V over the three corners, and on a rail falling at 0.1 V/us it falls 5.72 us (tt), 7.50 us (slow) and 4.46 us (fast) after the rail crosses the fall threshold (`make pg-figures` at commit b5a08f6, whole top cell extracted, nominal sample).
 
 The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us to 0.5 V, PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it stayed high and followed the rail down (schematic, `benches/pg_static.sp` with the rail taken to 0.5 V). If your load can pull the rail down that fast, do not rely on PGOOD to disconnect it.
 
@@ -122,7 +128,7 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: §FADE_RAIL§ at a 2.0 V peak. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by §FADE_DROOP§ within 5 us, towards pi/4 of the new peak (fade bench of the `make plots` run, whole top cell extracted). If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
-In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of §RIPPLE§ peak to peak, and its peak reaches §SYSTEM_PEAK§ (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: §FIELD_TEXT§
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of §RIPPLE§ peak to peak, and its peak reaches §SYSTEM_PEAK§ (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast, and at a 6 V peak it sits at 3.364 V, 3.377 V and 3.427 V (`make field` at commit b5a08f6, whole top cell extracted). Above that the shunt runs into its ceiling and the rail rises with the field, to 4.27 V to 4.50 V at an 8 V peak, so your coil and its coupling must keep the open-circuit peak at or below 6.33 V.
 
 ## Ratings
 
@@ -130,11 +136,11 @@ During a surge the shunt, the power-good switch, the rectifier PMOS and the powe
 
 ### Negative surges
 
-§NEG_TEXT§
+Drawing 10 mA for 2 us out of LA or LB while the circuit runs loaded leaves the pin at -0.648 V (LA) and -0.677 V (LB) at its lowest, and PGOOD does not fall. The rectifier's low-side switch carries the surge, and the rectifier's junctions carry less than 8 nA (`make negative-surge` at commit b5a08f6, tt, whole top cell extracted). Out of VSTORE, the storage capacitor empties within about 0.2 us, PGOOD falls and the rail stays above -0.21 V, because the coil then feeds the rail through the bridge. PGOOD is high again within 6.2 us of the surge's end (negative-surge rows). In that case the rectifier's PMOS drain junctions carry about twice the current of the pin diodes, against a tenth planned, so that row is open. Do not rely on the IP to keep VSTORE's substrate injection low when the rail is pulled below VSS.
 
 ### ESD and the pad ring
 
-The IP is not an ESD protection on its own. §HBM_TEXT§ The models have no snapback or MOS breakdown, so these figures are only a bound on what the IP alone can hold. The chip's pad ring must add a clamp from VSTORE to VSS that carries amperes, because the limiter sinks tens of milliamps, and low-resistance diodes from each coil pin to VSS and to VSTORE. The kit's ESD diodes (diodevss_2kv, diodevdd_2kv) serve there, outside this IP.
+The IP is not an ESD protection on its own. In an HBM-style discharge (100 pF through 1.5 kOhm, unpowered, no storage capacitor) it holds -250 V on every pin with every MOS within its ratings, and no positive level: at +250 V a coil pin reaches 10.6 V and VSTORE 9.2 V. At -500 V, VSTORE stays within the ratings, but the coil pins put 3.50 V across a gate (`signoff sim signoff/outlim.toml hbm --corner tt --at pin=LA,LB,VSTORE --at level=250,500 --at mounted=0` at commit b5a08f6, whole top cell extracted). The hbm rows give ±1 kV into VSTORE at every corner. The models have no snapback or MOS breakdown, so these figures are only a bound on what the IP alone can hold. The chip's pad ring must add a clamp from VSTORE to VSS that carries amperes, because the limiter sinks tens of milliamps, and low-resistance diodes from each coil pin to VSS and to VSTORE. The kit's ESD diodes (diodevss_2kv, diodevdd_2kv) serve there, outside this IP.
 
 ## Why an NMOS shunt
 

@@ -420,29 +420,47 @@ Drawing the rectifier made every whole-circuit bench slower, because Magic extra
 
 ## Model
 
-The rail model (`model/outlim_rail.sv`) takes five parameters of the extracted limiter from the model bench at each corner: the rail at 10 uA and at 1 mA, the curve's slope at 1 mA, and the loop's crossover and phase margin at 1 mA, which set the lag. The storage capacitor already gives the model's loop 90 degrees at the crossover, so the lag supplies only the rest of the limiter's phase there, tan(90 deg - PM) / (2 pi f_c). The settled rail at 10 mA is a prediction. Figures of the model bench on the extracted limiter with the 60 um shunt, from the CI run of commit c57709a:
+The rail model (`model/outlim_rail.sv`) takes its parameters from the two parts of the model bench at each corner, and is compared only at points that set none of them.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Rail at 10 uA | 3.0716 V | 3.2188 V | 2.9457 V |
-| Rail at 1 mA | 3.1551 V | 3.2800 V | 3.0825 V |
-| Slope at 1 mA | 13.03 Ohm | 9.25 Ohm | 22.42 Ohm |
-| Slope of the exponential through both points, at 1 mA | 18.1 Ohm | 13.3 Ohm | 29.7 Ohm |
-| Crossover and phase margin at 1 mA | 10.07 MHz, 62.4 deg | 10.82 MHz, 55.0 deg | 7.97 MHz, 79.4 deg |
-| Lag | 8.27 ns | 10.28 ns | 3.75 ns |
-| Model's peak, transistors' peak | 3.2162 V, 3.2046 V | 3.3305 V, 3.3174 V | 3.1591 V, 3.1610 V |
-| Model's settled rail | 3.1968 V | 3.3105 V | 3.1509 V |
-| Transistors' settled rail | 3.2046 V | 3.3174 V | 3.1610 V |
-| Error | 7.8 mV | 6.9 mV | 10.1 mV |
+| Parameter | Part and circuit | How it is simulated |
+|---|---|---|
+| V_10UA, V_1MA | `model`, extracted limiter | Rail of the limiter fed by 10 uA and 1 mA, loop closed, code 2'b10 |
+| I_IDLE | `model`, extracted limiter | Limiter current at a forced 2.5 V rail, the knee bench's 2.5 V point |
+| I_CEILING | `model`, extracted limiter | Limiter current at a forced 3.8 V rail, less the idle term's 1.52 I_IDLE |
+| V_TRIM_STEP | `model`, extracted limiter | Half the difference of the rail at 10 uA between codes 2'b01 and 2'b11 |
+| T_LAG | `model`, extracted limiter | tan(90 deg - PM) / (2 pi f_c) from the loop broken at the shunt gate at 1 mA, because the storage capacitor already gives the model's loop 90 degrees |
+| V_PG_RISE, V_PG_FALL | `model_power_good`, whole extracted top cell | DC sweeps of a stiff rail up from 1.0 V and down from 1.5 V, where PGOOD crosses half the rail |
+| T_PG_RISE, T_PG_FALL | `model_power_good`, whole extracted top cell | Delay of PGOOD after the rail is stepped through 100 Ohm from 1.0 V to 50 mV above the static rise threshold, and from 1.5 V to 50 mV below the static fall threshold |
+| R_SWITCH | `model_power_good`, whole extracted top cell | Drop from VSTORE to VLOAD at 100 uA at a 1.5 V rail, over 100 uA |
 
-The limiter's curve is steeper at 1 mA than the exponential through its two points at every corner, so the model's curve has no bend and is the plain exponential. With the 32 um shunt the model read 29.0 mV, 23.1 mV and 45.1 mV low, because that limiter's curve steepened in rail voltage above about 3 mA as its gate drive neared its limit (at tt, dV/dI was 6.3 Ohm at 7 mA, 10.7 Ohm at 10 mA and 43 Ohm at 12 mA). The 60 um shunt keeps its gate 0.56 V below the rail even at 20 mA, so the curve stays close to the exponential up to 10 mA, and the error fell to 10 mV or less. No parameter above 1 mA is taken, so the model still cannot see a limiter that runs out of drive, and the agreement row would fail first there.
+The settled rail at 10 mA (the locked row), the settled rail at 20 mA and the thresholds on the thresholds bench's 5 mV/us ramp are predictions. The 50 mV of overdrive for the delays was set before the first comparison and is not tuned. §MODEL_NOTES_RUN§
 
-Attempts on the model's form, on the knee-bench curves of the extracted limiter:
-1. Exponential through the rail at 10 uA and 1 mA: 29.0, 23.1 and 45.1 mV. The narrow-shunt fault was not caught, because the faulty limiter's rail at 1 mA moved only 42 mV and the model settled at 3.25 V, while the transistors rose to 9.2 V.
-2. Exponential plus a series resistance fitted to the slope at 1 mA: 58, 46 and 89 mV, because the fitted resistance is negative on a curve that is steeper at 1 mA than on average. Dropped.
-3. Exponential through both points bent over towards a current I_MAX set by the slope at 1 mA (the final form): the same 29.0, 23.1 and 45.1 mV on the healthy limiter, which needs no bend. The narrow shunt's slope at 1 mA is 51.3 Ohm against 26.5 Ohm for its exponential, which gives I_MAX of 1.78 mA, and the model's rail runs away to 18.8 V. `model_settled` catches it.
+§MODEL_NOTES_TABLE§
 
-The first lag was 1/(2 pi f_c) alone (17.3 ns, 15.9 ns and 22.3 ns). It counted the storage capacitor's pole twice, so the model's loop had about 52 degrees at 1 mA and 18 degrees at 10 mA, and its rail rang at the onset of a surge (3.33 V peak at slow). The settled figures did not change when the lag took the phase margin into account. A bend taken from the crossover in place of the slope was worked through from the figures above and dropped: the crossover reads the limiter's conductance only within a factor of about 1.5, and at slow it would have bent the healthy curve below 10 mA.
+Attempts on the model's form, each on the model bench's own comparisons:
+
+1. Exponential through the rail at 10 uA and 1 mA, bent towards a current set by the limiter's slope at 1 mA, with no idle term (the form before this one). It read 7.8 mV, 6.9 mV and 10.1 mV low at 10 mA (CI run of commit ee2fc58), and its limiter current at 2.5 V was 5e-20 A. The limiter's curve is steeper at 1 mA than the exponential through both points at every corner, so the curve never bent. With the 32 um shunt it read 29.0 mV, 23.1 mV and 45.1 mV low, an exponential plus a fitted series resistance read 58 mV, 46 mV and 89 mV (the fitted resistance came out negative), and the plain exponential missed the narrow-shunt fault (3.25 V against 9.2 V for the transistors).
+2. The same points, an idle conductance matched at 2.5 V, and a bend towards the current at a forced 3.8 V rail (this form). At tt it reads 1.7 mV at 10 mA and 20.3 mV at 20 mA (`signoff sim signoff/outlim.toml model --corner tt` while it was built). The shunt still gains current above 3.8 V, so the bend sets in a little early and the model reads low at 20 mA. The narrow-shunt fault gives a ceiling of a few milliamps, and the model's rail runs away to 14.9 V at tt.
+3. Power-good flag on its static thresholds alone: on the ramp it would read 47.0 mV and 42.6 mV from the transistors at tt (figures of the same run), because the 50 nA comparator decides about 9 us after the crossing. With the delays of the steps at 50 mV of overdrive, it reads 0.1 mV and 8.0 mV at tt.
+
+The limiter's trim step at the knee (37.5 mV at tt) is smaller than its step in the settled surge rail (41 mV to 42 mV at tt, `make trim`), because the trim units carry the detector's current, which grows with the rail. The model shifts its whole curve by the knee's step, so at a code other than 2'b10 its rail at 10 mA is a few millivolts off.
+
+### Step and speed
+
+The model first stepped the rail by forward Euler every 10 ps, with the lag stepped apart, which took 15 s of wall time for 100 us. The model now steps the rail and the lag together by backward Euler, one monotone equation in the new rail solved by Newton's method within a bracket, and the settled rail is the same from 0.1 ns to 50 ns steps at 10 mA, 20 mA and 40 mA. The onset peak is damped at coarse steps (3.222 V at 1 ns, 3.206 V at 20 ns for 10 mA at tt), which the datasheet states.
+
+Attempts on the speed of the one-millisecond record (`model/tb_record.sv`, 1 ns steps, tt parameters), with the machine under load:
+
+| Change | CPU time |
+|---|---|
+| Icarus, the step's sums in automatic tasks | 6.2 s per 200,000 steps |
+| Icarus, static tasks | 5.1 s per 200,000 steps |
+| Icarus, the whole step inline in one block | 3.8 s to 4.4 s per 200,000 steps, 16 s to 24 s for the record |
+| Icarus, an empty block that adds one number every 1 ns | 0.75 s |
+| Verilator 5.046, defaults | 0.83 s to 0.86 s |
+| Verilator 5.046, `-O3 -CFLAGS -O2` | 0.59 s to 0.64 s |
+
+The transistor surge of the model bench takes about 3.7 s to 4 s of CPU time for its 3.5 us, so a ratio of 1000 needs about 1.1 s per millisecond. Icarus spends 0.75 s on the events alone, so no 1 ns model reaches it there. The model bench builds the record with Verilator (not timed) and times its run, and Icarus runs every other testbench. Skipping steps while the rail is steady was not done, because it would flatter a constant-input record and not help a rectifier input that moves every coil cycle.
 
 ## Crossings
 
