@@ -126,7 +126,7 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 ## Rectifier behaviour
 
-The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: §FADE_RAIL§ at a 2.0 V peak. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by §FADE_DROOP§ within 5 us, towards pi/4 of the new peak (fade bench of the `make plots` run, whole top cell extracted). If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
+The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.562 V, 1.566 V and 1.559 V at a 2.0 V peak at tt, slow and fast, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 56 mV at tt, 168 mV at slow and 235 mV at fast within 5 us (fade bench of the `make plots` run at commit 9d11860, whole top cell extracted). How far and how fast it falls depends on how the bridge's latch settles in the weaker field, so the figure moves from corner to corner. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
 In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of §RIPPLE§ peak to peak, and its peak reaches §SYSTEM_PEAK§ (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast, and at a 6 V peak it sits at 3.364 V, 3.377 V and 3.427 V (`make field` at commit b5a08f6, whole top cell extracted). Above that the shunt runs into its ceiling and the rail rises with the field, to 4.27 V to 4.50 V at an 8 V peak, so your coil and its coupling must keep the open-circuit peak at or below 6.33 V.
 
