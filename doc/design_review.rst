@@ -241,9 +241,9 @@ The plan was reviewed before design work by reading it against the specification
      - The model could not serve a chip simulation. Its limiter current at 2.5 V was 5e-20 A against 0.16 uA to 0.19 uA for the transistors, its bend towards the shunt's ceiling was never set, it had no PGOOD, switch or TRIM, and it stepped at a fixed 10 ps, 15 s of wall time for 100 us. At 20 mA it read 3.20 V where the first drawn limiter exceeded 4 V.
      - major
      - The model gains an idle conductance from the limiter's current at a forced 2.5 V rail, a ceiling from a forced 3.8 V rail, the trim step from the knee at codes 2'b01 and 2'b11, and the power-good flag with its static thresholds, delays and switch from the whole extracted top cell. The rail and the lag are stepped together by backward Euler every 1 ns. The model bench prints the agreement at 20 mA and on the thresholds bench's ramp as rows of the project's own, and the speed ratio against the transistor surge.
-     - §D10_RUN§
+     - ``model`` and ``model_power_good`` at tt, slow and fast in the sign-off run of commit 6277cee (``spec:model_agreement``, ``model_agreement_20ma``, ``model_pg_rise``, ``model_pg_fall``, speed ratio 1675 to 1718); ``tests/test_model.py`` runs the model's testbench and its eleven planted bugs
    * - D11
      - The documents lagged the design. The design notes still called the rectifier and power-good blocks schematics, several figures and the CI wall time predated the last run, the README said the rail stays below 3.6 V where its peak was 3.744 V, and the layout pictures dated from before the last redraw.
      - minor
      - Every figure in the README and the datasheet names the run that made it, the plots and layout pictures name their commit and run, and attempt lists, targets and planted faults stay in the design notes.
-     - Reading of the README, the datasheet and the design notes against §D11_RUN§
+     - Reading of the README, the datasheet and the design notes against the sign-off run of commit 6277cee and the ``make plots``, ``make conditions``, ``make crossings``, ``make trim``, ``make field``, ``make pg-figures`` and ``make negative-surge`` runs they name

@@ -1,6 +1,6 @@
 # OUTLIM
 
-OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter shunts a surge into the rail to ground and draws no more than 1 uA at 2.6 V. In a 10 mA surge from a 2.5 V rail the rail settles at 3.16 V to 3.32 V over the three corners with no overshoot, and twice that surge peaks at 3.35 V at most. With the coil running in a weak field the tank current rides on top of the surge, so the rail averages 3.16 V to 3.32 V and peaks at 3.39 V to 3.53 V at the top of each coil cycle. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V. Every device is an sg13_hv device, because the rail can approach 3.8 V in a surge.
+OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter shunts a surge into the rail to ground and draws no more than 1 uA at 2.6 V. In a 10 mA surge from a 2.5 V rail the rail settles at 3.16 V to 3.32 V over the three corners with no overshoot, and twice that surge peaks at 3.35 V at most. With the coil running in a weak field the tank current rides on top of the surge, so the rail averages 3.16 V to 3.32 V and peaks at 3.39 V to 3.53 V at the top of each coil cycle. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V. Every device is an sg13_hv device, because the rail can approach 3.8 V in a surge. For chip integration, OUTLIM comes with a SystemVerilog real-number model of the rail with its power-good flag, a LEF abstract and an xschem symbol (section Views).
 
 ```
         LA ──┐                                   ┌── VLOAD (to load)
@@ -16,7 +16,7 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the six leaves: a bench that instantiates the top cell (surge, surge20, startup, startup_late, thresholds, quiescent, system, negative_surge, hbm) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model row compares the SystemVerilog model with the extracted limiter. The figures come from the sign-off run of commit ee2fc58 (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the six leaves: a bench that instantiates the top cell (surge, surge20, startup, startup_late, thresholds, quiescent, system, negative_surge, hbm) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model rows compare the SystemVerilog model with the extracted limiter (model) and with the whole extracted top cell (model_power_good). The figures come from the sign-off run of commit 6277cee (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Surge peak from a 2.5 V rail, 10 mA (surge) | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
 | Surge settled rail, 10 mA (surge) | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 | Surge peak from a 2.5 V rail, 20 mA (surge20, own row) | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.136 uA | 0.345 uA |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
 | Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
 | Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
 | Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
@@ -33,8 +33,11 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
 | Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 412.0 nA | not a row | 559.9 nA |
 | Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
-| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 7.8 mV | 6.9 mV | 10.1 mV |
-| Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.197 V | 3.311 V | 3.151 V |
+| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 1.7 mV | 2.1 mV | 0.3 mV |
+| Model against transistors, settled rail at 20 mA (model, own row) | model and extracted limiter | at most 50 mV | 20.3 mV | 15.8 mV | 30.2 mV |
+| Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.203 V | 3.315 V | 3.161 V |
+| Model against transistors, power-good rise threshold on the thresholds bench's ramp (model_power_good, own row) | model and extracted top cell | at most 50 mV | 0.1 mV | 4.8 mV | 5.4 mV |
+| The same, fall threshold (model_power_good, own row) | model and extracted top cell | at most 50 mV | 8.0 mV | 14.2 mV | 2.1 mV |
 | Rail at the first rise of power-good, bias 6 us before the reference, both after a 1.0 V rail (startup_late, own row) | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
 | VREF at that rise (startup_late, own row) | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
 | Rail at the first rise of power-good, reference 6 us first (startup_late, own row) | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
@@ -46,9 +49,9 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (hbm, stretch) | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
 | The same, -1 kV (hbm, stretch) | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
 
-The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.248 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench on the extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.50 V at tt, 6.63 V at slow and 6.37 V at fast (`make field`).
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.247 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench of the `make plots` run at commit 9d11860, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast (`make field` at commit b5a08f6).
 
-At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.15 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings`, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
+At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.27 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings` at commit b5a08f6, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
 ## Ports
 
@@ -77,11 +80,11 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 |---|---|---|---|---|---|---|---|
 | rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5537 V | 1.5573 V | 1.5507 V |
 | limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF | step current, at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
-| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.300 V | 1.300 V | 1.300 V |
-| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 236 fF | offset on a 1 mV/us ramp, within 30 mV | 10.69 mV | 10.78 mV | 10.93 mV |
+| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
+| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 251 fF | offset on a 1 mV/us ramp, within 30 mV | 10.82 mV | 11.85 mV | 10.99 mV |
 | pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
 | pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF | lowest LA with 10 mA drawn out, at least -1.0 V | -0.945 V | -0.977 V | -0.902 V |
-| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3103 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3118 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -128,7 +131,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all eight configurations at once. On a clean clone of commit ee2fc58 with 8 cores and an empty HOME it took 1728 s of wall time and 209 CPU minutes (12422 s user and 87 s system). Seven configurations ended SIGNOFF PASS and `signoff/outlim.toml` SIGNOFF OPEN, its one failing row being listed in `signoff/pending`. Most of the time goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell, the start-up, late-reference start-up, system and negative-surge runs through the coil (about 3 to 8 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all eight configurations at once. On a clean clone of commit 6277cee with 8 cores and an empty HOME it took 1533 s of wall time and 183 CPU minutes (10867 s user and 83 s system). Seven configurations ended SIGNOFF PASS and `signoff/outlim.toml` SIGNOFF OPEN, its one failing row being listed in `signoff/pending`. Most of the time goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell, the start-up, late-reference start-up, system and negative-surge runs through the coil (about 3 to 8 minutes each), which signoff starts last.
 
 ## Tree
 

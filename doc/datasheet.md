@@ -33,7 +33,7 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 | VLOAD | output | VSTORE less the switch's drop while PGOOD is high, open while it is low | Up to 100 uA, 8.5 mV to 11.3 mV of drop at 100 uA from a 2.5 V rail and 22.5 mV to 32.0 mV from a 1.15 V rail | Switched rail for the load |
 | PGOOD | output | CMOS level between VSS and VSTORE | A CMOS input of up to 1 pF, 4.2 kOhm to 5.2 kOhm of output resistance | Power-good flag, low until VREF is present |
 | VREF | input | 0.588 V to 0.612 V | Source resistance of 10 kOhm or less, draws 4.2 pA or less | Reference of the power-good comparator |
-| IBIAS | input | 40 nA to 60 nA, sourced from VSTORE into the pin | The pin sits at 0.43 V to 0.60 V above VSS at 50 nA, so the source needs that much compliance below the rail's 1.0 V minimum | Bias of the power-good comparator |
+| IBIAS | input | 40 nA to 60 nA, sourced from VSTORE into the pin | The pin sits at 0.43 V to 0.60 V above VSS at 50 nA, so a source from VSTORE keeps 0.4 V across itself at the 1.0 V minimum rail | Bias of the power-good comparator |
 | TRIM1, TRIM0 | input | Static, VSS or VSTORE | Gates only | Limiter trim, code 2'b10 at every corner (TRIM1 to VSTORE, TRIM0 to VSS) |
 | VSS | ground | | | Ground and substrate |
 
@@ -56,17 +56,56 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 
 The ranges of the storage capacitor, VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, whose circuits are those of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
 
-- **Storage capacitor.** With 0.68 nF and 0.01 Ohm of ESR the limiter loop keeps 47.4 degrees of phase margin at slow, against the 45 degrees of the stability row, and with 0.47 nF it fell to 38.7 degrees. More ESR adds margin, 58.7 degrees at slow with 1 nF and 1 Ohm. With 0.68 nF and with 2.2 nF the 10 mA surge settles as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rises within 9.40 us and the rail with the 100 uA load stays at 1.548 V or more. A 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
-- **VREF.** The thresholds scale with VREF. At 0.588 V and 0.612 V the nominal sample rises at 1.318 V to 1.380 V and falls at 1.020 V to 1.078 V over the three corners. The mismatch spread of the thresholds rows (up to 14 mV above and 19 mV below the nominal sample at slow) then just fits the specification's windows, so treat 2% as the largest error of your reference.
+- **Storage capacitor.** With 0.68 nF and 0.01 Ohm of ESR the limiter loop keeps 47.4 degrees of phase margin at slow, against the 45 degrees of the stability row, and with 0.47 nF it fell to 38.7 degrees at tt and 38.9 degrees at slow (the first run of the target, at commit 0a55474). More ESR adds margin, 58.7 degrees at slow with 1 nF and 1 Ohm. With 0.68 nF and with 2.2 nF the 10 mA surge settles as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rises within 9.40 us and the rail with the 100 uA load stays at 1.548 V or more. By calculation, a 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
+- **VREF.** The thresholds scale with VREF. At 0.588 V and 0.612 V the nominal sample rises at 1.318 V to 1.380 V and falls at 1.020 V to 1.078 V over the three corners. Added to the mismatch spread of the thresholds rows at slow (up to 15 mV above and 16 mV below the nominal sample, sign-off run of commit 6277cee), that leaves 1.394 V and 1.004 V, just inside the specification's windows, so treat 2% as the largest error of your reference.
 - **IBIAS.** At 40 nA and 60 nA the nominal sample rises at 1.341 V to 1.359 V and falls at 1.040 V to 1.059 V. A lower bias slows the comparator, which moves both thresholds outward on a ramp.
 - **PGOOD load.** The flag is a CMOS output with 4.2 kOhm to 5.2 kOhm of output resistance (1 uA drawn out of a high flag at a 1.5 V rail, and pushed into a low one at 1.2 V). A 1 pF load therefore adds about 10 ns to its edges, against a delay of about 9 us from the rail's crossing.
 - **VLOAD.** The switch's drop at 100 uA is 8.5 mV to 11.3 mV from a 2.5 V rail and 22.5 mV to 32.0 mV from a 1.15 V rail. The load current is rated at 100 uA, because the rectifier holds the rail at 1.5 V or more with that load at the weakest field.
 
 ## Electrical characteristics
 
-Every row below is judged by `signoff run signoff/outlim.toml` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). §CI_RUN§ Transistor figures are simulated on extracted layouts with their wiring capacitance: the whole top cell for the benches that instantiate it, and the limiter alone for the leakage, step, stability and model benches. The model rows compare the SystemVerilog model with the extracted limiter or the extracted top cell. Rows marked "own row" are the project's, beyond the specification, and the row marked open misses its limit.
+Every row below is judged by `signoff run signoff/outlim.toml` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures come from the sign-off run of commit 6277cee (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on extracted layouts with their wiring capacitance: the whole top cell for the benches that instantiate it, and the limiter alone for the leakage, step, stability and model benches. The model rows compare the SystemVerilog model with the extracted limiter or the extracted top cell. Rows marked "own row" are the project's, beyond the specification, and the row marked open misses its limit.
 
-§ROWS§
+| Row | Bench | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| Rail peak, 10 mA surge with 10 ns rise for 2 us from 2.5 V | surge | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
+| Rail settled at the end of that surge | surge | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| Rail peak, 20 mA surge with 10 ns rise for 2 us from 2.5 V (own row) | surge20 | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
+| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
+| Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
+| Rail with the 100 uA load on after power-good | startup | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
+| Power-good rise threshold on a 5 mV/us ramp, 100 samples | thresholds | extracted top cell | 1.2 V to 1.4 V | 1.328 V to 1.362 V | 1.335 V to 1.369 V | 1.325 V to 1.358 V |
+| Power-good fall threshold on that ramp, 100 samples | thresholds | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
+| Quiescent current at 2.5 V, power-good high, no load | quiescent | extracted top cell | at most 500 nA (tt only) | 412.0 nA | not a row | |
+| Same, stretch row | quiescent | extracted top cell | at most 1000 nA (fast only) | | not a row | 559.9 nA |
+| Rail settled under a 10 mA surge through the coil, loaded | system | extracted top cell | at most 3.6 V | 3.205 V | 3.319 V | 3.161 V |
+| Rail peak during that surge (own row) | system | extracted top cell | at most 3.8 V | 3.424 V | 3.528 V | 3.393 V |
+| Limiter loop phase margin, worst of 1 mA and 10 mA | stability | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
+| Model against transistors, settled rail at 10 mA | model | model and extracted limiter | at most 50 mV | 1.7 mV | 2.1 mV | 0.3 mV |
+| Model against transistors, settled rail at 20 mA (own row) | model | model and extracted limiter | at most 50 mV | 20.3 mV | 15.8 mV | 30.2 mV |
+| Model's own settled rail at 10 mA (own row) | model | model | at most 3.6 V | 3.203 V | 3.315 V | 3.161 V |
+| Model against transistors, power-good rise threshold on the thresholds bench's ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 0.1 mV | 4.8 mV | 5.4 mV |
+| Model against transistors, power-good fall threshold on that ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 8.0 mV | 14.2 mV | 2.1 mV |
+| Rail at the first rise of power-good, bias 6 us before the reference (own row) | startup_late | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
+| VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Rail at the first rise of power-good, reference 6 us first (own row) | startup_late | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
+| VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
+| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (own row) | negative_surge | extracted top cell | at least -1.0 V | -0.042 V | -0.204 V | +0.084 V |
+| Rectifier's junction current over the pin diodes' in that surge (own row, open) | negative_surge | extracted top cell | at most 0.1 | **1.97** | **3.26** | **2.19** |
+| Limiter shunt current after that surge (own row) | negative_surge | extracted top cell | at most 1 uA | 0.5 pA | 0.02 pA | 45 pA |
+| Power-good high again after that surge (own row) | negative_surge | extracted top cell | at most 20 us | 5.03 us | 6.19 us | 4.40 us |
+| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (stretch) | hbm | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
+| The same, -1 kV (stretch) | hbm | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
+
+The row in bold misses its limit and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record (section ESD and the pad ring).
+
+Unjudged figures of the same sign-off run:
+
+| Figure | Bench | tt | slow | fast |
+|---|---|---|---|---|
+| Rail ripple at the end of the surge through the coil, peak to peak | system | 332 mV | 324 mV | 343 mV |
+| Speed of the model against the transistor surge, simulated time per CPU second | model | 1709 | 1718 | 1675 |
 
 ## Trim
 
@@ -79,7 +118,7 @@ The trim code adds or removes rhigh units at the foot of the detector's stack. C
 | 2'b10 | 3.205 V, 0.187 uA | 3.317 V, 0.133 uA | 3.161 V, 0.326 uA |
 | 2'b11 | 3.164 V, 0.193 uA | 3.271 V, 0.137 uA | 3.126 V, 0.346 uA |
 
-A step of the code moves the surge rail by 41 mV to 42 mV at tt, 46 mV to 48 mV at slow and 35 mV to 37 mV at fast. Every code keeps the surge rows and the idle row at the three corners.
+A step of the code moves the surge rail by 41 mV to 42 mV at tt, 46 mV to 48 mV at slow and 35 mV to 37 mV at fast. Every code keeps the surge rows at the three corners, and on the nominal sample the idle current stays at 0.35 uA or less.
 
 ## Crossings of the corner ranges
 
@@ -94,7 +133,7 @@ The three corners above pair the slow MOS corner with wcs passives and the fast 
 | ss, 0 C, bcs passives | 0.168 uA | 0.327 uA | **3.672 V** | 3.709 V | 1.348 V, 1.051 V | 1.554 V, 6.89 us |
 | ff, 70 C, wcs passives | **6.12 uA** | **4473 uA** | 2.772 V | 2.980 V | 1.350 V, 1.050 V | 1.548 V, 7.55 us |
 
-Each miss is listed in `signoff/pending`. If your product can see ff transistors with wcs rhigh at 70 C, the limiter conducts at 2.6 V, so trim it towards code 2'b00 or keep the rail lower. If it can see ss transistors with bcs rhigh at 0 C, the surge rail settles up to 3.672 V, which is within the 3.8 V peak but above 3.6 V. The rail steps with typical transistors and wcs passives leave 2.3 uA in the limiter 200 ns after the step, which decays within a few microseconds.
+Each miss is listed in `signoff/pending`. If your product can see ff transistors with wcs rhigh at 70 C, the limiter conducts at 2.6 V, so trim it towards code 2'b00 or keep the rail lower. If it can see ss transistors with bcs rhigh at 0 C, the surge rail settles up to 3.672 V, which is within the 3.8 V peak but above 3.6 V. The rail steps with typical transistors and wcs passives leave 2.3 uA in the limiter 200 ns after the step.
 
 ## Typical curves
 
@@ -120,7 +159,7 @@ The dashed lines are the model's flag on the same ramp.
 
 The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. On a 0.5 mV/us ramp PGOOD rises at 1.3101 V to 1.3117 V and falls at 1.0843 V to 1.0858 V over the three corners, and on a rail falling at 0.1 V/us it falls 5.72 us (tt), 7.50 us (slow) and 4.46 us (fast) after the rail crosses the fall threshold (`make pg-figures` at commit b5a08f6, whole top cell extracted, nominal sample).
 
-The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us to 0.5 V, PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it stayed high and followed the rail down (schematic, `benches/pg_static.sp` with the rail taken to 0.5 V). If your load can pull the rail down that fast, do not rely on PGOOD to disconnect it.
+The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us to 0.5 V, PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it stayed high and followed the rail down (schematic, a variant of `benches/pg_static.sp` with the rail taken to 0.5 V, run while the comparator was designed). If your load can pull the rail down that fast, do not rely on PGOOD to disconnect it.
 
 With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 us after it, PGOOD rises only once VREF is present, in either order (startup_late rows). VREF and IBIAS may therefore come from circuits powered by the rail itself.
 
@@ -128,11 +167,11 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.562 V, 1.566 V and 1.559 V at a 2.0 V peak at tt, slow and fast, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 56 mV at tt, 168 mV at slow and 235 mV at fast within 5 us (fade bench of the `make plots` run at commit 9d11860, whole top cell extracted). How far and how fast it falls depends on how the bridge's latch settles in the weaker field, so the figure moves from corner to corner. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
-In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of §RIPPLE§ peak to peak, and its peak reaches §SYSTEM_PEAK§ (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast, and at a 6 V peak it sits at 3.364 V, 3.377 V and 3.427 V (`make field` at commit b5a08f6, whole top cell extracted). Above that the shunt runs into its ceiling and the rail rises with the field, to 4.27 V to 4.50 V at an 8 V peak, so your coil and its coupling must keep the open-circuit peak at or below 6.33 V.
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of 324 mV to 343 mV peak to peak, and its peak reaches 3.39 V to 3.53 V (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast, and at a 6 V peak it sits at 3.364 V, 3.377 V and 3.427 V (`make field` at commit b5a08f6, whole top cell extracted). Above that the shunt runs into its ceiling and the rail rises with the field, to 4.27 V to 4.50 V at an 8 V peak, so your coil and its coupling must keep the open-circuit peak at or below 6.33 V.
 
 ## Ratings
 
-During a surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to §RAIL_MAX_LOCKED§ at the locked corners and 3.71 V at the worst crossing for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's and the shunt's strips, drops and via rows carry 10 mA continuous within the kit's DC current density, as do the pin diodes' tracks.
+During a surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V at the locked corners and 3.71 V at the worst crossing for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's and the shunt's strips, drops and via rows carry 10 mA continuous within the kit's DC current density, as do the pin diodes' tracks.
 
 ### Negative surges
 
@@ -161,7 +200,7 @@ The limiter current follows a static curve through a first-order lag:
 
 The idle term is the detector's draw below the knee, a conductance matched at 2.5 V. The exponential passes through the limiter's rail voltages at 10 uA and 1 mA, and it bends over towards I_CEILING, the current of the shunt at a forced 3.8 V rail. A and V_SLOPE are computed inside the model so that the whole curve passes through both points. Each step of the trim code above 2'b10 lowers the knee by V_TRIM_STEP. The quiescent draw is constant above 0.1 V and fades to zero at 0 V.
 
-PGOOD rises once the rail has stayed above V_PG_RISE for T_PG_RISE, and falls once it has stayed below V_PG_FALL for T_PG_FALL. A shorter crossing is ignored. While PGOOD is high, v_load is v_rail less i_load R_SWITCH, and while it is low, v_load is 0 and no load is drawn. An unknown trim makes every real output NaN and PGOOD unknown, so that a chip simulation shows it.
+PGOOD rises once the rail has stayed above V_PG_RISE for T_PG_RISE, and falls once it has stayed below V_PG_FALL for T_PG_FALL. A shorter crossing is ignored. While PGOOD is high, v_load is v_rail less i_load R_SWITCH, and while it is low, v_load is 0 and no load is drawn. PGOOD starts low unless V_START is at or above V_PG_RISE. An unknown trim makes every real output NaN and PGOOD unknown, so that a chip simulation shows it. A two-state simulator such as Verilator reads an unknown trim as 0 instead.
 
 The model steps every T_STEP (1 ns by default) by backward Euler on the rail and the lag together, solved by Newton's method within a bracket, so it is stable at any step. The settled rail does not depend on the step, but the peak at the onset of a surge is damped at coarse steps, so keep T_STEP at 1 ns or below when the peak matters.
 
@@ -175,20 +214,36 @@ The model steps every T_STEP (1 ns by default) by backward Euler on the rail and
 | i_limit | output real | A | Limiter current |
 | pgood | output logic | | PGOOD |
 
-The model bench simulates its parameters at each corner: the limiter's parameters on the extracted limiter (`signoff sim signoff/outlim.toml model --corner CORNER`) and the power-good parameters on the whole extracted top cell (`model_power_good`). None of them is taken at the 10 mA or 20 mA points or from the thresholds bench's ramp, where the model is compared. §MODEL_RUN§
+The model bench simulates its parameters at each corner: the limiter's parameters on the extracted limiter (`signoff sim signoff/outlim.toml model --corner CORNER`) and the power-good parameters on the whole extracted top cell (`model_power_good`). None of them is taken at the 10 mA or 20 mA points or from the thresholds bench's ramp, where the model is compared. The figures below come from the sign-off run of commit 6277cee.
 
-§MODEL_TABLE§
+| Parameter | Meaning | tt | slow | fast |
+|---|---|---|---|---|
+| V_10UA | Rail at 10 uA of limiter current | 3.0716 V | 3.2188 V | 2.9457 V |
+| V_1MA | Rail at 1 mA | 3.1551 V | 3.2800 V | 3.0825 V |
+| I_IDLE | Limiter current at a 2.5 V rail | 0.162 uA | 0.114 uA | 0.258 uA |
+| I_CEILING | Limiter current at a forced 3.8 V rail, less the idle term | 30.59 mA | 29.13 mA | 30.26 mA |
+| V_TRIM_STEP | Knee fall for each step of the trim code, at 10 uA | 37.5 mV | 43.4 mV | 30.3 mV |
+| T_LAG | From f_c and PM at 1 mA (10.09 MHz and 62.4 deg, 10.85 MHz and 55.1 deg, 7.98 MHz and 79.3 deg) | 8.25 ns | 10.25 ns | 3.75 ns |
+| V_PG_RISE | Static rise threshold | 1.3005 V | 1.3005 V | 1.2995 V |
+| V_PG_FALL | Static fall threshold | 1.0945 V | 1.0945 V | 1.0945 V |
+| T_PG_RISE | Flag delay, rail stepped 50 mV past V_PG_RISE | 9.38 us | 11.79 us | 7.85 us |
+| T_PG_FALL | Flag delay, rail stepped 50 mV past V_PG_FALL | 10.12 us | 13.03 us | 8.00 us |
+| R_SWITCH | Switch drop at 100 uA from a 1.5 V rail, over 100 uA | 163 Ohm | 183 Ohm | 149 Ohm |
+| I_QUIESCENT | Quiescent row less I_IDLE | 250 nA | | 302 nA |
+| C_STORE | Storage capacitor | 1 nF | 1 nF | 1 nF |
 
 Instantiate it with the parameters of the corner you want, for example tt:
 
 ```systemverilog
 outlim_rail #(
-  §MODEL_EXAMPLE§
+  .V_10UA(3.0716), .V_1MA(3.1551), .I_IDLE(0.162e-6), .I_CEILING(30.59e-3), .V_TRIM_STEP(0.0375),
+  .T_LAG(8.25e-9), .I_QUIESCENT(250e-9), .V_PG_RISE(1.3005), .V_PG_FALL(1.0945),
+  .T_PG_RISE(9.38e-6), .T_PG_FALL(10.12e-6), .R_SWITCH(163.0), .V_START(0.0), .T_STEP(1.0e-9)
 ) rail (.i_in(i_rectifier), .i_load(i_load), .trim(2'b10), .v_rail(vstore), .v_load(vload),
         .i_limit(i_limit), .pgood(pgood));
 ```
 
-I_QUIESCENT is the draw of everything but the limiter, which the static curve already holds: the quiescent row's figure less I_IDLE, about §QUIESCENT_REST§ at tt. §MODEL_AGREEMENT_TEXT§ A millisecond of rail at 1 ns steps takes about §RECORD_S§ of CPU time in Verilator (`model/tb_record.sv`) and about 20 s in Icarus Verilog.
+I_QUIESCENT is the draw of everything but the limiter, which the static curve already holds: the quiescent row's figure less I_IDLE, about 250 nA at tt. The model's settled rail reads within 2.2 mV of the transistors at 10 mA and within 31 mV at 20 mA, where the shunt still gains current above 3.8 V and the model reads low. Its power-good thresholds on the thresholds bench's ramp read within 15 mV of the transistors' nominal sample. The model's peak at the onset of a surge is not a compared figure; it lies up to 21 mV above the transistors' peak, which has no overshoot. Use the model for the rail's energy balance, its settled level up to 20 mA and the timing of PGOOD, and the transistors for anything above 20 mA or inside the first 100 ns of a surge. A millisecond of rail at 1 ns steps takes about 0.37 s of CPU time in Verilator (`model/tb_record.sv`) and about 20 s in Icarus Verilog.
 
 The model's own testbench, `model/tb_outlim_rail.sv`, checks with known answers the charge and discharge slopes, the quiescent draw, the clamped rail on a known curve, the bend, the lag, the idle current, the ceiling, the trim step, the flag's thresholds, hysteresis and delay, the switch and its drop, stability at 1 ns and 20 ns steps, and an unknown trim. It fails on any output that is unknown or not a finite number:
 
@@ -200,15 +255,15 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 
 | Block | Script | Size | Extracted wiring |
 |---|---|---|---|
-| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | §WIRING_TOP§ |
-| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | §WIRING_RECT§ |
-| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | §WIRING_LIM§ |
-| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | §WIRING_DIV§ |
-| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | §WIRING_CMP§ |
-| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | §WIRING_SW§ |
-| pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | §WIRING_PIN§ |
+| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3118 fF |
+| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF |
+| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF |
+| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF |
+| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 251 fF |
+| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF |
+| pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF |
 
-Every block and the top cell give zero DRC errors in the kit's KLayout deck and an LVS match in their own configurations (§CI_SHORT§). The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets that load nothing.
+Every block and the top cell give zero DRC errors in the kit's KLayout deck and an LVS match in their own configurations, and the top cell's LEF passes the lef check of `signoff/outlim_top.toml` (sign-off run of commit 6277cee, which also gives the extracted wiring). The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets that load nothing.
 
 The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um and 9.4 um wide, that lie over the limiter's shunt inside the cell, centred at x = 152.3 um and y = 150.9 um and 139.2 um. Connect your rail and ground to them from above, on TopMetal1 through TopVia1, and place the storage capacitor's connection there, because the shunt's current flows through them. The drawn resistance from each pin to the shunt is about 0.01 Ohm. The other pins start at the bottom edge. Their centres, from the cell's lower left corner:
 

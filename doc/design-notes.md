@@ -433,9 +433,24 @@ The rail model (`model/outlim_rail.sv`) takes its parameters from the two parts 
 | T_PG_RISE, T_PG_FALL | `model_power_good`, whole extracted top cell | Delay of PGOOD after the rail is stepped through 100 Ohm from 1.0 V to 50 mV above the static rise threshold, and from 1.5 V to 50 mV below the static fall threshold |
 | R_SWITCH | `model_power_good`, whole extracted top cell | Drop from VSTORE to VLOAD at 100 uA at a 1.5 V rail, over 100 uA |
 
-The settled rail at 10 mA (the locked row), the settled rail at 20 mA and the thresholds on the thresholds bench's 5 mV/us ramp are predictions. The 50 mV of overdrive for the delays was set before the first comparison and is not tuned. §MODEL_NOTES_RUN§
+The settled rail at 10 mA (the locked row), the settled rail at 20 mA and the thresholds on the thresholds bench's 5 mV/us ramp are predictions. The 50 mV of overdrive for the delays was set before the first comparison and is not tuned. Figures of both parts from the sign-off run of commit 6277cee:
 
-§MODEL_NOTES_TABLE§
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Rail at 10 uA and at 1 mA | 3.0716 V, 3.1551 V | 3.2188 V, 3.2800 V | 2.9457 V, 3.0825 V |
+| Current at 2.5 V and at a forced 3.8 V | 0.162 uA, 30.59 mA | 0.114 uA, 29.13 mA | 0.258 uA, 30.26 mA |
+| Trim step at 10 uA | 37.5 mV | 43.4 mV | 30.3 mV |
+| Crossover and phase margin at 1 mA, lag | 10.09 MHz, 62.4 deg, 8.25 ns | 10.85 MHz, 55.1 deg, 10.25 ns | 7.98 MHz, 79.3 deg, 3.75 ns |
+| Settled rail at 10 mA, model and transistors | 3.2028 V, 3.2046 V | 3.3153 V, 3.3174 V | 3.1607 V, 3.1610 V |
+| Settled rail at 20 mA, model and transistors | 3.2272 V, 3.2474 V | 3.3341 V, 3.3499 V | 3.2009 V, 3.2312 V |
+| Onset peak at 10 mA, model and transistors | 3.2221 V, 3.2046 V | 3.3379 V, 3.3174 V | 3.1661 V, 3.1610 V |
+| Static thresholds | 1.3005 V, 1.0945 V | 1.3005 V, 1.0945 V | 1.2995 V, 1.0945 V |
+| Delays at 50 mV of overdrive | 9.38 us, 10.12 us | 11.79 us, 13.03 us | 7.85 us, 8.00 us |
+| Switch at 100 uA from 1.5 V | 163 Ohm | 183 Ohm | 149 Ohm |
+| Thresholds on the ramp, model and transistors | 1.3474 V and 1.0439 V, 1.3475 V and 1.0519 V | 1.3594 V and 1.0293 V, 1.3546 V and 1.0435 V | 1.3387 V and 1.0545 V, 1.3442 V and 1.0567 V |
+| Transistor surge and model record, CPU time; speed ratio | 2.21 s, 0.37 s; 1709 | 2.23 s, 0.37 s; 1718 | 2.18 s, 0.37 s; 1675 |
+
+The static thresholds come out the same at tt and slow to the 1 mV step of the sweeps, because they are the divider's ratio times VREF plus the comparator's offset of about 11 mV. The delays differ by corner, and the model follows the transistors on the ramp to 14.2 mV at worst.
 
 Attempts on the model's form, each on the model bench's own comparisons:
 
@@ -464,16 +479,18 @@ The transistor surge of the model bench takes about 3.7 s to 4 s of CPU time for
 
 ## Crossings
 
-These come from `make crossings` on the final limiter (60 um shunt), which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI. The surge, thresholds and startup benches simulate the whole extracted top cell, and the others the extracted limiter. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
+These come from `make crossings` at commit b5a08f6 (the circuit of this release), which runs the shortest benches once at the extra corners of `crossings/outlim.toml` on the nominal sample (no mismatch), outside CI. The surge, thresholds and startup benches simulate the whole extracted top cell, and the others the extracted limiter. Every run is kept in `build/crossings/`. A figure in bold misses the row it belongs to.
 
 | Crossing | Idle at 2.6 V | Step | Surge settled, 10 mA | Surge peak, 20 mA | Thresholds | Loaded rail, power-good rise |
 |---|---|---|---|---|---|---|
-| ss, 70 C, wcs passives | 0.155 uA | 0.706 uA | 3.319 V | 3.427 V | 1.351 V, 1.048 V | 1.556 V, 7.64 us |
-| ff, 0 C, bcs passives | 0.246 uA | 0.526 uA | 3.118 V | 3.152 V | 1.342 V, 1.057 V | 1.553 V, 5.97 us |
-| tt, 27 C, bcs passives | 0.209 uA | 0.403 uA | 3.421 V | 3.464 V | 1.344 V, 1.056 V | 1.554 V, 5.89 us |
-| tt, 27 C, wcs passives | 0.176 uA | **2.152 uA** | 3.058 V | 3.105 V | 1.350 V, 1.049 V | 1.554 V, 8.07 us |
-| ss, 0 C, bcs passives | 0.168 uA | 0.326 uA | **3.672 V** (peak the same, within 3.8 V) | 3.709 V | 1.345 V, 1.054 V | 1.558 V, 6.37 us |
-| ff, 70 C, wcs passives | **6.12 uA** | **4386 uA** | 2.772 V | 2.980 V | 1.350 V, 1.051 V | 1.551 V, 7.49 us |
+| ss, 70 C, wcs passives | 0.155 uA | 0.717 uA | 3.319 V | 3.427 V | 1.352 V, 1.047 V | 1.552 V, 7.78 us |
+| ff, 0 C, bcs passives | 0.246 uA | 0.531 uA | 3.118 V | 3.152 V | 1.343 V, 1.057 V | 1.551 V, 6.02 us |
+| tt, 27 C, bcs passives | 0.209 uA | 0.405 uA | 3.421 V | 3.464 V | 1.344 V, 1.055 V | 1.551 V, 5.96 us |
+| tt, 27 C, wcs passives | 0.176 uA | **2.265 uA** | 3.058 V | 3.105 V | 1.351 V, 1.048 V | 1.551 V, 8.16 us |
+| ss, 0 C, bcs passives | 0.168 uA | 0.327 uA | **3.672 V** (peak the same, within 3.8 V) | 3.709 V | 1.348 V, 1.051 V | 1.554 V, 6.89 us |
+| ff, 70 C, wcs passives | **6.12 uA** | **4473 uA** | 2.772 V | 2.980 V | 1.350 V, 1.050 V | 1.548 V, 7.55 us |
+
+The run before the pin diodes and the comparator's xmr (the drawn top cell of the previous release) gave 2.152 uA and 4386 uA for the two step misses, and the other figures within 5 mV, 15 nA and 0.6 us of these.
 
 With the 32 um shunt and only the limiter extracted, the same crossings gave 1.558 uA of step current at tt with wcs, 3.685 V of surge at ss, 0 C with bcs, and 6.04 uA of idle and 3350 uA of step current at ff, 70 C with wcs. The wider shunt raised the step current at tt with wcs, because the shunt holds the rail down harder through the bench's 10 Ohm source during the step, so DET starts its recovery later.
 
@@ -482,7 +499,7 @@ The first-cut limiter, on its schematic with estimated wire loads, gave 3.689 V 
 Three crossings stay out of reach of this topology, and each is listed in `signoff/pending`:
 
 - The knee holds three threshold voltages (the stack's NMOS and PMOS and MP1), which move together by about 0.53 V from ss to ff. The resistor corner adds 0.28 V to 0.36 V, because the strong-inversion stack follows the detector current that rhigh sets, and a stack in weaker inversion gives the same amount back as temperature drift. At the locked corners the two partly cancel. At ss, 0 C with bcs and ff, 70 C with wcs they add, and with the transition from 1 uA to 10 mA the span over the nine corners is 1.112 V. Meeting the surge row at ss, 0 C with bcs (10 mA point at or below 3.6 V) and the idle row at ff, 70 C with wcs (1 uA point at or above 2.6 V) together needs 1.0 V with no margin at all.
-- The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.59 uA, 0.31 V at tt with wcs reads 2.15 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
+- The step row needs more than the idle row. The 1 uA point must lie about 0.4 V above 2.6 V for the limiter to let go within 200 ns (0.43 V at tt reads 0.59 uA, 0.31 V at tt with wcs reads 2.27 uA), so the step at ff, 70 C with wcs cannot be met by any knee that keeps ss, 0 C with bcs below 3.8 V.
 - Raising the knee helps the wcs crossings and lowering it helps the bcs crossings. The knee is placed for the margins of the locked rows (slow surge 3.317 V, fast step 0.710 uA).
 
 Attempts on the step at tt with wcs passives, each a capacitor added from VSTORE to DET in the extracted step, stability and surge decks:
@@ -556,3 +573,12 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | top cell layout | DRC Slt.c.M3 on the VSS plate from the pin diodes to the shunt, twice | Metal3 wider than 30 um needs slits, and a strap count rounded up merged the straps into one plate | Five 10 um straps, counted by floor |
 | rectifier layout | End drops of 0.56 um carried 1.25 mA against 1.12 mA | One finger's share of 10 mA at the row's ends | End drops widened outward to 0.76 um |
 | quiescent bench | The quiescent row read 912.0 nA at tt on the first CI run with the pin diodes, against 413 nA before | The idle bridge latched with LB on the rail instead of LA, and the coil network's two 10 MOhm hold resistors, a solver aid of the benches, then drew 500 nA from the rail through the coil | The bench takes the hold resistors' current out of the figure, whichever way the bridge latches |
+| model bench | The power-good part found no rail column in its DC sweeps | ngspice writes vector names in the deck's case, v(VSTORE) | Column names compared in lower case |
+| pin-levels bench | The switch and flag figures were not printed, "find(AT): out of interval" | Each measure sat on the sweep's last point, which lay a rounding error short of it | Each sweep runs one step past its measured point |
+| conditions | 0.47 nF of storage left the limiter loop 38.7 degrees at tt and 38.9 degrees at slow | The loop's crossover rises as the capacitor shrinks, to 51 MHz at 10 mA | Smallest rated capacitor 0.68 nF, 47.4 degrees at slow with 0.01 Ohm of ESR |
+| conditions target | The first run stopped after the stability sweep | `signoff sim` exits non-zero when a row is missed off the rated conditions | The target runs every sweep, prints the row lines and fails at the end |
+| model testbench | Two hysteresis checks failed on the first run | The edge counters counted the flag leaving X at time zero | Only rises of a low flag and falls of a high flag are counted |
+| model testbench | The record printed 1,000,001 steps | longint'() rounds a real instead of truncating it, so the count took one step past the millisecond | The count runs over the record's millisecond exactly |
+| model | A millisecond at 1 ns took 16 s to 24 s in Icarus, a speed ratio of about 50 | Icarus spends about 0.75 us on each event and about 15 us on each implicit step | The model bench runs the record in Verilator, 0.6 s to 0.9 s |
+| LEF | Magic's abstract was 339.49 um by 345.78 um with its origin at (0.1, 0.1) | The kit's Magic set-up grows a p-well 0.1 um beyond the diffusion at the cell's edges | The LEF script sets the outline read from the GDS |
+| symbol | The netlist of a schematic with the symbol held an empty `.subckt outlim` | xschem writes a subcircuit for a symbol with no schematic behind it | The symbol includes `cells/outlim_top.spice` in its place |
