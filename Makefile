@@ -113,26 +113,18 @@ pg-figures: check-env gds
 # Operating conditions for the datasheet, outside CI, kept in build/conditions: the limiter loop and the
 # surge and start-up with other storage capacitors and ESR, the thresholds with VREF and IBIAS off their
 # nominal values, and the pin levels. A row missed off the rated conditions is printed, and the runs go on.
-CONDITIONS := \
-  stability:--at_cstore=0.68n,1n,2.2n_--at_esr=0.01,0.1,1 \
-  capacitor:--at_cstore=0.68n,2.2n \
-  vref:--at_vref=0.588,0.612 \
-  ibias:--at_ibias=40n,60n
-
 conditions: check-env gds
 	@mkdir -p build/conditions; status=0; \
-	for entry in $(CONDITIONS); do \
-	  name=$${entry%%:*}; sweep=$$(echo $${entry#*:} | tr '_' ' '); \
-	  case $$name in stability) benches=stability;; capacitor) benches="surge startup";; *) benches=thresholds;; esac; \
-	  echo "conditions: $$name"; \
-	  signoff sim $(CONFIG) $$benches --corner tt,slow,fast --samples 0 $$sweep -j 4 \
-	    --out build/conditions/$$name > build/conditions/$$name.log 2>&1 || status=1; \
-	  grep -E "^row " build/conditions/$$name.log; \
-	done; \
-	echo "conditions: pins"; \
-	signoff sim crossings/outlim.toml pin_levels --corner tt,slow,fast --samples 0 -j 3 \
-	  --out build/conditions/pins > build/conditions/pins.log 2>&1 || status=1; \
-	grep -E "^pin_levels " build/conditions/pins.log; exit $$status
+	sweep() { name=$$1; shift; echo "conditions: $$name"; \
+	  signoff sim "$$@" --corner tt,slow,fast --samples 0 --out build/conditions/$$name \
+	    > build/conditions/$$name.log 2>&1 || status=1; \
+	  grep -E "^(row|pin_levels) " build/conditions/$$name.log; }; \
+	sweep stability $(CONFIG) stability --at cstore=0.68n,1n,2.2n --at esr=0.01,0.1,1 -j 4; \
+	sweep capacitor $(CONFIG) surge startup --at cstore=0.68n,2.2n -j 4; \
+	sweep vref $(CONFIG) thresholds --at vref=0.588,0.612 -j 4; \
+	sweep ibias $(CONFIG) thresholds --at ibias=40n,60n -j 4; \
+	sweep pins crossings/outlim.toml pin_levels -j 3; \
+	exit $$status
 
 # Knee against one factor at a time and against mismatch at tt, outside CI
 # RUN names the folder under build/sensitivity, so that each attempt's runs are kept.

@@ -325,11 +325,17 @@ def ngspice(folder, name, deck):
     """Run one deck in FOLDER; return its log and the CPU seconds it took, and fail on any error."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    returncode, log, cpu = timed(["ngspice", "-b", path.name], folder, name)
+    if returncode != 0 or re.search(r"^\s*Error|timestep too small", log, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"ngspice failed on {path.name}, see {name}.log")
+    return log, cpu
+
+
+def timed(command, folder, name):
+    """Run COMMAND in FOLDER, keep its output as NAME.log, and return its exit code, log and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|timestep too small", log, re.MULTILINE | re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed on {path.name}, see {name}.log")
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result.returncode, log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

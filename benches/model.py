@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -305,14 +304,10 @@ def verilog(folder, bench, parameters, span_label):
     result = subprocess.run(compile_line, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}: {result.stderr.strip()}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{bench}.log").write_text(log)
-    if result.returncode != 0:
+    returncode, log, cpu = devices.timed(["vvp", "-n", str(binary)], folder, bench)
+    if returncode != 0:
         raise RuntimeError(f"the model run failed, see {bench}.log")
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, cpu
 
 
 def record(folder, parameters):
@@ -335,14 +330,10 @@ def record(folder, parameters):
     (folder / "record_build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (build / "Vtb_record").is_file():
         raise RuntimeError("verilator failed on tb_record, see record_build.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run([str(build / "Vtb_record")], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "tb_record.log").write_text(log)
-    if result.returncode != 0:
+    returncode, log, cpu = devices.timed([str(build / "Vtb_record")], folder, "tb_record")
+    if returncode != 0:
         raise RuntimeError("the model record failed, see tb_record.log")
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, cpu
 
 
 def start(folder):
@@ -384,10 +375,7 @@ def limiter(folder):
     for current_ma in (10, 20):
         log, _ = verilog(folder, "tb_surge", {**parameters, "I_SURGE": current_ma * 1e-3}, f"{current_ma} mA")
         model = figures(log, ["peak_v", "settled_v"])
-        if current_ma == 10:
-            os.replace(folder / "tb_surge_rail.txt", folder / "tb_surge_10ma_rail.txt")
-        else:
-            os.replace(folder / "tb_surge_rail.txt", folder / "tb_surge_20ma_rail.txt")
+        os.replace(folder / "tb_surge_rail.txt", folder / f"tb_surge_{current_ma}ma_rail.txt")
         name = f"surge_{current_ma}ma"
         transistors, cpu = ngspice(folder, name, SURGE.format(current_ma=current_ma, name=name, **paths),
                                    ["rail_before_v", "transistor_peak_v", "transistor_settled_v"])
