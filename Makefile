@@ -102,7 +102,8 @@ crossings: check-env gds
 	  grep -E "^(row|$$bench) " build/crossings/$$bench.log; \
 	done; exit $$status
 
-# Highest open-circuit coil peak that keeps the unloaded rail at or below 3.6 V on average, outside CI
+# Field at which the unloaded rail reaches 3.6 V on average and the pins reach 5.3 V, in volts of coil
+# peak and in A/m for the reference coil, outside CI
 field: check-env gds
 	signoff sim crossings/outlim.toml field --corner tt,slow,fast --samples 0 -j 3 --out build/field
 
