@@ -10,7 +10,7 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds lef $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim conditions plots clean
+.PHONY: all system check-env gds lef $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm ripple sensitivity knee-mismatch trim conditions plots clean
 
 all: system
 
@@ -109,6 +109,11 @@ field: check-env gds
 # Static power-good thresholds and fall delay at the three corners, outside CI
 pg-figures: check-env gds
 	signoff sim crossings/outlim.toml pg_static --corner tt,slow,fast --samples 0 -j 2 --out build/pg-figures
+
+# Rail ripple in a surge taken apart at the three corners, outside CI: stiff clamp, bridge alone, limiter alone
+ripple: check-env gds
+	signoff sim crossings/outlim.toml ripple_clamp ripple_bridge ripple_limiter --corner tt,slow,fast \
+	  --samples 0 -j 2 --out build/ripple
 
 # Operating conditions for the datasheet, outside CI, kept in build/conditions: the limiter loop and the
 # surge and start-up with other storage capacitors and ESR, the thresholds with VREF and IBIAS off their
