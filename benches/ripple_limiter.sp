@@ -9,10 +9,11 @@ etrim1 TRIM1 0 VSTORE 0 {trim1}
 etrim0 TRIM0 0 VSTORE 0 {trim0}
 cstore VSTORE 0 1n
 
-* feed at the carrier and twice the carrier on an average current, with nothing at 6.78 MHz
-* The defaults follow the rectifier's rail current in the clamp bench at tt.
-.param feed_avg=10m feed_carrier=0 feed_double=0
-bfeed 0 VSTORE i = {feed_avg} + {feed_carrier}*cos(2*pi*13.56e6*time) + {feed_double}*cos(2*pi*27.12e6*time)
+* feed at the carrier and twice the carrier on an average current, nothing at 6.78 MHz unless set
+* The defaults follow the surge and the rectifier's rail current in the clamp bench at tt.
+.param feed_avg=8.4m feed_half=0 feed_carrier=6.2m feed_double=2.6m
+bfeed 0 VSTORE i = {feed_avg} + {feed_half}*cos(2*pi*6.78e6*time) + {feed_carrier}*cos(2*pi*13.56e6*time)
++ + {feed_double}*cos(2*pi*27.12e6*time)
 
 .ic v(VSTORE)=3.2
 .save v(VSTORE) v(gate)
@@ -22,6 +23,7 @@ bfeed 0 VSTORE i = {feed_avg} + {feed_carrier}*cos(2*pi*13.56e6*time) + {feed_do
 let index = 0
 while index < 2
   if index = 1
+    alterparam feed_half = 0
     alterparam feed_carrier = 0
     alterparam feed_double = 0
     reset

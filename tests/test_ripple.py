@@ -58,3 +58,11 @@ def test_limiter_rail_still_moving_prints_no_figure(bench):
     assert not run.failed
     assert "wave_half_mv" not in run.figures
     assert "steady_half_mv" not in run.figures
+
+
+def test_limiter_half_carrier_feed(bench):
+    params = {"feed_avg": "10m", "feed_half": "4m", "feed_carrier": "0", "feed_double": "0"}
+    run = bench("ripple_limiter.sp", "ripple_limiter_known", params)
+    assert abs(run.figures["wave_half_mv"] - 36.80) < 0.5
+    assert run.figures["wave_carrier_mv"] < 0.5
+    assert run.figures["steady_half_mv"] < 0.5
