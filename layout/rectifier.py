@@ -14,8 +14,8 @@ from draw import Drawing, RING_MARGIN, RING_W, tap_length, um  # noqa: E402
 # rail a device carries 5 mA on average, so a shared NMOS drop carries 2.5 mA and a PMOS drop 1.25 mA,
 # and the pitch leaves room for 1.63 um and 1.08 um of Metal2 at 2 mA per um.
 ROWS = [
-    ("nmosHV", 20.0, 0.45, 4, "VSS", 1.9),
-    ("pmosHV", 25.0, 0.4, 8, "VSTORE", 1.3),
+    ("nmosHV", 27.0, 0.6, 4, "VSS", 2.05),
+    ("pmosHV", 31.25, 0.5, 8, "VSTORE", 1.4),
 ]
 
 # Metal2 of a drop past the outer edges of its strips, further out at the ends of a row where a drop
