@@ -5,7 +5,7 @@
 * mirror the bias
 xmb IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u $ long channel so the copies track, takes the 50 nA bias
 xmt TAIL IBIAS TAILS VSS sg13_hv_nmos w=4u l=4u $ tail, 1:1 with xmb
-xmr TAILS VREF VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ gated by VREF, so that a missing reference leaves the pair unbiased; a few mV at 0.6 V and 50 nA, slow corner
+xmr TAILS VREF VSS VSS sg13_hv_nmos w=26.6u l=0.6u ng=2 $ gated by VREF, so that a missing reference leaves the pair unbiased; a few mV at 0.6 V and 50 nA, slow corner; rated L because VREF may be driven to the rail
 
 * compare tap and reference
 xm1 D1 TAP TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 $ W/L 20 keeps it in weak inversion, 80 um2 for low offset
@@ -25,11 +25,11 @@ xm8 OUT2 DN VSS VSS sg13_hv_nmos w=8u l=4u ng=2 $ 1:2 copy of xm6, pulls down wh
 
 * buffer the decision
 xm9 PGI OUT2 VSTORE VSTORE sg13_hv_pmos w=1u l=2u $ long gate couples OUT2 to the rail on fast ramps and lowers the trip point
-xm10 PGI OUT2 VSS VSS sg13_hv_nmos w=1u l=0.45u $ stronger than xm9, trips at about 0.45 of the rail
-xm11 PGOODB PGI VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u $ turns the 60 um switch off quickly
-xm12 PGOODB PGI VSS VSS sg13_hv_nmos w=2u l=0.45u $ turns the switch on
-xm13 PGOOD PGOODB VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u $ drives the pin load
-xm14 PGOOD PGOODB VSS VSS sg13_hv_nmos w=1u l=0.45u $ pulls the pin low
+xm10 PGI OUT2 VSS VSS sg13_hv_nmos w=1.33u l=0.6u $ stronger than xm9, trips at about 0.45 of the rail
+xm11 PGOODB PGI VSTORE VSTORE sg13_hv_pmos w=5u l=0.5u $ turns the 75 um switch off quickly
+xm12 PGOODB PGI VSS VSS sg13_hv_nmos w=2.67u l=0.6u $ turns the switch on
+xm13 PGOOD PGOODB VSTORE VSTORE sg13_hv_pmos w=2.5u l=0.5u $ drives the pin load
+xm14 PGOOD PGOODB VSS VSS sg13_hv_nmos w=1.33u l=0.6u $ pulls the pin low
 
 * hold off during start-up
 xm15 PGI PGOODB VSS VSS sg13_hv_nmos w=0.3u l=10u $ weak, so xm9 overrides it once OUT2 falls

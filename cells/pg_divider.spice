@@ -41,6 +41,6 @@ xrh04 nh03 nh04 VSS rhigh w=0.5u l=250u
 xrh05 nh04 VSS VSS rhigh w=0.5u l=250u
 
 * short the section while PGOOD is low
-xmh HYS PGOODB VSS VSS sg13_hv_nmos w=1u l=0.45u $ 8 kOhm against 4 MOhm at a 1 V rail, slow corner
+xmh HYS PGOODB VSS VSS sg13_hv_nmos w=1.33u l=0.6u $ 8 kOhm against 4 MOhm at a 1 V rail, slow corner
 
 .ends pg_divider

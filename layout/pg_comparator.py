@@ -17,24 +17,24 @@ LOADS = [
 ]
 PMOS_LOGIC = [
     ("xm9", "pmosHV", 1.0, 2.0, 1, "PGI", "OUT2", "VSTORE"),
-    ("xm11", "pmosHV", 4.0, 0.4, 1, "PGOODB", "PGI", "VSTORE"),
-    ("xm13", "pmosHV", 2.0, 0.4, 1, "PGOOD", "PGOODB", "VSTORE"),
+    ("xm11", "pmosHV", 5.0, 0.5, 1, "PGOODB", "PGI", "VSTORE"),
+    ("xm13", "pmosHV", 2.5, 0.5, 1, "PGOOD", "PGOODB", "VSTORE"),
     ("xm16", "pmosHV", 0.3, 10.0, 1, "PGOODB", "PGOOD", "VSTORE"),
     ("xmc", "pmosHV", 3.0, 3.0, 1, "VSTORE", "OUT2", "VSTORE"),
 ]
 BIAS = [
     ("xmb", "nmosHV", 4.0, 4.0, 1, "IBIAS", "IBIAS", "VSS"),
     ("xmt", "nmosHV", 4.0, 4.0, 1, "TAIL", "IBIAS", "TAILS"),
-    ("xmr", "nmosHV", 20.0, 0.45, 2, "TAILS", "VREF", "VSS"),
+    ("xmr", "nmosHV", 26.6, 0.6, 2, "TAILS", "VREF", "VSS"),
 ]
 FOLD = [
     ("xm8", "nmosHV", 8.0, 4.0, 2, "OUT2", "DN", "VSS"),
     ("xm6", "nmosHV", 4.0, 4.0, 1, "DN", "DN", "VSS"),
 ]
 NMOS_LOGIC = [
-    ("xm10", "nmosHV", 1.0, 0.45, 1, "PGI", "OUT2", "VSS"),
-    ("xm12", "nmosHV", 2.0, 0.45, 1, "PGOODB", "PGI", "VSS"),
-    ("xm14", "nmosHV", 1.0, 0.45, 1, "PGOOD", "PGOODB", "VSS"),
+    ("xm10", "nmosHV", 1.33, 0.6, 1, "PGI", "OUT2", "VSS"),
+    ("xm12", "nmosHV", 2.67, 0.6, 1, "PGOODB", "PGI", "VSS"),
+    ("xm14", "nmosHV", 1.33, 0.6, 1, "PGOOD", "PGOODB", "VSS"),
     ("xm15", "nmosHV", 0.3, 10.0, 1, "PGI", "PGOODB", "VSS"),
 ]
 

@@ -26,7 +26,7 @@ START = "VSTORE"
 LANE_PITCH = 0.8
 
 # Transistor: name, PCell, w, l, drain, gate, source (um)
-SWITCH = ("mh", "nmosHV", 1.0, 0.45, "HYS", "PGOODB", "VSS")
+SWITCH = ("mh", "nmosHV", 1.33, 0.6, "HYS", "PGOODB", "VSS")
 
 # Routing channel, one Metal3 track a net from the top down
 # The port tracks lie below HYS and VSS, so that their stubs reach the bottom edge without crossing them.

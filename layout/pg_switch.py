@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
 
 # Switch: PCell, total w, l, fingers, drain, gate, source, Metal2 drop width (um)
-SWITCH = ("pmosHV", 60.0, 0.4, 12, "VLOAD", "PGOODB", "VSTORE", 0.5)
+SWITCH = ("pmosHV", 75.0, 0.5, 12, "VLOAD", "PGOODB", "VSTORE", 0.5)
 
 # Channel, one Metal3 track a port from the top down, each ending in a stub at the bottom edge
 # VSTORE and VLOAD carry the 100 uA load with a 1 mA margin at 1 mA per um.
