@@ -10,22 +10,22 @@ from draw import Drawing, RING_MARGIN, RING_W, um  # noqa: E402
 
 # Transistors: name, PCell, total w, l, fingers, drain, gate, source (um)
 FIRST_STAGE = [
-    ("mp1", "pmosHV", 7.0, 0.45, 1, "N1", "DET", "VSTORE"),
+    ("mp1", "pmosHV", 7.78, 0.5, 1, "N1", "DET", "VSTORE"),
 ]
 MIRROR = [
-    ("mp4", "pmosHV", 24.0, 0.4, 8, "DRIVE", "M3", "VSTORE"),
-    ("mp3", "pmosHV", 3.0, 0.4, 1, "M3", "M3", "VSTORE"),
+    ("mp4", "pmosHV", 30.0, 0.5, 8, "DRIVE", "M3", "VSTORE"),
+    ("mp3", "pmosHV", 3.75, 0.5, 1, "M3", "M3", "VSTORE"),
 ]
 SECOND_STAGE = [
-    ("mn2", "nmosHV", 3.0, 0.45, 1, "M3", "N1", "S2"),
+    ("mn2", "nmosHV", 4.0, 0.6, 1, "M3", "N1", "S2"),
 ]
 STACK = [
     ("mst1", "nmosHV", 0.3, 5.4, 1, "DET", "DET", "MID"),
 ]
 STACK_WELL = ("mst2", "pmosHV", 0.3, 6.0, 1, "FOOT", "FOOT", "MID")
 SWITCHES = [
-    ("mtrim0", "nmosHV", 0.3, 0.45, 1, "FOOT", "TRIM0", "F1"),
-    ("mtrim1", "nmosHV", 0.3, 0.45, 1, "F1", "TRIM1", "VSS"),
+    ("mtrim0", "nmosHV", 0.4, 0.6, 1, "FOOT", "TRIM0", "F1"),
+    ("mtrim1", "nmosHV", 0.4, 0.6, 1, "F1", "TRIM1", "VSS"),
 ]
 BYPASS = [
     ("mcs2", "nmosHV", 15.0, 20.0, 1, "VSS", "S2", "VSS"),
