@@ -20,6 +20,16 @@ MOS = {"sg13_hv_nmos": 1, "sg13_lv_nmos": 1, "sg13_hv_pmos": -1, "sg13_lv_pmos":
 DIODES = ("dantenna", "dpantenna")
 DIODE_PARTS = ("d1", "d2", "d3")
 
+# Kit ratings: HV gate 3.3 V at a rated length, drain-source breakdown at least 5.3 V, junction breakdown
+# from the diode models' bv
+GATE_RATING_V = 3.3
+RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
+DRAIN_SOURCE_RATING_V = 5.3
+JUNCTION_RATING_V = {"dantenna": 11.64, "dpantenna": 12.14}
+
+# Top cell ports as the benches name their nets
+PORTS = ["la", "lb", "vstore", "vload", "pgood", "vref", "ibias", "trim1", "trim0"]
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -90,6 +100,21 @@ class Device:
     def junction(self):
         """ngspice expression for a MOS's forward junction current, positive for NMOS and PMOS alike."""
         return self.vector("ibe")
+
+
+def node(net):
+    """ngspice name of a net seen from the top cell's side, in a bench that names the top cell xdut."""
+    if net in ("vss", "0"):
+        return "0"
+    if net in PORTS:
+        return net
+    return f"xdut.{net}"
+
+
+def rated_length(device):
+    """Whether a MOS has the length for which the kit states its gate rating."""
+    rated = RATED_LENGTH.get(device.model)
+    return rated is not None and number(device.params.get("l", "0")) >= rated - 1e-9
 
 
 @dataclass

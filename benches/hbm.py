@@ -9,15 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import devices  # noqa: E402
 
-PORTS = ["la", "lb", "vstore", "vload", "pgood", "vref", "ibias", "trim1", "trim0"]
 RUN = 1e-6
-
-# Kit ratings: HV gate 3.3 V at a rated length, drain-source breakdown at least 5.3 V, junction breakdown
-# from the diode models' bv
-GATE_RATING_V = 3.3
-RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
-DRAIN_SOURCE_RATING_V = 5.3
-JUNCTION_RATING_V = {"dantenna": 11.64, "dpantenna": 12.14}
 
 # The kit's diodevss_2kv is rated 2 kV HBM (1.33 A peak) with 58.08 um of junction perimeter, so a
 # junction diode is given that current per micrometre of perimeter.
@@ -57,19 +49,10 @@ wrdata hbm.txt {columns}
 """
 
 
-def node(net):
-    """ngspice name of a net seen from the top cell's side."""
-    if net in ("vss", "0"):
-        return "0"
-    if net in PORTS:
-        return net
-    return f"xdut.{net}"
-
-
 def deck(pin, level, polarity, mounted, header, netlist, groups, everything):
     """One discharge, saving every MOS terminal and the current of every diode path."""
     mos = [device for device in everything if device.is_mos]
-    nets = sorted({node(net) for device in mos for net in device.nets} - {"0"})
+    nets = sorted({devices.node(net) for device in mos for net in device.nets} - {"0"})
     columns = [f"v({net})" for net in nets]
     saves, sums = [], []
     for index, device in enumerate(groups.pin_diodes):
@@ -81,7 +64,7 @@ def deck(pin, level, polarity, mounted, header, netlist, groups, everything):
         saves.append(device.junction())
         sums.append(f"let rj{index} = {device.junction()}")
         columns.append(f"rj{index}")
-    leaks = "\n".join(f"rleak_{port} {port.upper()} 0 1g" for port in PORTS if port != pin.lower())
+    leaks = "\n".join(f"rleak_{port} {port.upper()} 0 1g" for port in devices.PORTS if port != pin.lower())
     return DECK.format(
         level=level, pin=pin, header=header, netlist=netlist, leaks=leaks,
         mounted="\n* storage capacitor mounted\ncstore VSTORE 0 1n\n" if mounted else "",
@@ -96,7 +79,7 @@ def peak(values):
 
 
 def voltage(columns, net):
-    name = node(net)
+    name = devices.node(net)
     if name == "0":
         return [0.0] * len(columns["time"])
     return columns[f"v({name})"]
@@ -116,12 +99,6 @@ def stress(columns, everything):
         if gs > worst_gate[0]:
             worst_gate = (gs, device)
     return worst_ds, worst_gate
-
-
-def rated_length(device):
-    """Whether a MOS has the length for which the kit states its gate rating."""
-    rated = RATED_LENGTH.get(device.model)
-    return rated is not None and devices.number(device.params.get("l", "0")) >= rated - 1e-9
 
 
 def diode_rating_a(device):
@@ -146,10 +123,10 @@ def figures(columns, groups, everything, tag):
     print(f"hbm: {tag}: largest drain-source {ds:.3g} V on {ds_device.path} {ds_device.model} "
           f"{' '.join(ds_device.nets)}")
     print(f"hbm: {tag}: largest gate voltage {gate:.3g} V on {gate_device.path} {gate_device.model} "
-          f"{' '.join(gate_device.nets)}" + ("" if rated_length(gate_device) else ", below the rated length"))
+          f"{' '.join(gate_device.nets)}" + ("" if devices.rated_length(gate_device) else ", below the rated length"))
 
     # diode paths against their ratings
-    within = ds <= DRAIN_SOURCE_RATING_V and gate <= GATE_RATING_V
+    within = ds <= devices.DRAIN_SOURCE_RATING_V and gate <= devices.GATE_RATING_V
     diode_peak = 0.0
     for index, device in enumerate(groups.pin_diodes):
         current = peak(columns[f"pd{index}"])
@@ -159,7 +136,7 @@ def figures(columns, groups, everything, tag):
         reverse = max(abs(v) for v in pin_voltage)
         note = "" if rating is None else f", rated {rating * 1e3:.0f} mA"
         print(f"hbm: {tag}: {device.path} {device.model} peak {current * 1e3:.4g} mA into its pin{note}")
-        if rating is not None and (abs(current) > rating or reverse > JUNCTION_RATING_V[device.model]):
+        if rating is not None and (abs(current) > rating or reverse > devices.JUNCTION_RATING_V[device.model]):
             within = False
     if groups.pin_diodes:
         found[f"{tag}_diodes_peak_ma"] = diode_peak * 1e3

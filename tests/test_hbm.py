@@ -23,15 +23,15 @@ def columns_for(voltages, count=3):
     """Waveform columns holding each named net's voltages."""
     found = {"time": [index * 1e-9 for index in range(count)]}
     for net, values in voltages.items():
-        found[f"v({hbm.node(net)})"] = values
+        found[f"v({devices.node(net)})"] = values
     return found
 
 
 def test_node_names_from_the_top_cell():
-    assert hbm.node("vss") == "0"
-    assert hbm.node("la") == "la"
-    assert hbm.node("xlim.n1") == "xdut.xlim.n1"
-    assert hbm.node("net_8_25") == "xdut.net_8_25"
+    assert devices.node("vss") == "0"
+    assert devices.node("la") == "la"
+    assert devices.node("xlim.n1") == "xdut.xlim.n1"
+    assert devices.node("net_8_25") == "xdut.net_8_25"
 
 
 @pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([-1.0, 3.0, -2.0], 3.0)])
@@ -68,8 +68,8 @@ def test_diode_rating_from_the_kit_diode_perimeter():
 
 
 def test_rated_length():
-    assert hbm.rated_length(mos("xdut.m", ("la", "vss", "vss", "vss"), "0.6u"))
-    assert not hbm.rated_length(mos("xdut.m", ("la", "vss", "vss", "vss"), "0.45u"))
+    assert devices.rated_length(mos("xdut.m", ("la", "vss", "vss", "vss"), "0.6u"))
+    assert not devices.rated_length(mos("xdut.m", ("la", "vss", "vss", "vss"), "0.45u"))
 
 
 def test_deck_holds_the_tester_and_the_mounted_capacitor():
