@@ -10,7 +10,7 @@ BENCHES := surge surge20 leakage knee step startup thresholds quiescent system s
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CORNER ?= tt
 
-.PHONY: all system check-env gds lef $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm sensitivity knee-mismatch trim conditions plots clean
+.PHONY: all system check-env gds lef $(BENCHES) signoff $(SIGNOFF_RUNS) test test-measures crossings field pg-figures negative-surge hbm stress sensitivity knee-mismatch trim conditions plots clean
 
 all: system
 
@@ -70,6 +70,22 @@ negative-surge: check-env gds
 hbm: check-env gds
 	signoff sim $(CONFIG) hbm --corner $(CORNER) --at pin=LA,LB,VSTORE --at level=250,500,1000,2000 \
 	  --at mounted=0,1 -j 2 --out build/hbm $(SIM_FLAGS)
+
+# Largest voltage across every device in the surge, system, negative-surge and HBM-style benches at the three
+# corners, outside CI; runs kept in build/stress, and the table of all runs in build/stress/stress.md
+STRESS_CORNERS := tt,slow,fast
+
+stress: check-env gds
+	@rm -rf build/stress; mkdir -p build/stress; status=0; \
+	cases() { name=$$1; shift; echo "stress: $$name"; \
+	  signoff sim crossings/outlim.toml stress --corner $(STRESS_CORNERS) -j 2 "$$@" \
+	    --out build/stress/$$name > build/stress/$$name.log 2>&1 || status=1; \
+	  grep -E "^stress " build/stress/$$name.log; }; \
+	cases plain --at bench=surge,surge20,system; \
+	cases negative_surge --at bench=negative_surge --at pin=LA,LB,VSTORE; \
+	cases hbm --at bench=hbm --at pin=LA,LB,VSTORE --at polarity=pos,neg; \
+	python3 benches/stress.py --summary build/stress || status=1; \
+	exit $$status
 
 # Tests of the benches' own measurements on signals with known answers
 test-measures: check-env
