@@ -515,15 +515,23 @@ def table(records):
             f"{duration(longest[0])} ({longest[1]})" if longest[0] > 0 else "0"]) + " |")
 
     lines += ["", "## Over the ratings", ""]
-    over = [(entry["row"], item) for entry in ordered for item in entry["over"]]
+    over = [(entry, name) for entry in ordered for name in entry["row"]["figures"] if entry["longest"][name][0] > 0]
     if over:
-        lines += ["| Block | Model | Terminals | Rated length | Voltage | Rating (V) | Peak (V) | Time above | Run |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for row, (name, peak, seconds, rating, run) in over:
+        lines += ["Each voltage that exceeds its rating in any run, with its peak and longest time above the rating "
+                  "over all runs, and the number of runs in which it exceeds the rating.", "",
+                  "| Block | Model | Terminals | Rated length | Voltage | Rating (V) | Peak (V) | Run "
+                  "| Longest above | Run | Runs over |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for entry, name in over:
+            row = entry["row"]
             rated = "" if row["rated_length"] is None else ("yes" if row["rated_length"] else "no")
-            lines.append("| " + " | ".join([row["block"], row["model"], ", ".join(row["nets"]), rated,
-                                            QUANTITY_NAMES[name], f"{rating:g}", f"{peak:.3f}", duration(seconds),
-                                            run]) + " |")
+            peak, peak_run = entry["worst"][name]
+            seconds, longest_run = entry["longest"][name]
+            runs = sum(1 for item in entry["over"] if item[0] == name)
+            lines.append("| " + " | ".join([
+                row["block"], row["model"], ", ".join(row["nets"]), rated, QUANTITY_NAMES[name],
+                f"{row['figures'][name]['rating']:g}", f"{peak:.3f}", peak_run, duration(seconds), longest_run,
+                f"{runs} of {len(records)}"]) + " |")
     else:
         lines.append("No device exceeds its rating in any run.")
     return "\n".join(lines) + "\n"
