@@ -15,15 +15,14 @@ import stress  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
-# Known answers of the stand-ins, in volts and seconds
+# Known answers of the stand-ins, in volts and seconds: a hold plus the parts of both edges above the rating
 # drain 0 to 6 V with 100 ns edges, held 1 us, gate at -1 V
-DRAIN_OVER_5V3 = 1e-6 + 0.1e-6 * (0.7 - 5.3) / 6
-GATE_DRAIN_OVER_3V3 = 1e-6 + 0.1e-6 * (3.7 - 2.3) / 6
+DRAIN_OVER_5V3 = 1e-6 + 2 * 0.1e-6 * (6 - 5.3) / 6
+GATE_DRAIN_OVER_3V3 = 1e-6 + 2 * 0.1e-6 * (7 - 3.3) / 6
 # gate 0 to -8 V with 100 ns edges, held 0.3 us
-PULSE_OVER_3V3 = 0.3e-6 + 0.1e-6 * (4.7 - 3.3) / 8
+PULSE_OVER_3V3 = 0.3e-6 + 2 * 0.1e-6 * (8 - 3.3) / 8
 # cathode 0 to 12 V with 100 ns edges, held 1 us
-CATHODE_OVER_RATING = 1e-6 + 0.1e-6 * (0.36 - 11.64) / 12
-
+CATHODE_OVER_RATING = 1e-6 + 2 * 0.1e-6 * (12 - 11.64) / 12
 
 def run_bench(tmp_path, case, bench="surge", pin="", polarity=""):
     """Run the stress bench on the stand-in netlist of tests/cases/CASE; return the result and printed figures."""
@@ -64,10 +63,11 @@ def test_bench_on_known_voltages(tmp_path, case):
     assert found["drain_source_max_v"] == pytest.approx(6.0, abs=0.01)
     assert found["reverse_max_v"] == pytest.approx(12.0, abs=0.01)
     assert found["over_rating_rows"] == 3
-    assert "gate-source on xcmp sg13_hv_pmos" in result.stdout
+    named = [line for line in result.stdout.splitlines() if line.startswith("stress: gate_max_v")]
+    assert len(named) == 1 and "gate-source on " in named[0] and "sg13_hv_pmos vss,xcmp_h,vss,vss" in named[0]
 
     rows = rows_by_device(tmp_path)
-    nmos = rows[("sg13_hv_nmos", ("xlim_d", "xlim_g", "vss", "vss"))]["figures"]
+    nmos = rows[("sg13_hv_nmos", ("xlim_d", "xlim_g", "xlim_s", "vss"))]["figures"]
     assert nmos["gs"]["max"] == pytest.approx(1.0, abs=0.01)
     assert nmos["gs"]["over_s"] == 0
     assert nmos["gd"]["max"] == pytest.approx(7.0, abs=0.01)
@@ -84,15 +84,18 @@ def test_bench_on_known_voltages(tmp_path, case):
     assert diode["over_s"] == pytest.approx(CATHODE_OVER_RATING, rel=0.01)
 
 
-def test_bench_runs_the_hbm_deck(tmp_path):
-    # The discharge runs 1 us, before the drain and cathode steps, so only the -1 V gate remains
-    result, found = run_bench(tmp_path, "stress_known", "hbm", "VSTORE", "neg")
+@pytest.mark.parametrize("polarity", ["pos", "neg"])
+def test_bench_runs_the_hbm_deck(tmp_path, polarity):
+    # 1 kV through the tester into 10 Ohm peaks at 6.068 V, across the NMOS from VSTORE to VSS
+    result, found = run_bench(tmp_path, "hbm_resistor", "hbm", "VSTORE", polarity)
     assert result.returncode == 0, result.stderr
     rows = rows_by_device(tmp_path)
-    nmos = rows[("sg13_hv_nmos", ("xlim_d", "xlim_g", "vss", "vss"))]["figures"]
-    assert nmos["gs"]["max"] == pytest.approx(1.0, abs=0.01)
-    assert nmos["ds"]["max"] == pytest.approx(0.0, abs=0.01)
-    assert found["over_rating_rows"] == 0
+    clamp = rows[("sg13_hv_nmos", ("vstore", "vss", "vss", "vss"))]["figures"]
+    assert clamp["ds"]["max"] == pytest.approx(6.068, rel=0.01)
+    assert clamp["gd"]["max"] == pytest.approx(6.068, rel=0.01)
+    assert clamp["gs"]["max"] == 0
+    assert 0 < clamp["ds"]["over_s"] < 100e-9
+    assert found["drain_source_max_v"] == pytest.approx(6.068, rel=0.01)
 
 
 @pytest.mark.parametrize("case", ["pins_garbled", "no_such_case"])

@@ -9,10 +9,11 @@ rlb LB VSS 1meg
 vpulse xcmp_h VSS pwl(0 0 1.5u 0 1.6u -8 1.9u -8 2u 0)
 X1 VSS xcmp_h VSS VSS sg13_hv_pmos w=1u l=0.4u
 
-* drain 0 V to 6 V in 100 ns at 1 us, held 1 us, gate at -1 V
+* drain 0 V to 6 V in 100 ns at 1 us, held 1 us, gate at -1 V, source at 0 V
 vdrain xlim_d VSS pwl(0 0 1u 0 1.1u 6 2.1u 6 2.2u 0)
 vgate xlim_g VSS -1
-X0 xlim_d xlim_g VSS VSS sg13_hv_nmos w=1u l=0.6u
+vsource xlim_s VSS 0
+X0 xlim_d xlim_g xlim_s VSS sg13_hv_nmos w=1u l=0.6u
 
 * cathode 0 V to 12 V at 1 us, held 1 us, then 0.3 V forward
 vcathode xpin_k VSS pwl(0 0 1u 0 1.1u 12 2.1u 12 2.2u 0 2.5u 0 2.6u -0.3)
