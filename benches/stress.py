@@ -105,7 +105,8 @@ def control_lines(pair_list):
         lines.append(f"let stress_d = {voltage(first)} - {voltage(second)}")
         lines.append(f"let stress{index}_hi = vecmax(stress_d)")
         lines.append(f"let stress{index}_lo = vecmin(stress_d)")
-        names = [f"stress{index}_hi", f"stress{index}_lo"]
+        lines.append(f"let stress{index}_last = stress_d[stress_n-1]")
+        names = [f"stress{index}_hi", f"stress{index}_lo", f"stress{index}_last"]
         for step, threshold in enumerate(thresholds):
             for direction, sign in (("up", ""), ("dn", "-")):
                 name = f"stress{index}_{direction}{step}"
@@ -217,27 +218,28 @@ def read_values(log, names):
 def expected_names(pair_list):
     names = ["stress_end", "stress_points"]
     for index, thresholds in enumerate(pair_list.values()):
-        names += [f"stress{index}_hi", f"stress{index}_lo"]
+        names += [f"stress{index}_hi", f"stress{index}_lo", f"stress{index}_last"]
         names += [f"stress{index}_{direction}{step}" for step in range(len(thresholds)) for direction in ("up", "dn")]
     return names
 
 
 def figure(quantity, nodes, pair_list, values):
-    """Largest value and time above the rating of one quantity."""
+    """Largest value, time above the rating and whether the run ends above it, for one quantity."""
     high, low = node_name(quantity.high, nodes), node_name(quantity.low, nodes)
     if high == low:
-        return {"max": 0.0, "over_s": 0.0, "rating": quantity.rating}
+        return {"max": 0.0, "over_s": 0.0, "at_end": False, "rating": quantity.rating}
     key = tuple(sorted((high, low)))
     index = list(pair_list).index(key)
     step = pair_list[key].index(quantity.rating)
     hi, lo = values[f"stress{index}_hi"], values[f"stress{index}_lo"]
     up, down = values[f"stress{index}_up{step}"], values[f"stress{index}_dn{step}"]
+    last = values[f"stress{index}_last"]
     forward = key == (high, low)
     if quantity.signed:
-        peak, over = (hi, up) if forward else (-lo, down)
+        peak, over, end = (hi, up, last) if forward else (-lo, down, -last)
     else:
-        peak, over = max(hi, -lo), up + down
-    return {"max": peak, "over_s": over, "rating": quantity.rating}
+        peak, over, end = max(hi, -lo), up + down, abs(last)
+    return {"max": peak, "over_s": over, "at_end": end > quantity.rating, "rating": quantity.rating}
 
 
 # Block names
@@ -399,7 +401,8 @@ def report(record):
         for name, values in row["figures"].items():
             if values["over_s"] > 0:
                 print(f"stress: over {values['rating']:g} V: {label(row)} {QUANTITY_NAMES[name]} "
-                      f"{values['max']:.4g} V for {values['over_s'] * 1e9:.4g} ns")
+                      f"{values['max']:.4g} V for {values['over_s'] * 1e9:.4g} ns"
+                      + (", still above at the end of the run" if values["at_end"] else ""))
     printed["over_rating_rows"] = len(over)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
@@ -442,18 +445,23 @@ def merge(records):
                 if name not in entry["worst"] or values["max"] > entry["worst"][name][0]:
                     entry["worst"][name] = (values["max"], run)
                 if name not in entry["longest"] or values["over_s"] > entry["longest"][name][0]:
-                    entry["longest"][name] = (values["over_s"], run)
+                    entry["longest"][name] = (values["over_s"], run, values["at_end"])
                 if values["over_s"] > 0:
                     entry["over"].append((name, values["max"], values["over_s"], values["rating"], run))
     return merged
 
 
-def duration(seconds):
+def duration(seconds, at_end=False):
+    """Time above a rating in ns or us, marked when the run ends above it."""
     if seconds <= 0:
         return "0"
-    if seconds < 1e-6:
-        return f"{seconds * 1e9:.3g} ns"
-    return f"{seconds * 1e6:.3g} us"
+    text = f"{seconds * 1e9:.3g} ns" if seconds < 0.9995e-6 else f"{seconds * 1e6:.3g} us"
+    return text + (" to the end" if at_end else "")
+
+
+def longest_text(longest):
+    seconds, run, at_end = longest
+    return f"{duration(seconds, at_end)} ({run})" if seconds > 0 else "0"
 
 
 def size(text):
@@ -478,7 +486,10 @@ def table(records):
         "reach and whose schematic holds such a device; a row that fits more than one block names them all. "
         "Parallel fingers on the same nets with the same size share a row, and their count is given. Drain and "
         "source are as extracted. The gate rating is 3.3 V and holds only at the rated length (L of at least "
-        f"0.6 um NMOS, 0.5 um PMOS); drain-source is rated {devices.DRAIN_SOURCE_RATING_V:g} V.",
+        f"0.6 um NMOS, 0.5 um PMOS); drain-source is rated {devices.DRAIN_SOURCE_RATING_V:g} V, and a junction "
+        "diode at its model's breakdown voltage. A time above a rating is summed over the run, and is marked "
+        "\"to the end\" when the run ends above the rating, so that the time is cut off by the run's length "
+        "(1 us for an HBM-style discharge).",
         "",
         "## MOS devices",
         "",
@@ -495,8 +506,7 @@ def table(records):
         for name in MOS_QUANTITIES:
             value, run = entry["worst"][name]
             cells += [f"{value:.3f}", run]
-        longest = max(entry["longest"].values())
-        cells.append(f"{duration(longest[0])} ({longest[1]})" if longest[0] > 0 else "0")
+        cells.append(longest_text(max(entry["longest"].values())))
         lines.append("| " + " | ".join(cells) + " |")
 
     lines += ["", "## Junction diodes", "",
@@ -508,11 +518,10 @@ def table(records):
         if "reverse" not in row["figures"]:
             continue
         value, run = entry["worst"]["reverse"]
-        longest = entry["longest"]["reverse"]
         lines.append("| " + " | ".join([
             row["block"], row["model"], ", ".join(row["nets"]), size(row["w"]), size(row["l"]), str(row["count"]),
             f"{value:.3f}", run, f"{row['figures']['reverse']['rating']:g}",
-            f"{duration(longest[0])} ({longest[1]})" if longest[0] > 0 else "0"]) + " |")
+            longest_text(entry["longest"]["reverse"])]) + " |")
 
     lines += ["", "## Over the ratings", ""]
     over = [(entry, name) for entry in ordered for name in entry["row"]["figures"] if entry["longest"][name][0] > 0]
@@ -526,11 +535,11 @@ def table(records):
             row = entry["row"]
             rated = "" if row["rated_length"] is None else ("yes" if row["rated_length"] else "no")
             peak, peak_run = entry["worst"][name]
-            seconds, longest_run = entry["longest"][name]
+            seconds, longest_run, at_end = entry["longest"][name]
             runs = sum(1 for item in entry["over"] if item[0] == name)
             lines.append("| " + " | ".join([
                 row["block"], row["model"], ", ".join(row["nets"]), rated, QUANTITY_NAMES[name],
-                f"{row['figures'][name]['rating']:g}", f"{peak:.3f}", peak_run, duration(seconds), longest_run,
+                f"{row['figures'][name]['rating']:g}", f"{peak:.3f}", peak_run, duration(seconds, at_end), longest_run,
                 f"{runs} of {len(records)}"]) + " |")
     else:
         lines.append("No device exceeds its rating in any run.")

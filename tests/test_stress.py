@@ -23,6 +23,8 @@ GATE_DRAIN_OVER_3V3 = 1e-6 + 2 * 0.1e-6 * (7 - 3.3) / 6
 PULSE_OVER_3V3 = 0.3e-6 + 2 * 0.1e-6 * (8 - 3.3) / 8
 # cathode 0 to 12 V with 100 ns edges, held 1 us
 CATHODE_OVER_RATING = 1e-6 + 2 * 0.1e-6 * (12 - 11.64) / 12
+# gate 0 to 4 V in 100 ns at 3 us, held to the end of the 3.5 us surge run
+HELD_OVER_3V3 = 3.5e-6 - 3e-6 - 0.1e-6 * 3.3 / 4
 
 def run_bench(tmp_path, case, bench="surge", pin="", polarity=""):
     """Run the stress bench on the stand-in netlist of tests/cases/CASE; return the result and printed figures."""
@@ -62,7 +64,7 @@ def test_bench_on_known_voltages(tmp_path, case):
     assert found["gate_max_v"] == pytest.approx(8.0, abs=0.01)
     assert found["drain_source_max_v"] == pytest.approx(6.0, abs=0.01)
     assert found["reverse_max_v"] == pytest.approx(12.0, abs=0.01)
-    assert found["over_rating_rows"] == 3
+    assert found["over_rating_rows"] == 4
     named = [line for line in result.stdout.splitlines() if line.startswith("stress: gate_max_v")]
     assert len(named) == 1 and "gate-source on " in named[0] and "sg13_hv_pmos vss,xcmp_h,vss,vss" in named[0]
 
@@ -74,6 +76,11 @@ def test_bench_on_known_voltages(tmp_path, case):
     assert nmos["gd"]["over_s"] == pytest.approx(GATE_DRAIN_OVER_3V3, rel=0.01)
     assert nmos["ds"]["max"] == pytest.approx(6.0, abs=0.01)
     assert nmos["ds"]["over_s"] == pytest.approx(DRAIN_OVER_5V3, rel=0.01)
+    assert not nmos["ds"]["at_end"] and not nmos["gd"]["at_end"]
+    held = rows[("sg13_hv_nmos", ("vss", "xcmp_j", "vss", "vss"))]["figures"]["gs"]
+    assert held["max"] == pytest.approx(4.0, abs=0.01)
+    assert held["over_s"] == pytest.approx(HELD_OVER_3V3, rel=0.01)
+    assert held["at_end"]
     pmos = rows[("sg13_hv_pmos", ("vss", "xcmp_h", "vss", "vss"))]
     assert pmos["rated_length"] is False
     assert pmos["figures"]["gs"]["max"] == pytest.approx(8.0, abs=0.01)
@@ -82,6 +89,7 @@ def test_bench_on_known_voltages(tmp_path, case):
     diode = rows[("dantenna", ("vss", "xpin_k"))]["figures"]["reverse"]
     assert diode["max"] == pytest.approx(12.0, abs=0.01)
     assert diode["over_s"] == pytest.approx(CATHODE_OVER_RATING, rel=0.01)
+    assert not diode["at_end"]
 
 
 @pytest.mark.parametrize("polarity", ["pos", "neg"])
@@ -137,15 +145,15 @@ def test_values_must_all_be_printed_and_finite():
 
 
 def test_figure_signs():
-    # v(a) - v(b) spans -2 V to 5 V; 1 ns above 3.3 V, 0 ns below -3.3 V
+    # v(a) - v(b) spans -2 V to 5 V and ends at 4 V; 1 ns above 3.3 V, 0 ns below -3.3 V
     pair_list = {("a", "b"): [3.3, 11.64]}
-    values = {"stress0_hi": 5.0, "stress0_lo": -2.0, "stress0_up0": 1e-9, "stress0_dn0": 0.0,
+    values = {"stress0_hi": 5.0, "stress0_lo": -2.0, "stress0_last": 4.0, "stress0_up0": 1e-9, "stress0_dn0": 0.0,
               "stress0_up1": 0.0, "stress0_dn1": 0.0}
     nodes = {"a": "a", "b": "b"}
     gate = stress.figure(stress.Quantity("gs", "b", "a", 3.3), nodes, pair_list, values)
-    assert gate == {"max": 5.0, "over_s": 1e-9, "rating": 3.3}
+    assert gate == {"max": 5.0, "over_s": 1e-9, "at_end": True, "rating": 3.3}
     reverse = stress.figure(stress.Quantity("reverse", "b", "a", 11.64, signed=True), nodes, pair_list, values)
-    assert reverse["max"] == 2.0
+    assert reverse["max"] == 2.0 and not reverse["at_end"]
     forward = stress.figure(stress.Quantity("reverse", "a", "b", 11.64, signed=True), nodes, pair_list, values)
     assert forward["max"] == 5.0
 
@@ -191,9 +199,9 @@ def test_fingers_turned_either_way_share_a_row():
 def record(corner, case, gate, drain_source, over_s):
     row = {"block": "xsw", "model": "sg13_hv_pmos", "nets": ["vload", "pgoodb", "vstore", "vstore"], "w": "5u",
            "l": "0.4u", "count": 12, "instances": ["xdut.x21"], "rated_length": False,
-           "figures": {"gs": {"max": gate, "over_s": over_s, "rating": 3.3},
-                       "gd": {"max": 1.0, "over_s": 0.0, "rating": 3.3},
-                       "ds": {"max": drain_source, "over_s": 0.0, "rating": 5.3}}}
+           "figures": {"gs": {"max": gate, "over_s": over_s, "at_end": over_s > 0, "rating": 3.3},
+                       "gd": {"max": 1.0, "over_s": 0.0, "at_end": False, "rating": 3.3},
+                       "ds": {"max": drain_source, "over_s": 0.0, "at_end": False, "rating": 5.3}}}
     return {"bench": case, "pin": "", "polarity": "", "case": case, "corner": corner, "end_s": 1e-6, "cpu_s": 30.0,
             "rows": [row]}
 
@@ -220,9 +228,10 @@ def test_summary_picks_the_worst_run_in_either_order(tmp_path, order):
     line = [text for text in table.splitlines() if text.startswith("| xsw | sg13_hv_pmos")][0]
     assert "| 4.500 | hbm VSTORE pos, slow |" in line
     assert "| 4.000 | surge, tt |" in line
-    assert "| no |" in line and "20 ns" in line
+    assert "| no |" in line and "20 ns to the end (hbm VSTORE pos, slow)" in line
     over = table[table.index("## Over the ratings"):]
-    assert "gate-source | 3.3 | 4.500 | hbm VSTORE pos, slow | 20 ns | hbm VSTORE pos, slow | 1 of 2 |" in over
+    assert "gate-source | 3.3 | 4.500 | hbm VSTORE pos, slow | 20 ns to the end | hbm VSTORE pos, slow | 1 of 2 |" \
+        in over
     assert "gate-drain" not in over
     assert "1.0 min of ngspice CPU time" in table
 

@@ -18,4 +18,8 @@ X0 xlim_d xlim_g xlim_s VSS sg13_hv_nmos w=1u l=0.6u
 * cathode 0 V to 12 V at 1 us, held 1 us, then 0.3 V forward
 vcathode xpin_k VSS pwl(0 0 1u 0 1.1u 12 2.1u 12 2.2u 0 2.5u 0 2.6u -0.3)
 X2 VSS xpin_k dantenna w=1u l=1u
+
+* gate 0 V to 4 V in 100 ns at 3 us, held to the end of the run
+vhold xcmp_j VSS pwl(0 0 3u 0 3.1u 4)
+X3 VSS xcmp_j VSS VSS sg13_hv_nmos w=1u l=0.6u
 .ends
