@@ -74,11 +74,12 @@ hbm: check-env gds
 # Largest voltage across every device in the surge, system, negative-surge and HBM-style benches at the three
 # corners, outside CI; runs kept in build/stress, and the table of all runs in build/stress/stress.md
 STRESS_CORNERS := tt,slow,fast
+STRESS_JOBS ?= 2
 
 stress: check-env gds
 	@rm -rf build/stress; mkdir -p build/stress; status=0; \
 	cases() { name=$$1; shift; echo "stress: $$name"; \
-	  signoff sim crossings/outlim.toml stress --corner $(STRESS_CORNERS) -j 2 "$$@" \
+	  signoff sim crossings/outlim.toml stress --corner $(STRESS_CORNERS) -j $(STRESS_JOBS) "$$@" \
 	    --out build/stress/$$name > build/stress/$$name.log 2>&1 || status=1; \
 	  grep -E "^stress " build/stress/$$name.log; }; \
 	cases plain --at bench=surge,surge20,system; \
