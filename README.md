@@ -160,7 +160,9 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 | `make knee` | Limiter current against rail voltage, for the knee |
 | `make test` | The measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | The knee and the shortest benches at the crossings of the corner ranges, kept in `build/crossings`, outside CI |
-| `make field` | The unloaded rail against the open-circuit coil peak from 3 V to 8 V at the three corners, and the highest peak that keeps it at or below 3.6 V on average, kept in `build/field`, outside CI |
+| `make field` | The unloaded rail and the largest pin voltages against the open-circuit coil peak from 3 V to 9 V at the three corners, and the fields at which the rail reaches 3.6 V on average, a drain-source pair 5.3 V and a gate pair 3.3 V, in volts and in A/m for the reference coil, kept in `build/field`, outside CI |
+| `make stress` | The largest gate-source, gate-drain and drain-source voltage of every extracted device and its time above the rating, in the surge, surge20, system, negative-surge and HBM-style benches at the three corners (`STRESS_JOBS=4` for more runs at once), with the table in `build/stress/stress.md`, outside CI |
+| `make ripple` | The rail's ripple in a surge taken apart at the three corners: a stiff clamp in place of the limiter, the bridge alone and the limiter alone, kept in `build/ripple`, outside CI |
 | `signoff sim signoff/rectifier.toml rectifier` and likewise for `divider`, `comparator`, `pg_switch`, `pin_diodes` | A drawn block's own bench on its extracted layout |
 | `make sensitivity RUN=NAME` | The knee against process, temperature and resistor corner alone, and over 100 samples at tt, kept in `build/sensitivity/NAME`, outside CI |
 | `make knee-mismatch RUN=NAME` | The knee over 100 samples at slow and fast, kept in `build/knee-mismatch/NAME`, outside CI |

@@ -30,9 +30,10 @@ The topology is the first cut's: R_det and a stack of diode-connected devices, M
 | R_det | 8 rhigh units of 0.5/90 um, 2.3 MOhm | 7 units, 2.0 MOhm | With the lower trip current, DET must rise further after a rail step before the limiter lets go. Eight units gave 1.2 uA to 1.3 uA in the step row with wire loads sized from the first extraction. |
 | Stack | two sg13_hv_nmos 0.3/11.3 | sg13_hv_nmos 0.3/5.4 over sg13_hv_pmos 0.3/6 in its own n-well on MID | The PMOS has no body effect and rises with temperature above its zero-TC current. The knee's drift at 10 uA over 0 C to 70 C falls from 57 mV to 5 mV, and the span over the nine corners from 1.373 V to 1.312 V. |
 | R1 | 110 kOhm (0.5/34) | two R_det units, 580 kOhm | MN2 now takes over near 1 uA of MP1 current, so MP1 stays in weak inversion and the stretch from 1 uA to 10 uA shrinks. Built from R_det's own unit, the trip current tracks the detector current over the resistor corner. |
-| MN2 and Rs2 | 2/0.45 over 11 kOhm | 3/0.45 over 9.7 kOhm (0.5/3) | A little more gain in the second stage. |
+| MP1 | 7/0.45 | 7.78/0.5 | The rated length with W/L kept. Its threshold is higher at the longer length, which lifts the knee by about 20 mV at tt (knee bench, schematic, against a copy with MP1 at 7/0.45). |
+| MN2 and Rs2 | 2/0.45 over 11 kOhm | 4/0.6 over 9.7 kOhm (0.5/3) | A little more gain in the second stage. It was 3/0.45 until the rated lengths (section Device ratings). |
 | S2 bypass | none | sg13_hv_nmos 15/20 used as a capacitor on S2, about 0.37 pF | The larger R1 moves the N1 pole down to about 25 MHz. Bypassing Rs2 near the crossover returns that phase, and the node forgets a surge within about 10 ns. It was 20/20 until the shunt was widened, whose higher crossover at 10 mA wants the zero higher. |
-| Mirror | 1:10, 2/20 um | 1:8, MP3 3/0.4 and MP4 24/0.4 in 3 um fingers | Its off-current counts in the step row. The pair was scaled together from 2/16 um so that MP4 stays saturated at 20 mA on the slow corner. |
+| Mirror | 1:10, 2/20 um | 1:8, MP3 3.75/0.5 and MP4 30/0.5 in 3.75 um fingers | Its off-current counts in the step row. The pair was scaled together from 2/16 um so that MP4 stays saturated at 20 mA on the slow corner, and from 3/0.4 and 24/0.4 to the rated length. |
 | R2 | 5.5 kOhm (0.5/1.7) | 4.2 kOhm (0.5/1.2) | Gate pole near 200 MHz on the 60 um shunt's gate (113 fF at tt). It was 5.0 kOhm on the 32 um shunt. |
 | Shunt | 44/0.6, 11 fingers | 60/0.6, drawn as 15 single-finger devices of 4 um | Sinks 20 mA on the slow corner with its gate 0.567 V below the rail. It was 32 um, which left MP4 in triode above 13 mA at slow. L stays 0.6 um for the rating. |
 
@@ -235,12 +236,59 @@ Every trim code acts. `make trim` on the limiter with the 32 um shunt at tt gave
 
 The whole top cell is extracted in these runs. With the leaves extracted one by one it rose at 6.96 us, 8.63 us and 5.41 us, and with only the limiter extracted at 5.96 us, 7.49 us and 4.44 us.
 
-The bridge is 80 um NMOS and 200 um PMOS switches, wider than the planned 40 um to 80 um. The fast loaded rail clears the 1.55 V budget by 1 mV. A fully cross-coupled bridge cannot give much more, because the clean rail is capped just below pi/4 times 2.0 V (1.571 V) and the rest is lost to harmonic current through the switch resistance. Loaded-rail attempts at the fast corner, from a rectifier-only deck with a 100 uA current load while sizing:
+The bridge is 108/0.6 um NMOS and 250/0.5 um PMOS switches, wider than the planned 40 um to 80 um. They were sized as 80/0.45 um and 200/0.4 um, and were lengthened to the kit's rated lengths with W scaled by the same factor, which kept the loaded rail within 1 mV (section Device ratings). The sizing below was done at the shorter lengths. The fast loaded rail misses the 1.55 V budget by about 1 mV. A fully cross-coupled bridge cannot give much more, because the clean rail is capped just below pi/4 times 2.0 V (1.571 V) and the rest is lost to harmonic current through the switch resistance. Loaded-rail attempts at the fast corner, from a rectifier-only deck with a 100 uA current load while sizing:
 1. The planned 40 um to 80 um: 1.62 V to 1.84 V, but only by chattering at 6 to 10 crossings per cycle, so counted as failed.
 2. 60 um to 100 um NMOS with 160 um to 240 um PMOS: clean, 1.5504 V to 1.5513 V.
 3. 120/300 um to 200/500 um: 1.5514 V, 1.5503 V and 1.5485 V, no gain over 80/200 um.
 
 From the same rectifier-only decks: the rail falls from 3.2 V back to within 50 mV of its loaded value in 1.1 us (tt), 1.5 us (slow) and 1.1 us (fast). With the 2.0 V input running, the bridge draws 2.00 mA, 1.18 mA and 1.48 mA back from a rail held at 2.0 V, and 1.45 mA, 0.95 mA and 1.44 mA from a rail held at 3.5 V (tt, slow, fast). This back-current is what returns the rail within 5 us after a surge, and it is the defect that active diodes remove.
+
+### Half-carrier ripple in a surge
+
+In the system bench's surge (2.0 V coil peak, 15 kOhm load, 10 mA into VSTORE) the rail's largest ripple component is at 6.78 MHz, half the carrier. The bench prints the rail's peak amplitude at 6.78 MHz, 13.56 MHz and 27.12 MHz, projected onto each component's sine and cosine over the last two 6.78 MHz cycles of the surge (`surge_ripple_half_mv`, `surge_ripple_carrier_mv`, `surge_ripple_double_mv`). The bridge sets it, not the limiter. Three diagnostic benches take the case apart (`make ripple`, outside CI, judging no row):
+
+- `ripple_clamp`: the system bench's surge with a behavioural clamp (5 mV knee, 0.5 Ohm above it) in place of the limiter, so no loop and no recovery remain.
+- `ripple_bridge`: the rectifier, the pin diodes and the tank alone, the rail held at 3.2 V through 0.1 Ohm with 1 nF.
+- `ripple_limiter`: the limiter alone on 1 nF, fed with the rectifier's current from the clamp bench (8.4 mA plus 6.2 mA at 13.56 MHz plus 2.6 mA at 27.12 MHz), then with its average only, then with 13.2 mA at 6.78 MHz added.
+
+`make ripple` at commit 197efaa (extracted leaves, with the rated lengths; run with `-j 3`), peak amplitudes:
+
+| Case | Quantity | tt | slow | fast |
+|---|---|---|---|---|
+| Clamp at 3.2 V, rail settled at 3.171 / 3.181 / 3.169 V | rail at 6.78 / 13.56 / 27.12 MHz | 46.2 / 20.0 / 12.9 mV | 33.7 / 10.3 / 11.6 mV | 48.5 / 21.6 / 13.2 mV |
+| Clamp at 3.2 V | rectifier current at 6.78 / 13.56 MHz | 13.2 / 6.3 mA | 12.6 / 6.4 mA | 13.3 / 6.3 mA |
+| Bridge alone, rail at 3.2 V | rail current at 6.78 / 13.56 MHz | 14.3 / 6.5 mA | 13.2 / 6.3 mA | 14.5 / 6.6 mA |
+| Bridge alone, rail at 3.2 V | average rail current | -1.58 mA | -1.52 mA | -1.61 mA |
+| Limiter alone, the rectifier's feed | rail at 6.78 / 13.56 / 27.12 MHz | 0.0001 / 39.2 / 15.2 mV | 0.0001 / 42.4 / 15.9 mV | 0.0000 / 39.3 / 15.5 mV |
+| Limiter alone, the feed's average only | every component | under 1e-8 mV | under 1e-8 mV | under 1e-8 mV |
+| Limiter alone, 13.2 mA at 6.78 MHz added (commit 0bd0058, before the rated lengths) | rail and gate at 6.78 MHz | 114 mV, 1.43 V | 114 mV, 1.49 V | 121 mV, 1.33 V |
+
+The clamp bench at commit 0bd0058 with the clamp set to the limiter's settled rail (`--at clamp_level=3.24`, `3.35` and `3.19`) gave 45.0, 25.6 and 53.0 mV at 6.78 MHz, so the clamp's level changes little.
+
+With the clamp and with the bridge alone the latch flips once per coil cycle (zero crossings of LA to LB), where the startup bench sees two. The limiter alone makes no half-carrier component from any feed without one, and it does not oscillate on its average current. Fed with the bridge's 6.78 MHz current, it reproduces the system bench's rail and gate amplitudes.
+
+The mechanism was read from the tt waveforms of the system deck at commit 0bd0058, before the rated lengths (the slow and fast flip phases match). While the bridge back-conducts, its switches measure about 33 Ohm (PMOS) and 24 Ohm (NMOS) at 17 mA, which damps the tank's series resonance to a Q of about 2, so the 2.0 V EMF drives only about 20 mA to 25 mA, near the back-current at which the latch crosses over. The latch holds one state for about 1.63 coil cycles and the other for about 0.37. In the long state the tank current passes a back lobe (about -17 mA), a charging lobe (+24 mA, the coil pin about 0.5 V above the rail) and a second back lobe (about -20 mA), which flips the latch. The short state ends on the next back lobe. The pattern repeats every two coil cycles, so the rail gets one charging lobe per two coil cycles and is drawn back in between. The bridge bench at tt, swept with `--at` at commit 0bd0058, shows where it starts: at a 2.0 V peak, a rail of 2.6 V flips twice per cycle with no 6.78 MHz current, and rails from 2.8 V to 3.6 V flip once, so the pattern appears once the rail is more than about 1.3 times the open-circuit peak. That is why a strong field that the limiter clamps alone (6 V and 8 V peaks) ripples at 27.12 MHz with no half-carrier component.
+
+The limiter's part is the amplitude. Its gate falls to about 0.4 V while the rail is drawn down, and it must swing up by about 2.7 V at each charging lobe, so the rail overshoots to the system peak where the clamp holds it about 0.2 V lower. At 6.78 MHz the limiter gives the rail about 8.6 Ohm, against about 3.6 Ohm for the clamp and 23.5 Ohm for the 1 nF alone. A faster limiter would lower the amplitude, but with the stiff clamp the largest component is still at 6.78 MHz, so no limiter mend moves it to a multiple of the carrier, and none was tried. The active-diode mode removes the back-conduction and with it the pattern. The datasheet states the ripple with its figures from the sign-off run.
+
+### Field strength
+
+The field bench (`benches/field.sp`, `make field`) drives the unloaded circuit from open-circuit coil peaks of 3 V to 9 V in 1 V steps, starting near the clamp, and averages the rail over the last 20 coil cycles of 8 us. It also takes, over the same cycles, the largest voltage between the pins that a drain and source can span (VSTORE, LA and LB to VSS, VSTORE to LA and LB) and, for the gates, the same with the difference of the coil pins added, which is the rectifier's gate-drain voltage. It interpolates the fields at which the rail reaches 3.6 V on average, a drain-source pair the 5.3 V breakdown and a gate pair the 3.3 V rating. Every device of the rectifier, the pin diodes and the shunt sits between two of these pins, and the other blocks' inner nets lie between VSTORE and VSS, so these pairs bound the drain-source voltage of every device in a steady field. A run that stops early or a measure that fails prints no figure.
+
+The bench converts a coil peak to a field with a reference coil of 1.5 uH: four square turns of 42.5 mm, 40.5 mm, 38.5 mm and 36.5 mm on a side (0.5 mm track, 1 mm pitch), 43 mm outside and 36 mm inside. The modified Wheeler expression of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal of Solid-State Circuits, 1999, section II-A), gives it 1.49 uH. Its turns enclose 6.261e-3 m2 together, so a field of H A/m (rms, as ISO/IEC 15693 and 14443 state it) at 13.56 MHz induces sqrt(2) 2 pi f mu0 6.261e-3 H, 0.948 V of open-circuit peak per A/m. A coil with another turns-area product scales every field figure by the ratio of the two.
+
+`make field` at commit 29f9201 (whole top cell extracted):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Coil peak and field at which the rail reaches 3.6 V on average | 6.43 V, 6.78 A/m | 6.51 V, 6.87 A/m | 6.32 V, 6.67 A/m |
+| Coil peak and field at which a drain-source pair reaches 5.3 V | 7.76 V, 8.18 A/m | 7.68 V, 8.10 A/m | 7.72 V, 8.14 A/m |
+| Coil peak and field at which a gate pair reaches 3.3 V | 3.61 V, 3.81 A/m | 3.58 V, 3.77 A/m | 3.62 V, 3.82 A/m |
+| Rail at a 6 V peak | 3.382 V | 3.395 V | 3.432 V |
+| Rail, largest drain-source and gate voltage at a 9 V peak | 4.98 V, 6.13 V, 7.11 V | 4.85 V, 6.15 V, 7.15 V | 5.06 V, 6.18 V, 7.08 V |
+| Coil current at a 9 V peak, peak to peak | 154 mA | 138 mA | 160 mA |
+
+The gate pair that first reaches 3.3 V is the difference of the coil pins: each pin swings about 0.3 V to 0.5 V past the rail and past VSS while the bridge conducts, so the rectifier's gates see more than the rail. The drain-source pair that reaches 5.3 V first is a coil pin against VSS. Before the rated lengths the sweep gave 6.60 V at slow for the 3.6 V rail (`make field` at commit b5a08f6); the knee is now 20 mV higher.
 
 ### Later mode: active diodes
 
