@@ -38,9 +38,9 @@ isurge {pin} 0 pwl(0 0 {start:.6g} 0 {top:.6g} {current:.6g} {fall:.6g} {current
 .save v(LA) v(LB) v(VSTORE) v(PGOOD)
 {saves}
 
-* Tighten the charge and current tolerances, because the kit's junction diodes stopped the
-* recovery from a VSTORE surge with "timestep too small" at the defaults.
-.option chgtol=1e-16 abstol=1e-13
+* Loosen the tolerances, because the kit's junction diode on VSTORE stopped the fast corner with
+* "timestep too small" as the rail crossed VSS, at the defaults and with them tightened alike.
+.option chgtol=1e-14 abstol=1e-10 reltol=1e-3 gmin=1e-12
 
 .control
 * run to the surge's end
@@ -49,24 +49,32 @@ tran 0.5n {last:.6g} 0 0.5n
 
 * Run on in 0.5 us steps until power-good is high, because a stop on the flag itself ended
 * the run at once with the flag still low.
+* A resume that does not move the run on means that the transient was aborted, so the loop ends there
+* and no data is written.
 let stopped_at = time[length(time) - 1]
 let flag = v(PGOOD)[length(time) - 1]
-while stopped_at < {last_guard:.6g} & flag < {pg_stop}
+let stalled = stopped_at lt {end:.6g}
+while stopped_at < {last_guard:.6g} & flag < {pg_stop} & stalled = 0
+  let previous = stopped_at
   let next_stop = stopped_at + 0.5u
   delete all
   stop when time > $&next_stop
   resume
   let stopped_at = time[length(time) - 1]
   let flag = v(PGOOD)[length(time) - 1]
+  let stalled = stopped_at le previous
 end
 
 * hold 2 us more for the limiter's release, unless the run has ended
 let stopped_at = time[length(time) - 1]
-if stopped_at < {last_guard:.6g}
+if stopped_at < {last_guard:.6g} & stalled = 0
+  let previous = stopped_at
   let hold_until = stopped_at + {hold:.6g}
   delete all
   stop when time > $&hold_until
   resume
+  let stopped_at = time[length(time) - 1]
+  let stalled = (stopped_at lt hold_until - 1n) and (stopped_at lt {last_guard:.6g})
 end
 
 * sum the device currents
@@ -78,7 +86,11 @@ let rail = v(VSTORE)
 let pgood = v(PGOOD)
 set wr_singlescale
 set wr_vecnames
-wrdata negative_surge.txt pin rail pgood diodes junction shunt others
+if stalled = 0
+  wrdata negative_surge.txt pin rail pgood diodes junction shunt others
+else
+  echo "negative surge: the transient stopped at $&stopped_at s; no data written"
+end
 .endc
 .end
 """

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus. Rows D1 to D3, D6 and D9 come from a reading of the drawn version with the top cell extracted whole, rows V1 to V5 from a reading of the plan's second version by hand, rows D4, D5, D7 and D8 from the same reading of the drawn version, and rows E3 to E5 from a reading of the whole drawn circuit with its CI run.
+The plan was reviewed before design work by reading it against the specification and working concrete cases through it by hand, with sketch simulations of some blocks. Each finding below was fixed in the plan, or left open with its reason. The covering run is the bench or check that shows the fix. Rows R1 to R14 come from the review of the first plan. Rows C1 to C3 come from a second reading of the plan, whose cases were then simulated on the first-cut circuit. Rows C4 to C6 come from running held-out cases on the first cut, rows C7 to C11 from a reading of the changed plan by hand, rows M1 to M3 from a reading of the changed model plan against the specification, with the model's equations integrated again outside Icarus. Rows D1 to D3, D6 and D9 come from a reading of the drawn version with the top cell extracted whole, rows V1 to V5 from a reading of the plan's second version by hand, rows D4, D5, D7 and D8 from the same reading of the drawn version, and rows E1 to E5 and E7 from a reading of the whole drawn circuit with its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,16 @@ The plan was reviewed before design work by reading it against the specification
      - blocking
      - The path is built from devices that Magic extracts: grounded-gate sg13_hv_nmos, dantenna and dpantenna.
      - LVS in ``signoff/pin_diodes.toml`` and ``signoff/outlim_top.toml``
+   * - E1
+     - Devices whose gate sees the rail or a coil pin were shorter than the lengths for which the kit rates an HV gate at 3.3 V (0.6 um NMOS, 0.5 um PMOS): the rectifier (NMOS 0.45 um, PMOS 0.4 um), the power-good switch (PMOS 0.4 um) and the comparator's output inverters, while the rail settled at 3.317 V at slow in the 10 mA surge and peaked at 3.526 V in the system bench.
+     - major
+     - Every device whose gate can reach the rail or a coil pin, or whose gate-drain sees the whole rail at rest, is at its rated length, with W scaled to keep W/L: the rectifier (108/0.6 um and 250/0.5 um), the power-good switch (75/0.5 um), the comparator's output inverters and xmr, the divider's hysteresis switch, and the limiter's MP1, MN2, mirror and trim switches. A stress table from ``make stress`` gives every device's largest gate-source, gate-drain and drain-source voltage in the surge, surge20, system, negative-surge and HBM-style benches at every corner, and the datasheet's ratings name each device still above 3.3 V with its peak and its time there. No knee keeps the rail-side gates within 3.3 V at the rated surge at slow, so the overstress is stated, not removed.
+     - ``make stress`` (design notes, section Device ratings); ``startup``, ``system``, ``stability`` and the rectifier's and power-good switch's own rows at every corner in the sign-off run
+   * - E2
+     - The strongest field was given only as a coil voltage (6.33 V to 6.60 V open-circuit peak), which a reader cannot compare with a field strength, and above it the unloaded rail rose to 4.2 V to 4.5 V at an 8 V peak.
+     - major
+     - The datasheet names a reference coil of 1.5 uH (four square turns, 43 mm outside, 6.261e-3 m2 of summed turn area, 0.948 V of coil peak per A/m) and gives, from ``make field``, the field at which the unloaded rail reaches 3.6 V on average, at which a pin pair reaches the 5.3 V drain-source breakdown, and at which the coil pins put 3.3 V across the rectifier's gates, with what the antenna or the pad ring must add above it.
+     - ``make field`` at tt, slow and fast (``tests/test_field.py`` for its measurement)
    * - E3
      - 10 mA out of LA while running loaded: LA reached -0.603 / -0.607 / -0.646 V with no pin diodes, so a row of at least -1.0 V would pass without the part.
      - major
@@ -237,6 +247,11 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Both are built. Whatever of them misses a row stays in ``signoff/pending`` with its figures and attempts.
      - the list that CI prints
+   * - E7
+     - In a surge with a weak field the rail ripples at half the carrier: its largest component is at 6.78 MHz, and the shunt gate swings about 1 V at 6.78 MHz, fully on every second coil cycle, which sets the system bench's peak.
+     - major
+     - Diagnosed with three benches outside CI: a stiff clamp in place of the limiter, the bridge alone with the rail held, and the limiter alone. The bridge sets it: once the rail is above about 1.3 times the coil's open-circuit peak, the back-conducting latch flips once per coil cycle, so the rail is charged every second cycle. The limiter makes no half-carrier component of its own but gives the rail a higher impedance at 6.78 MHz than a stiff clamp. The system bench prints the rail's components at 6.78 MHz, 13.56 MHz and 27.12 MHz, and the datasheet states the ripple. The active-diode mode removes the back-conduction.
+     - ``make ripple``; ``system`` at every corner in the sign-off run (``surge_ripple_half_mv``); ``tests/test_ripple.py`` and ``tests/test_surge.py``
    * - D10
      - The model could not serve a chip simulation. Its limiter current at 2.5 V was 5e-20 A against 0.16 uA to 0.19 uA for the transistors, its bend towards the shunt's ceiling was never set, it had no PGOOD, switch or TRIM, and it stepped at a fixed 10 ps, 15 s of wall time for 100 us. At 20 mA it read 3.20 V where the first drawn limiter exceeded 4 V.
      - major

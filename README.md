@@ -49,7 +49,7 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 | Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (hbm, stretch) | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
 | The same, -1 kV (hbm, stretch) | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
 
-The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.247 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench of the `make plots` run at commit 9d11860, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast (`make field` at commit b5a08f6).
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.247 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench of the `make plots` run at commit 9d11860, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.43 V at tt, 6.51 V at slow and 6.32 V at fast, which is 6.78, 6.87 and 6.67 A/m on the datasheet's 1.5 uH reference coil, and a coil pin reaches the 5.3 V breakdown at 8.10 A/m to 8.18 A/m (`make field` at commit 29f9201).
 
 At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.27 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings` at commit b5a08f6, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
@@ -68,7 +68,7 @@ At three crossings of the corner ranges, where rhigh's corner adds to the MOS co
 
 ## Ratings
 
-The shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V (3.71 V at the worst crossing) for up to 2 us during a surge. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. The pin diodes (`cells/pin_diodes.spice`) hold LA, LB and VSTORE when they are pulled below VSS. Out of LA or LB the rectifier's low-side switch carries a 10 mA negative surge and the pin stays above -0.67 V. Out of VSTORE the rectifier's PMOS junctions carry about twice the pin diodes' current, against a tenth planned, which stays open. The IP alone holds an HBM-style discharge of -250 V and no positive level, so the chip's pad ring must add a clamp from VSTORE to VSS and diodes at the coil pins (`doc/datasheet.md`, Ratings).
+Every MOS device is at or above the length for which the kit rates an HV gate at 3.3 V (0.6 um NMOS, 0.5 um PMOS). During a surge the rail-side gates (the power-good switch, the comparator's output stage, the VSTORE pin clamp and the trim switch on TRIM1) see up to 3.56 V, and the rectifier's gates up to 4.54 V across the coil pins, for up to 1.87 us of a 2 us surge at slow (`make stress` at commit 197efaa, whole top cell extracted). No drain-source voltage reaches the 5.3 V breakdown in these surges. The datasheet's ratings name every device above 3.3 V, and the design notes give every device's largest voltages in each bench. The pin diodes (`cells/pin_diodes.spice`) hold LA, LB and VSTORE when they are pulled below VSS. Out of LA or LB the rectifier's low-side switch carries a 10 mA negative surge and the pin stays above -0.67 V. Out of VSTORE the rectifier's PMOS junctions carry about twice the pin diodes' current, against a tenth planned, which stays open. The IP alone holds an HBM-style discharge of -250 V and no positive level, so the chip's pad ring must add a clamp from VSTORE to VSS and diodes at the coil pins (`doc/datasheet.md`, Ratings).
 
 The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes from (Bourgeat et al., "Local ESD protection structure based on Silicon Controlled Rectifier achieving very low overshoot voltage", section II). The kit has no SCR model, and a latching device would hold the harvested rail down after the surge has passed.
 

@@ -41,7 +41,8 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 
 | Parameter | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|
-| Open-circuit coil peak at 13.56 MHz | 2.0 | | 6.33 | V | startup rows; `make field` |
+| Open-circuit coil peak at 13.56 MHz | 2.0 | | 6.32 | V | startup rows; `make field` |
+| Field at 13.56 MHz on the reference coil (section Field strength), rms | 2.1 | | 6.67 | A/m | startup rows; `make field` |
 | Rail VSTORE in operation | 1.0 | | 2.5 | V | |
 | Temperature | 0 | 27 | 70 | C | the three corners |
 | Storage capacitor | 0.68 | 1 | 2.2 | nF | `make conditions` |
@@ -167,11 +168,39 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.562 V, 1.566 V and 1.559 V at a 2.0 V peak at tt, slow and fast, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 56 mV at tt, 168 mV at slow and 235 mV at fast within 5 us (fade bench of the `make plots` run at commit 9d11860, whole top cell extracted). How far and how fast it falls depends on how the bridge's latch settles in the weaker field, so the figure moves from corner to corner. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
-In a weak field (2.0 V peak) the tank current keeps flowing through the bridge into the rail while the limiter sinks a 10 mA surge. The settled rail then carries a ripple at the coil frequency of 324 mV to 343 mV peak to peak, and its peak reaches 3.39 V to 3.53 V (system bench). Both the settled average and the peak are judged. A strong field drives the limiter by itself: the unloaded rail stays at or below 3.6 V on average up to an open-circuit coil peak of 6.47 V at tt, 6.60 V at slow and 6.33 V at fast, and at a 6 V peak it sits at 3.364 V, 3.377 V and 3.427 V (`make field` at commit b5a08f6, whole top cell extracted). Above that the shunt runs into its ceiling and the rail rises with the field, to 4.27 V to 4.50 V at an 8 V peak, so your coil and its coupling must keep the open-circuit peak at or below 6.33 V.
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge while the limiter sinks a 10 mA surge, and the rail sits above the coil's voltage, so the bridge conducts back into the coil. Its latch then flips once per coil cycle instead of twice, and the rail is charged on every second coil cycle only. The settled rail therefore ripples mostly at 6.78 MHz, half the carrier: {HALF} peak at 6.78 MHz against {CARRIER} at 13.56 MHz and {DOUBLE} at 27.12 MHz, {PP} peak to peak, with peaks of {PEAK} (tt, slow and fast, system bench of the sign-off run of commit {CI}). The limiter's gate follows it, fully on every second coil cycle. Both the settled average and the peak are judged. A stiff clamp in place of the limiter still leaves 34 mV to 49 mV at 6.78 MHz, so the bridge sets the frequency and the limiter about doubles the amplitude (`make ripple`, design notes). The half-carrier part appears only while the rail is more than about 1.3 times the coil's open-circuit peak, so a field strong enough to drive the limiter by itself ripples at 27.12 MHz. If a circuit on VLOAD is sensitive near 6.78 MHz, filter it for that frequency as well as for the carrier.
+
+### Field strength
+
+The figures below use a reference coil of 1.5 uH: four square turns of 42.5 mm, 40.5 mm, 38.5 mm and 36.5 mm on a side (43 mm outside, 1 mm pitch), whose turns enclose 6.261e-3 m2 together. The modified Wheeler expression of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal of Solid-State Circuits, 1999, section II-A), gives it 1.49 uH. A field of 1 A/m (rms) at 13.56 MHz induces 0.948 V of open-circuit peak in it, so the 2.0 V minimum peak is 2.1 A/m. For your own coil, scale every field by the ratio of its summed turn area to 6.261e-3 m2.
+
+| Unloaded circuit, `make field` at commit 29f9201 | tt | slow | fast |
+|---|---|---|---|
+| Rail reaches 3.6 V on average | 6.78 A/m (6.43 V) | 6.87 A/m (6.51 V) | 6.67 A/m (6.32 V) |
+| Coil pins put 3.3 V across the rectifier's gates | 3.81 A/m (3.61 V) | 3.77 A/m (3.58 V) | 3.82 A/m (3.62 V) |
+| A coil pin reaches the 5.3 V drain-source breakdown | 8.18 A/m (7.76 V) | 8.10 A/m (7.68 V) | 8.14 A/m (7.72 V) |
+| Rail, largest drain-source and gate voltage at 9.5 A/m (9 V) | 4.98, 6.13, 7.11 V | 4.85, 6.15, 7.15 V | 5.06, 6.18, 7.08 V |
+| Coil current at 9.5 A/m, peak to peak | 154 mA | 138 mA | 160 mA |
+
+The limiter holds the rail at 3.6 V on average up to 6.67 A/m at its weakest corner. Above that the shunt runs into its ceiling (about 27 mA) and the rail rises with the field, and near 8.1 A/m a coil pin reaches the 5.3 V breakdown. Across the coil pins, the rectifier's gates pass 3.3 V from about 3.8 A/m on, because each pin swings 0.3 V to 0.5 V past the rail and VSS while the bridge conducts. This is inside the operating range of ISO/IEC 15693 (up to 5 A/m), and ISO/IEC 15693 asks a tag to survive 12 A/m, which puts 11.4 V of open-circuit peak on the reference coil. Your antenna or pad ring must therefore keep the open-circuit peak at or below 6.3 V: a coil with less turn area (at most 3.5e-3 m2 for 12 A/m, which also raises the weakest field that starts the IP to 3.8 A/m), a detuning or Q switch that acts above about 5 A/m, or a clamp across LA and LB in the pad ring that carries the coil current above the limiter's ceiling, more than the 138 mA to 160 mA peak to peak that flows at 9.5 A/m with the IP alone.
 
 ## Ratings
 
-During a surge the shunt, the power-good switch, the rectifier PMOS and the power-good output inverters see up to 3.53 V at the locked corners and 3.71 V at the worst crossing for up to 2 us. This is above the 3.3 V rating of the kit's HV devices. The shunt uses L of 0.6 um, for which the gate-source rating is stated. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's and the shunt's strips, drops and via rows carry 10 mA continuous within the kit's DC current density, as do the pin diodes' tracks.
+Every MOS device is at or above the length for which the kit rates an HV gate at 3.3 V (0.6 um NMOS, 0.5 um PMOS), and the kit states a drain-source breakdown of at least 5.3 V. The rated surge still takes some gates above 3.3 V, because they sit on the rail or across the coil pins, and the rail settles at 3.34 V at slow. The table lists every device that exceeds 3.3 V in the 10 mA and 20 mA surges from 2.5 V, the 10 mA surge through the coil (system bench) and the negative surges, with its largest voltage and the longest time it spends above 3.3 V in one 2 us surge (`make stress` at commit 197efaa, whole top cell extracted, tt, slow and fast):
+
+| Block | Devices | Voltage over 3.3 V | Largest | Longest above 3.3 V |
+|---|---|---|---|---|
+| rectifier | xmn_a, xmn_b, xmp_a, xmp_b | gate-drain, the difference of the coil pins | 4.54 V, system bench at slow | 1.87 us, 20 mA surge at slow |
+| rectifier | xmn_a, xmn_b, xmp_a, xmp_b | gate-source, a coil pin against VSS or the rail | 4.15 V, system bench at slow | 1.86 us, 20 mA surge at slow |
+| pin_diodes | clamps on LA and LB | gate-drain, the pin against VSS | 4.15 V, system bench at slow | 1.86 us, 20 mA surge at slow |
+| pin_diodes | clamp on VSTORE | gate-drain, the rail | 3.56 V, system bench at slow | 1.85 us, 20 mA surge at slow |
+| pg_switch | xmsw | gate-source and gate-drain, the rail | 3.56 V, system bench at slow | 1.85 us, 20 mA surge at slow |
+| pg_comparator | output stage xm11 to xm16 | gate-source or gate-drain, the rail | 3.56 V, system bench at slow | 1.85 us, 20 mA surge at slow |
+| pg_comparator | xm9, xm10 and the OUT2 capacitor xmc | gate-drain or gate-source | 3.41 V, system bench at slow | 1.84 us, 20 mA surge at slow |
+| limiter | trim switch on TRIM1 (tied to the rail) | gate-source and gate-drain, the rail | 3.56 V, system bench at slow | 1.85 us, 20 mA surge at slow |
+| limiter | shunt | gate-source | 3.32 V, system bench at slow | 80 ns, system bench at slow |
+
+At tt and fast the surges from 2.5 V keep every device at or below 3.27 V, and the surge through the coil takes the rectifier's gate-drain to 4.30 V and 4.24 V for up to 0.69 us and 0.65 us. No drain-source voltage reaches 5.3 V and no junction comes near its breakdown in these surges (4.15 V against 11.64 V), and the negative surges keep every gate at or below 2.61 V (eight of the nine cases, because the stress run out of VSTORE at fast was stopped unfinished). The design notes give every device's largest gate-source, gate-drain and drain-source voltage in each bench. Limit the surge energy to the rows above, 10 mA for 2 us rated and 20 mA at most, and do not apply a surge more often than the rail can recover (about 5 us). The rectifier's and the shunt's strips, drops and via rows carry 10 mA continuous within the kit's DC current density, as do the pin diodes' tracks.
 
 ### Negative surges
 

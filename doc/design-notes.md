@@ -368,6 +368,149 @@ Current in the metal with 10 mA sunk continuously from one coil pin, against the
 
 The shunt's three Via2 cuts a drop hold 10 mA continuous, but not the 1.33 mA a drop of a continuous 20 mA, which the rated surge never is. The dpantennas' well rings collect their current through 0.8 um Metal2 rails into two 3 um VSTORE ties, which were not sized for 10 mA.
 
+## Device ratings
+
+The kit rates an HV gate at 3.3 V only for L of at least 0.6 um (sg13_hv_nmos) and 0.5 um (sg13_hv_pmos), and states a drain-source breakdown of at least 5.3 V. Every device whose gate can reach the rail or a coil pin, or whose gate-drain sees the whole rail at rest, is at its rated length, with W scaled by the same factor to keep W/L and its strength:
+
+| Block | Device | Before | Now | Gate on |
+|---|---|---|---|---|
+| rectifier | xmn_a, xmn_b | 80/0.45 um, 4 fingers | 108/0.6 um, 4 fingers | a coil pin |
+| rectifier | xmp_a, xmp_b | 200/0.4 um, 8 fingers | 250/0.5 um, 8 fingers | a coil pin |
+| pg_switch | xmsw | 60/0.4 um | 75/0.5 um | PGOODB, which swings to the rail |
+| pg_comparator | xm10, xm14 | 1/0.45 um | 1.33/0.6 um | OUT2 and PGOODB |
+| pg_comparator | xm12 | 2/0.45 um | 2.67/0.6 um | PGI |
+| pg_comparator | xm11, xm13 | 4/0.4 um, 2/0.4 um | 5/0.5 um, 2.5/0.5 um | PGI and PGOODB |
+| pg_comparator | xmr | 20/0.45 um | 26.6/0.6 um | the VREF pin |
+| pg_divider | xmh | 1/0.45 um | 1.33/0.6 um | PGOODB |
+| limiter | xmtrim0, xmtrim1 | 0.3/0.45 um | 0.4/0.6 um | the TRIM pins |
+| limiter | xmn2 | 3/0.45 um | 4/0.6 um | N1, with M3 at the rail at rest |
+| limiter | xmp3, xmp4 | 3/0.4 um, 24/0.4 um | 3.75/0.5 um, 30/0.5 um | M3, with DRIVE at VSS at rest |
+| limiter | xmp1 | 7/0.45 um | 7.78/0.5 um | DET, at the rail below the knee |
+
+Every other MOS was already at or above its rated length: the shunt and the pin-diode clamps at 0.6 um, and the stack, the S2 bypass and the power-good comparator's pair, loads, mirrors, xm9, xm15, xm16 and xmc at 2 um to 20 um. All blocks were redrawn from their scripts with the new tuples, and the top cell places them from their outlines. One sizing was tried, W scaled with L everywhere, and it met every locked row. Its figures from `signoff sim signoff/outlim.toml BENCH --corner C` at commit f4795e9 (whole top cell or limiter extracted), against the sign-off run of commit 6277cee:
+
+| Figure | Before (tt / slow / fast) | Now (tt / slow / fast) |
+|---|---|---|
+| Surge settled, 10 mA | 3.204 / 3.317 / 3.161 V | 3.231 / 3.336 / 3.199 V |
+| Surge peak, 20 mA | 3.247 / 3.350 / 3.231 V | 3.270 / 3.366 / 3.264 V |
+| Step current | 0.592 / 0.567 / 0.717 uA | 0.622 / 0.604 / 0.718 uA |
+| Loaded rail, startup | 1.551 / 1.554 / 1.548 V | 1.552 / 1.555 / 1.549 V |
+| Zero crossings of LA to LB per coil cycle | 2 / 2 / 2 | 2 / 2 / 2 |
+| System surge peak | 3.424 / 3.528 / 3.393 V | 3.458 / 3.558 / 3.436 V |
+| Phase margin | 56.4 / 55.0 / 62.1 deg | 51.8 / 50.2 / 57.8 deg |
+| Power-good switch drop at 100 uA from 1.1 V (its own row) | 29.1 / 36.7 / 24.5 mV | 31.5 / 38.7 / 27.2 mV |
+| Knee at 1 uA | 3.029 / 3.193 / 2.857 V | 3.055 / 3.213 / 2.895 V |
+| Top cell | 339.3 um x 345.7 um | 350.9 um x 348.7 um |
+
+The knee rose by 20 mV to 38 mV, and the surge rail by the same. About 20 mV of it at tt is MP1's higher threshold at the longer length (knee bench on the schematic with MP1 put back to 7/0.45 um: 3.036 V at 1 uA against 3.055 V). Bringing it back would take about twice MP1's width, which loads DET and costs phase margin, so it was left, and the trim moves the knee by about 40 mV a step if you need it lower. The phase margin fell by about 5 degrees at every corner, because the mirror's gate area on M3 grew from 10.8 um2 to 16.9 um2 along with MN2's on N1.
+
+### Stress table
+
+`make stress` runs the surge, surge20 and system decks and the negative-surge and HBM-style benches through `benches/stress.py`, which saves every MOS terminal net of the whole extracted top cell, reduces each pair of nets inside ngspice to its largest and smallest value and its time above each rating (interpolated within the step), and prints them. `python3 benches/stress.py --summary` then merges every run into one table per device, named by its block and terminal nets. The figures below come from `make stress STRESS_JOBS=4` at commit 197efaa (whole top cell extracted, 47 minutes of wall time, 93 CPU minutes), with the 10 mA and 20 mA surges from 2.5 V, the system bench's 10 mA surge through the coil, 10 mA for 2 us out of LA, LB and VSTORE, and 1 kV HBM-style discharges into LA, LB and VSTORE of both polarities, at tt, slow and fast. The negative surge out of VSTORE at fast was stopped after 28 CPU minutes, where the same bench in sign-off takes 5 minutes, so that case is missing from the table; the other eight negative-surge cases stay at or below 2.61 V on any gate and 2.19 V drain-source.
+
+Without the HBM-style discharges (17 runs), each device's largest voltage with its run, and the longest time above its rating in any run:
+
+| Block | Model | Drain, gate, source, bulk | W/L (um), fingers | VGS (V) | VGD (V) | VDS (V) | Longest above rating |
+|---|---|---|---|---|---|---|---|
+| layout only | sg13_hv_nmos | vss, vss, vss, vss | 10/2, 2 | 0.000 (negative_surge LA, fast) | 0.000 (negative_surge LA, fast) | 0.000 (negative_surge LA, fast) | 0 |
+| xcmp | sg13_hv_nmos | ibias, ibias, vss, vss | 4/4, 1 | 0.621 (surge20, slow) | 0.000 (negative_surge LA, fast) | 0.621 (surge20, slow) | 0 |
+| xcmp | sg13_hv_nmos | pgood, pgoodb, vss, vss | 1.33/0.6, 1 | 1.575 (system, slow) | 3.557 (system, slow) | 3.557 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_nmos | pgoodb, xcmp_pgi, vss, vss | 2.67/0.6, 1 | 3.557 (system, slow) | 3.557 (system, slow) | 1.575 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_nmos | xcmp_d1, tap, xcmp_tail, vss | 10/2, 4 | 0.765 (negative_surge VSTORE, slow) | 1.840 (system, fast) | 2.426 (system, slow) | 0 |
+| xcmp | sg13_hv_nmos | xcmp_d2, vref, xcmp_tail, vss | 10/2, 4 | 0.660 (negative_surge VSTORE, slow) | 2.376 (surge20, fast) | 2.460 (system, slow) | 0 |
+| xcmp | sg13_hv_nmos | xcmp_dn, xcmp_dn, vss, vss | 4/4, 1 | 0.693 (system, slow) | 0.000 (negative_surge LA, fast) | 0.693 (system, slow) | 0 |
+| xcmp | sg13_hv_nmos | xcmp_out2, xcmp_dn, vss, vss | 4/4, 2 | 0.693 (system, slow) | 1.296 (system, slow) | 1.576 (system, slow) | 0 |
+| xcmp | sg13_hv_nmos | xcmp_pgi, pgoodb, vss, vss | 0.3/10, 1 | 1.575 (system, slow) | 3.557 (system, slow) | 3.557 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_nmos | xcmp_pgi, xcmp_out2, vss, vss | 1.33/0.6, 1 | 1.576 (system, slow) | 3.409 (system, slow) | 3.557 (system, slow) | 1.84 us (surge20, slow) |
+| xcmp | sg13_hv_nmos | xcmp_tail, ibias, xcmp_tails, vss | 4/4, 1 | 0.615 (negative_surge VSTORE, slow) | 0.655 (negative_surge VSTORE, slow) | 1.049 (surge20, fast) | 0 |
+| xcmp | sg13_hv_nmos | xcmp_tails, vref, vss, vss | 13.3/0.6, 2 | 0.607 (system, fast) | 0.616 (negative_surge VSTORE, slow) | 0.014 (negative_surge VSTORE, slow) | 0 |
+| xcmp | sg13_hv_pmos | pgood, pgoodb, vstore, vstore | 2.5/0.5, 1 | 3.557 (system, slow) | 3.557 (system, slow) | 1.583 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_pmos | pgoodb, pgood, vstore, vstore | 0.3/10, 1 | 1.583 (system, slow) | 3.557 (system, slow) | 3.557 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_pmos | pgoodb, xcmp_pgi, vstore, vstore | 5/0.5, 1 | 1.575 (negative_surge VSTORE, slow) | 3.557 (system, slow) | 3.557 (system, slow) | 1.85 us (surge20, slow) |
+| xcmp | sg13_hv_pmos | vstore, xcmp_out2, vstore, vstore | 3/3, 1 | 3.406 (system, slow) | 3.406 (system, slow) | 0.000 (negative_surge LA, fast) | 1.84 us (surge20, slow) |
+| xcmp | sg13_hv_pmos | xcmp_d1, xcmp_d1, vstore, vstore | 5/5, 1 | 0.853 (system, slow) | 0.000 (negative_surge LA, fast) | 0.853 (system, slow) | 0 |
+| xcmp | sg13_hv_pmos | xcmp_d2, xcmp_d2, vstore, vstore | 5/5, 1 | 0.809 (system, slow) | 0.000 (negative_surge LA, fast) | 0.809 (system, slow) | 0 |
+| xcmp | sg13_hv_pmos | xcmp_dn, xcmp_d1, vstore, vstore | 5/5, 1 | 0.853 (system, slow) | 2.372 (system, fast) | 2.968 (system, fast) | 0 |
+| xcmp | sg13_hv_pmos | xcmp_out2, xcmp_d2, vstore, vstore | 5/5, 2 | 0.809 (system, slow) | 2.975 (surge20, fast) | 3.406 (system, slow) | 0 |
+| xcmp | sg13_hv_pmos | xcmp_pgi, xcmp_out2, vstore, vstore | 1/2, 1 | 3.406 (system, slow) | 3.409 (system, slow) | 1.575 (negative_surge VSTORE, slow) | 1.84 us (surge20, slow) |
+| xdiv | sg13_hv_nmos | xdiv_hys, pgoodb, vss, vss | 1.33/0.6, 1 | 1.575 (system, slow) | 1.575 (system, slow) | 0.477 (surge20, fast) | 0 |
+| xlim | sg13_hv_nmos | vss, xlim_s2, vss, vss | 15/20, 1 | 1.631 (system, slow) | 1.631 (system, slow) | 0.000 (negative_surge LA, fast) | 0 |
+| xlim | sg13_hv_nmos | vstore, gate, vss, vss | 4/0.6, 15 | 3.319 (system, slow) | 3.217 (system, slow) | 3.557 (system, slow) | 79.7 ns (system, slow) |
+| xlim | sg13_hv_nmos | xlim_det, xlim_det, xlim_mid, vss | 0.3/5.4, 1 | 1.304 (system, slow) | 0.000 (negative_surge LA, fast) | 1.304 (system, slow) | 0 |
+| xlim | sg13_hv_nmos | xlim_f1, trim1, vss, vss | 0.4/0.6, 1 | 3.557 (system, slow) | 3.555 (system, slow) | 0.020 (negative_surge VSTORE, slow) | 1.85 us (surge20, slow) |
+| xlim | sg13_hv_nmos | xlim_foot, trim0, xlim_f1, vss | 0.4/0.6, 1 | 0.020 (negative_surge VSTORE, slow) | 0.079 (system, slow) | 0.076 (system, slow) | 0 |
+| xlim | sg13_hv_nmos | xlim_m3, xlim_n1, xlim_s2, vss | 4/0.6, 1 | 2.044 (system, fast) | 2.499 (surge20, fast) | 2.701 (surge20, fast) | 0 |
+| xlim | sg13_hv_pmos | gate, xlim_m3, vstore, vstore | 3.75/0.5, 8 | 2.027 (system, slow) | 2.702 (surge20, fast) | 3.217 (system, slow) | 0 |
+| xlim | sg13_hv_pmos | xlim_foot, xlim_foot, xlim_mid, xlim_mid | 0.3/6, 1 | 1.400 (system, fast) | 0.000 (negative_surge LA, fast) | 1.400 (system, fast) | 0 |
+| xlim | sg13_hv_pmos | xlim_m3, xlim_m3, vstore, vstore | 3.75/0.5, 1 | 2.027 (system, slow) | 0.000 (negative_surge LA, fast) | 2.027 (system, slow) | 0 |
+| xlim | sg13_hv_pmos | xlim_n1, xlim_det, vstore, vstore | 7.78/0.5, 1 | 0.878 (system, slow) | 2.375 (system, fast) | 2.992 (system, slow) | 0 |
+| xpin | sg13_hv_nmos | la, vss, vss, vss | 20/0.6, 10 | 0.000 (negative_surge LA, fast) | 4.151 (system, slow) | 4.151 (system, slow) | 1.86 us (surge20, slow) |
+| xpin | sg13_hv_nmos | lb, vss, vss, vss | 20/0.6, 10 | 0.000 (negative_surge LA, fast) | 3.909 (system, tt) | 3.909 (system, tt) | 517 ns (system, tt) |
+| xpin | sg13_hv_nmos | vstore, vss, vss, vss | 20/0.6, 10 | 0.000 (negative_surge LA, fast) | 3.557 (system, slow) | 3.557 (system, slow) | 1.85 us (surge20, slow) |
+| xrect | sg13_hv_nmos | la, lb, vss, vss | 27/0.6, 4 | 3.909 (system, tt) | 4.538 (system, slow) | 4.151 (system, slow) | 1.87 us (surge20, slow) |
+| xrect | sg13_hv_nmos | lb, la, vss, vss | 27/0.6, 4 | 4.151 (system, slow) | 4.538 (system, slow) | 3.909 (system, tt) | 1.87 us (surge20, slow) |
+| xrect | sg13_hv_pmos | la, lb, vstore, vstore | 31.25/0.5, 8 | 3.902 (system, slow) | 4.538 (system, slow) | 3.812 (system, tt) | 1.87 us (surge20, slow) |
+| xrect | sg13_hv_pmos | lb, la, vstore, vstore | 31.25/0.5, 8 | 3.812 (system, tt) | 4.538 (system, slow) | 3.902 (system, slow) | 1.87 us (surge20, slow) |
+| xsw | sg13_hv_pmos | vload, pgoodb, vstore, vstore | 6.25/0.5, 12 | 3.557 (system, slow) | 3.535 (system, slow) | 1.575 (negative_surge VSTORE, slow) | 1.85 us (surge20, slow) |
+
+Junction diodes peak at 4.15 V (dantenna on LA, system, slow) against 11.64 V, and the dpantennas at 3.90 V against 12.14 V. No drain-source voltage reaches 5.3 V. The gates over 3.3 V are those on the rail and on the coil pins:
+
+| Devices | Largest gate voltage | Longest above 3.3 V |
+|---|---|---|
+| Rectifier NMOS and PMOS, gate-drain (the coil pins' difference) | 4.54 V (system, slow) | 1.87 us (surge20, slow) |
+| Rectifier NMOS and PMOS, gate-source | 4.15 V (system, slow) | 1.86 us (surge20, slow) |
+| Pin-diode clamps on LA and LB, gate-drain | 4.15 V (system, slow) | 1.86 us (surge20, slow) |
+| Pin-diode clamp on VSTORE, power-good switch, comparator output stage (xm11 to xm16), limiter's trim switch on TRIM1, gate to the rail | 3.56 V (system, slow) | 1.85 us (surge20, slow) |
+| Comparator's xm9, xm10 and OUT2 capacitor xmc | 3.41 V (system, slow) | 1.84 us (surge20, slow) |
+| Shunt, gate-source | 3.32 V (system, slow) | 80 ns (system, slow) |
+
+At tt and fast the 10 mA and 20 mA surges keep every device within 3.3 V (largest 3.27 V), and only the system surge goes above it, for up to 0.69 us at tt and 0.65 us at fast (the rectifier's gate-drain). Each of these is the rail or a coil pin during the 2 us surge, so no size change of the devices removes it: the rated surge puts the rail at 3.34 V at slow, and the coil pins swing about 0.5 V past the rail and VSS while the bridge conducts. The datasheet's ratings name each device.
+
+With the HBM-style discharges (all 35 runs), each device's largest voltage and its run. Every device goes over its rating in some discharge, most by a factor of 3 to 7, for tens to hundreds of nanoseconds, and the pin diodes see 15.8 V to 22.2 V of reverse voltage against 11.64 V and 12.14 V. The models have no breakdown, so these are bounds, and the pad ring must carry the discharge (section HBM-style discharge):
+
+| Block | Model | Drain, gate, source, bulk | VGS (V) | VGD (V) | VDS (V) |
+|---|---|---|---|---|---|
+| layout only | sg13_hv_nmos | vss, vss, vss, vss | 0.000 (hbm LA neg, fast) | 0.000 (hbm LA neg, fast) | 0.000 (hbm LA neg, fast) |
+| xcmp | sg13_hv_nmos | ibias, ibias, vss, vss | 0.621 (surge20, slow) | 0.000 (hbm LA neg, fast) | 0.621 (surge20, slow) |
+| xcmp | sg13_hv_nmos | pgood, pgoodb, vss, vss | 11.974 (hbm LA pos, fast) | 10.992 (hbm VSTORE pos, fast) | 10.209 (hbm LB pos, tt) |
+| xcmp | sg13_hv_nmos | pgoodb, xcmp_pgi, vss, vss | 9.724 (hbm VSTORE pos, slow) | 10.691 (hbm LA pos, fast) | 11.974 (hbm LA pos, fast) |
+| xcmp | sg13_hv_nmos | xcmp_d1, tap, xcmp_tail, vss | 1.109 (hbm VSTORE pos, slow) | 13.231 (hbm VSTORE pos, slow) | 12.174 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_d2, vref, xcmp_tail, vss | 0.956 (hbm VSTORE pos, slow) | 13.171 (hbm VSTORE pos, slow) | 12.214 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_dn, xcmp_dn, vss, vss | 4.752 (hbm VSTORE pos, slow) | 0.000 (hbm LA neg, fast) | 4.752 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_out2, xcmp_dn, vss, vss | 4.752 (hbm VSTORE pos, slow) | 5.291 (hbm VSTORE pos, fast) | 6.702 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_pgi, pgoodb, vss, vss | 11.974 (hbm LA pos, fast) | 10.691 (hbm LA pos, fast) | 9.724 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_pgi, xcmp_out2, vss, vss | 6.702 (hbm VSTORE pos, slow) | 9.209 (hbm LB pos, tt) | 9.724 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_tail, ibias, xcmp_tails, vss | 0.615 (negative_surge VSTORE, slow) | 1.555 (hbm VSTORE pos, slow) | 2.077 (hbm VSTORE pos, slow) |
+| xcmp | sg13_hv_nmos | xcmp_tails, vref, vss, vss | 1.120 (hbm VSTORE pos, slow) | 1.120 (hbm VSTORE pos, slow) | 0.773 (hbm VSTORE neg, slow) |
+| xcmp | sg13_hv_pmos | pgood, pgoodb, vstore, vstore | 10.053 (hbm LB pos, tt) | 10.992 (hbm VSTORE pos, fast) | 11.630 (hbm LA pos, fast) |
+| xcmp | sg13_hv_pmos | pgoodb, pgood, vstore, vstore | 11.630 (hbm LA pos, fast) | 10.992 (hbm VSTORE pos, fast) | 10.053 (hbm LB pos, tt) |
+| xcmp | sg13_hv_pmos | pgoodb, xcmp_pgi, vstore, vstore | 13.138 (hbm VSTORE pos, tt) | 10.691 (hbm LA pos, fast) | 10.053 (hbm LB pos, tt) |
+| xcmp | sg13_hv_pmos | vstore, xcmp_out2, vstore, vstore | 12.004 (hbm VSTORE pos, tt) | 12.004 (hbm VSTORE pos, tt) | 0.000 (hbm LA neg, fast) |
+| xcmp | sg13_hv_pmos | xcmp_d1, xcmp_d1, vstore, vstore | 3.749 (hbm VSTORE neg, slow) | 0.000 (hbm LA neg, fast) | 3.749 (hbm VSTORE neg, slow) |
+| xcmp | sg13_hv_pmos | xcmp_d2, xcmp_d2, vstore, vstore | 3.745 (hbm VSTORE neg, slow) | 0.000 (hbm LA neg, fast) | 3.745 (hbm VSTORE neg, slow) |
+| xcmp | sg13_hv_pmos | xcmp_dn, xcmp_d1, vstore, vstore | 3.749 (hbm VSTORE neg, slow) | 10.184 (hbm LA pos, fast) | 11.939 (hbm VSTORE pos, tt) |
+| xcmp | sg13_hv_pmos | xcmp_out2, xcmp_d2, vstore, vstore | 3.745 (hbm VSTORE neg, slow) | 10.164 (hbm VSTORE pos, fast) | 12.004 (hbm VSTORE pos, tt) |
+| xcmp | sg13_hv_pmos | xcmp_pgi, xcmp_out2, vstore, vstore | 12.004 (hbm VSTORE pos, tt) | 9.209 (hbm LB pos, tt) | 13.138 (hbm VSTORE pos, tt) |
+| xdiv | sg13_hv_nmos | xdiv_hys, pgoodb, vss, vss | 11.974 (hbm LA pos, fast) | 11.974 (hbm LA pos, fast) | 0.477 (surge20, fast) |
+| xlim | sg13_hv_nmos | vss, xlim_s2, vss, vss | 11.565 (hbm VSTORE pos, slow) | 11.565 (hbm VSTORE pos, slow) | 0.000 (hbm LA neg, fast) |
+| xlim | sg13_hv_nmos | vstore, gate, vss, vss | 15.870 (hbm VSTORE pos, slow) | 4.053 (hbm LA pos, slow) | 16.533 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_nmos | xlim_det, xlim_det, xlim_mid, vss | 2.870 (hbm VSTORE pos, slow) | 0.000 (hbm LA neg, fast) | 2.870 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_nmos | xlim_f1, trim1, vss, vss | 4.154 (hbm LB pos, slow) | 4.143 (hbm LB pos, slow) | 1.112 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_nmos | xlim_foot, trim0, xlim_f1, vss | 5.106 (hbm LB pos, slow) | 5.097 (hbm LB pos, slow) | 1.049 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_nmos | xlim_m3, xlim_n1, xlim_s2, vss | 8.541 (hbm VSTORE pos, slow) | 7.083 (hbm VSTORE pos, slow) | 2.795 (hbm LA pos, slow) |
+| xlim | sg13_hv_pmos | gate, xlim_m3, vstore, vstore | 7.119 (hbm VSTORE pos, slow) | 6.659 (hbm VSTORE pos, slow) | 4.053 (hbm LA pos, slow) |
+| xlim | sg13_hv_pmos | xlim_foot, xlim_foot, xlim_mid, xlim_mid | 3.406 (hbm VSTORE pos, slow) | 0.000 (hbm LA neg, fast) | 3.406 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_pmos | xlim_m3, xlim_m3, vstore, vstore | 7.119 (hbm VSTORE pos, slow) | 0.000 (hbm LA neg, fast) | 7.119 (hbm VSTORE pos, slow) |
+| xlim | sg13_hv_pmos | xlim_n1, xlim_det, vstore, vstore | 12.203 (hbm VSTORE pos, slow) | 12.187 (hbm VSTORE pos, slow) | 2.992 (system, slow) |
+| xpin | sg13_hv_nmos | la, vss, vss, vss | 0.000 (hbm LA neg, fast) | 22.228 (hbm LA pos, slow) | 22.228 (hbm LA pos, slow) |
+| xpin | sg13_hv_nmos | lb, vss, vss, vss | 0.000 (hbm LA neg, fast) | 22.228 (hbm LB pos, slow) | 22.228 (hbm LB pos, slow) |
+| xpin | sg13_hv_nmos | vstore, vss, vss, vss | 0.000 (hbm LA neg, fast) | 16.533 (hbm VSTORE pos, slow) | 16.533 (hbm VSTORE pos, slow) |
+| xrect | sg13_hv_nmos | la, lb, vss, vss | 22.228 (hbm LB pos, slow) | 21.756 (hbm LB pos, slow) | 22.228 (hbm LA pos, slow) |
+| xrect | sg13_hv_nmos | lb, la, vss, vss | 22.228 (hbm LA pos, slow) | 21.756 (hbm LB pos, slow) | 22.228 (hbm LB pos, slow) |
+| xrect | sg13_hv_pmos | la, lb, vstore, vstore | 16.162 (hbm VSTORE pos, slow) | 21.756 (hbm LB pos, slow) | 15.835 (hbm LB pos, slow) |
+| xrect | sg13_hv_pmos | lb, la, vstore, vstore | 15.835 (hbm LB pos, slow) | 21.756 (hbm LB pos, slow) | 16.162 (hbm VSTORE pos, slow) |
+| xsw | sg13_hv_pmos | vload, pgoodb, vstore, vstore | 10.053 (hbm LB pos, tt) | 10.053 (hbm LB pos, tt) | 1.575 (negative_surge VSTORE, slow) |
+
 ## Power-good path
 
 | Figure | tt | slow | fast | Run |
@@ -391,7 +534,7 @@ A reference and a bias powered from the rail come up after it. `benches/startup_
 
 Before the fix, with the bias 6 us ahead at tt (schematic), PGOOD rose at 4.27 us with VREF at 0.1 mV and the rail at 1.569 V. With the bias and no reference, the whole tail current flows on the TAP side, so the comparator reads a missing reference as a good rail. The first decision after the bias arrives takes about 4.1 us, so a lead of 1.5 us did not show the fault (PGOOD rose at 6.08 us, after VREF). In a weak field (coil peak 1.45 V, rail about 1.28 V) PGOOD rose at 5.47 us with VREF at 0.03 mV. Attempts (schematic):
 1. An NMOS of 30/0.45 um with its gate on VREF in series with the PGOODB pull-down xm12. With a 2.0 V field and the bias first, PGOOD rose at 7.00 us with VREF at 0.553 V. At a 1.25 V coil peak (rail 1.13 V) it rose at 7.72 us with the rail at 1.126 V and fell about 4 us later, because the comparator had already decided "good" and the gate released it while VREF was still near TAP. Dropped.
-2. An NMOS xmr of 20/0.45 um in two fingers under the tail device, gate on VREF (kept). With VREF absent the input pair has no current, so the comparator cannot decide at all. With VREF at 0.6 V it is common to both inputs and does not move the trip point. In the weak field (rail 1.13 V at tt, 1.145 V at slow, 1.068 V at fast) PGOOD never rose, and peaked at 0.158 V, 0.186 V and 0.122 V while the rail came up.
+2. An NMOS xmr of 20/0.45 um in two fingers under the tail device, gate on VREF (kept, now 26.6/0.6 um for the rating). With VREF absent the input pair has no current, so the comparator cannot decide at all. With VREF at 0.6 V it is common to both inputs and does not move the trip point. In the weak field (rail 1.13 V at tt, 1.145 V at slow, 1.068 V at fast) PGOOD never rose, and peaked at 0.158 V, 0.186 V and 0.122 V while the rail came up.
 
 | Figure, nominal sample, schematic | tt | slow | fast |
 |---|---|---|---|
@@ -630,3 +773,7 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | model | A millisecond at 1 ns took 16 s to 24 s in Icarus, a speed ratio of about 50 | Icarus spends about 0.75 us on each event and about 15 us on each implicit step | The model bench runs the record in Verilator, 0.6 s to 0.9 s |
 | LEF | Magic's abstract was 339.49 um by 345.78 um with its origin at (0.1, 0.1) | The kit's Magic set-up grows a p-well 0.1 um beyond the diffusion at the cell's edges | The LEF script sets the outline read from the GDS |
 | symbol | The netlist of a schematic with the symbol held an empty `.subckt outlim` | xschem writes a subcircuit for a symbol with no schematic behind it | The symbol includes `cells/outlim_top.spice` in its place |
+| limiter | The knee rose by 20 mV to 38 mV at the rated lengths, and the slow surge rail to 3.336 V | MP1's threshold is higher at 0.5 um with W/L kept, about 20 mV at tt | Left; the trim lowers the knee by about 40 mV a step, and about twice MP1's width would cost phase margin |
+| limiter | The phase margin fell from 55.0 to 50.2 degrees at slow at the rated lengths | The mirror's gate area on M3 grew from 10.8 um2 to 16.9 um2, and MN2's on N1 | Left, within the 45 degree row; the 60 degree budget stays listed |
+| field bench | A transient that stopped early at a strong field gave a 0 V rail, which the guard took as valid | A failed run leaves a measure at 0, and the guard looked only for negative values | The bench checks that each run reached its end before it keeps the point |
+| stress bench | The stress run of the negative surge out of VSTORE at fast did not finish in 28 CPU minutes, where the same bench in sign-off takes 5 minutes | Not found | The run was stopped and the case is listed as missing in the stress table |
