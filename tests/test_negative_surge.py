@@ -250,3 +250,21 @@ def test_deck_saves_and_sums_the_classified_devices():
     assert "xmg_a" in "".join(line for line in text.splitlines() if line.startswith("let diodes"))
     assert "xmg_s" not in "".join(line for line in text.splitlines() if line.startswith("let diodes"))
     assert "fixture" not in text and "outlim.spice" not in text
+
+
+def test_bench_fails_when_the_transient_is_aborted(tmp_path):
+    # The hierarchical stand-in has no power-good path, and its transient stops with "timestep too small"
+    # in the dantenna on LB at about 1.3 us, before the surge ends.
+    header = tmp_path / "header.spice"
+    models = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models"
+    header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerDIO.lib dio_tt\n"
+                      f".include {models}/diodes.lib\n.temp 27\n.param vref=0.6 ibias=50n\n")
+    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(CASES / "pins_hierarchical" / "outlim.spice"), "SIGNOFF_PIN": "VSTORE"}
+    print("running the negative-surge bench on a stand-in whose transient stops early")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "negative_surge.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "no data written" in (tmp_path / "negative_surge.log").read_text()
+    assert not (tmp_path / "negative_surge.txt").exists()

@@ -776,4 +776,5 @@ With 5/4 um the peak rows still held (10 mA surge peak 3.298 / 3.456 / 3.187 V, 
 | limiter | The knee rose by 20 mV to 38 mV at the rated lengths, and the slow surge rail to 3.336 V | MP1's threshold is higher at 0.5 um with W/L kept, about 20 mV at tt | Left; the trim lowers the knee by about 40 mV a step, and about twice MP1's width would cost phase margin |
 | limiter | The phase margin fell from 55.0 to 50.2 degrees at slow at the rated lengths | The mirror's gate area on M3 grew from 10.8 um2 to 16.9 um2, and MN2's on N1 | Left, within the 45 degree row; the 60 degree budget stays listed |
 | field bench | A transient that stopped early at a strong field gave a 0 V rail, which the guard took as valid | A failed run leaves a measure at 0, and the guard looked only for negative values | The bench checks that each run reached its end before it keeps the point |
-| stress bench | The stress run of the negative surge out of VSTORE at fast did not finish in 28 CPU minutes, where the same bench in sign-off takes 5 minutes | Not found | The run was stopped and the case is listed as missing in the stress table |
+| negative-surge bench | With the rated lengths, the surge out of VSTORE at fast stopped at 2.434 us with "timestep too small" in the pin diodes' dantenna on VSTORE, as the rail crossed VSS, and the bench then resumed the aborted run without end, so the sign-off run of the commit before did not finish in 30 minutes | The deck's loop took any stop as progress; the tightened tolerances (chgtol 1e-16, abstol 1e-13) did not carry the diode through, and neither did the defaults, reltol 1e-3 alone, a 0.1 ns step, trtol 1 or 7, maxord 1, trap, itl4 100 or no rshunt (each stopped between 0.07 us and 2.55 us) | The loop ends when a resume does not move the run on, and the bench then writes no data, so the run fails; the tolerances are chgtol 1e-14, abstol 1e-10, reltol 1e-3 and gmin 1e-12, which run to the end at tt, slow and fast (junction ratio 2.56 at tt against 2.558 before) |
+| stress bench | The stress run of the negative surge out of VSTORE at fast did not finish in 28 CPU minutes | The negative-surge deck's endless resume above | The run was stopped and the case is listed as missing in the stress table |
