@@ -16,42 +16,42 @@ OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 
 
 ## Results
 
-Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the six leaves: a bench that instantiates the top cell (surge, surge20, startup, startup_late, thresholds, quiescent, system, negative_surge, hbm) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model rows compare the SystemVerilog model with the extracted limiter (model) and with the whole extracted top cell (model_power_good). The figures come from the sign-off run of commit 6277cee (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
+Every block and the top cell are drawn, and every transistor figure below comes from extracted layouts (capacitance only). The rows of the specification are judged in `signoff/outlim.toml`, which lists the top cell `outlim` with its layout beside the six leaves: a bench that instantiates the top cell (surge, surge20, startup, startup_late, thresholds, quiescent, system, negative_surge, hbm) simulates the whole extracted top cell, and a bench that instantiates one block (leakage, step, stability, model) simulates that block's extraction. The model rows compare the SystemVerilog model with the extracted limiter (model) and with the whole extracted top cell (model_power_good). The figures come from the sign-off run of commit f1f8b6c (`make test` in `.ci/run` on a clean clone), whose per-corner values land in `build/signoff/NAME/spec/values.csv`. Corners are tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The datasheet, `doc/datasheet.md`, gives the same rows with the curves, the crossings, the ratings and the use of the model.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted top cell | at most 3.6 V | 3.205 V | 3.319 V | 3.161 V |
-| Rail peak during that surge (system, own row) | extracted top cell | at most 3.8 V | 3.424 V | 3.528 V | 3.393 V |
-| Surge peak from a 2.5 V rail, 10 mA (surge) | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
-| Surge settled rail, 10 mA (surge) | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
-| Surge peak from a 2.5 V rail, 20 mA (surge20, own row) | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
-| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
-| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
-| Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
-| Power-good rise threshold, 100 samples (thresholds) | extracted top cell | 1.2 V to 1.4 V | 1.328 V to 1.362 V | 1.335 V to 1.369 V | 1.325 V to 1.358 V |
-| Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
-| Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 412.0 nA | not a row | 559.9 nA |
-| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
-| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 1.7 mV | 2.1 mV | 0.3 mV |
-| Model against transistors, settled rail at 20 mA (model, own row) | model and extracted limiter | at most 50 mV | 20.3 mV | 15.8 mV | 30.2 mV |
-| Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.203 V | 3.315 V | 3.161 V |
-| Model against transistors, power-good rise threshold on the thresholds bench's ramp (model_power_good, own row) | model and extracted top cell | at most 50 mV | 0.1 mV | 4.8 mV | 5.4 mV |
-| The same, fall threshold (model_power_good, own row) | model and extracted top cell | at most 50 mV | 8.0 mV | 14.2 mV | 2.1 mV |
-| Rail at the first rise of power-good, bias 6 us before the reference, both after a 1.0 V rail (startup_late, own row) | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
+| Rail at the end of a 10 mA surge through the coil, loaded (system) | extracted top cell | at most 3.6 V | 3.233 V | 3.338 V | 3.202 V |
+| Rail peak during that surge (system, own row) | extracted top cell | at most 3.8 V | 3.458 V | 3.557 V | 3.436 V |
+| Surge peak from a 2.5 V rail, 10 mA (surge) | extracted top cell | at most 3.8 V | 3.231 V | 3.336 V | 3.199 V |
+| Surge settled rail, 10 mA (surge) | extracted top cell | at most 3.6 V | 3.231 V | 3.336 V | 3.199 V |
+| Surge peak from a 2.5 V rail, 20 mA (surge20, own row) | extracted top cell | at most 3.8 V | 3.270 V | 3.366 V | 3.264 V |
+| Limiter current at 2.6 V, worst of 100 samples (leakage) | extracted limiter | at most 1 uA | 0.191 uA | 0.136 uA | 0.328 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step (step) | extracted limiter | at most 1 uA | 0.622 uA | 0.604 uA | 0.718 uA |
+| Power-good rise from a discharged rail, 2.0 V input (startup) | extracted top cell | at most 20 us | 7.10 us | 9.22 us | 5.49 us |
+| Rail with the 100 uA load on (startup) | extracted top cell | at least 1.5 V | 1.552 V | 1.555 V | 1.549 V |
+| Power-good rise threshold, 100 samples (thresholds) | extracted top cell | 1.2 V to 1.4 V | 1.334 V to 1.363 V | 1.341 V to 1.371 V | 1.330 V to 1.359 V |
+| Power-good fall threshold, 100 samples (thresholds) | extracted top cell | 1.0 V to 1.2 V | 1.039 V to 1.064 V | 1.031 V to 1.056 V | 1.044 V to 1.069 V |
+| Quiescent current at 2.5 V, power-good high (quiescent) | extracted top cell | at most 500 nA at tt, 1000 nA at fast (stretch) | 411.1 nA | not a row | 552.0 nA |
+| Limiter loop phase margin, worst of 1 mA and 10 mA (stability) | extracted limiter | at least 45 deg | 51.8 deg | 50.2 deg | 57.8 deg |
+| Model against transistors, settled rail at 10 mA (model) | model and extracted limiter | at most 50 mV | 0.4 mV | 0.6 mV | 0.2 mV |
+| Model against transistors, settled rail at 20 mA (model, own row) | model and extracted limiter | at most 50 mV | 16.1 mV | 11.9 mV | 25.6 mV |
+| Model's own settled rail at 10 mA (model, own row) | model | at most 3.6 V | 3.230 V | 3.335 V | 3.200 V |
+| Model against transistors, power-good rise threshold on the thresholds bench's ramp (model_power_good, own row) | model and extracted top cell | at most 50 mV | 0.1 mV | 4.9 mV | 5.5 mV |
+| The same, fall threshold (model_power_good, own row) | model and extracted top cell | at most 50 mV | 7.8 mV | 14.2 mV | 1.8 mV |
+| Rail at the first rise of power-good, bias 6 us before the reference, both after a 1.0 V rail (startup_late, own row) | extracted top cell | at least 1.2 V | 1.564 V | 1.563 V | 1.559 V |
 | VREF at that rise (startup_late, own row) | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
-| Rail at the first rise of power-good, reference 6 us first (startup_late, own row) | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
+| Rail at the first rise of power-good, reference 6 us first (startup_late, own row) | extracted top cell | at least 1.2 V | 1.568 V | 1.563 V | 1.554 V |
 | VREF at that rise (startup_late, own row) | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
-| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (negative_surge, own row) | extracted top cell | at least -1.0 V | -0.042 V | -0.204 V | +0.084 V |
-| Rectifier's junction current over the pin diodes' in that surge (negative_surge, own row) | extracted top cell | at most 0.1 | **1.97** | **3.26** | **2.19** |
+| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (negative_surge, own row) | extracted top cell | at least -1.0 V | -0.040 V | -0.164 V | +0.051 V |
+| Rectifier's junction current over the pin diodes' in that surge (negative_surge, own row) | extracted top cell | at most 0.1 | **2.56** | **3.43** | **3.23** |
 | Limiter shunt current after that surge (negative_surge, own row) | extracted top cell | at most 1 uA | 0.5 pA | 0.02 pA | 45 pA |
-| Power-good high again after that surge (negative_surge, own row) | extracted top cell | at most 20 us | 5.03 us | 6.19 us | 4.40 us |
-| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (hbm, stretch) | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
-| The same, -1 kV (hbm, stretch) | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
+| Power-good high again after that surge (negative_surge, own row) | extracted top cell | at most 20 us | 5.03 us | 5.93 us | 4.44 us |
+| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (hbm, stretch) | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.6 V |
+| The same, -1 kV (hbm, stretch) | extracted top cell | at most 5.3 V | 4.68 V | 4.78 V | 4.62 V |
 
-The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.567 V below the rail, and the rail settles at 3.247 V, 3.350 V and 3.231 V at tt, slow and fast (knee bench of the `make plots` run at commit 9d11860, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.43 V at tt, 6.51 V at slow and 6.32 V at fast, which is 6.78, 6.87 and 6.67 A/m on the datasheet's 1.5 uH reference coil, and a coil pin reaches the 5.3 V breakdown at 8.10 A/m to 8.18 A/m (`make field` at commit 29f9201).
+The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.583 V below the rail, and the rail settles at 3.270 V, 3.366 V and 3.264 V at tt, slow and fast (knee bench at commit 83b99b4, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.43 V at tt, 6.51 V at slow and 6.32 V at fast, which is 6.78, 6.87 and 6.67 A/m on the datasheet's 1.5 uH reference coil, and a coil pin reaches the 5.3 V breakdown at 8.10 A/m to 8.18 A/m (`make field` at commit 29f9201).
 
-At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.27 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings` at commit b5a08f6, whole top cell extracted). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
+At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.27 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings` at commit b5a08f6, whole top cell extracted, before the rated lengths raised the knee by 20 mV to 38 mV). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
 ## Ports
 
@@ -74,17 +74,17 @@ The limiter is an NMOS shunt, not the SCR of the static-triggered clamp it comes
 
 ## Layout
 
-Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), with the layer table and drawing primitives (box, via stack, guard ring tied by a via row on every side, pin label) in `layout/draw.py`, and `layout/outlim.py` places the six leaf layouts around the limiter, the pin diodes along the bottom edge. The rectifier's NMOS rows sit in a ptap ring inside an ntap ring and its PMOS well in an ntap ring inside a ptap ring, with an n-well collector on VSTORE facing the limiter. The VSTORE and VSS pins are Metal5 boxes over the limiter's surge tracks, tied to them by via arrays across their width (about 0.01 Ohm from each pin to the shunt by hand, 0.12 Ohm at most, against 1 Ohm), and TAP, VREF, IBIAS and PGOOD run between VSS tracks, away from PGOODB. The bounding box is 1.62 times the leaves' own area. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
+Every block is drawn by one KLayout Python script under `layout/` from the kit's PCells (SG13_dev), with the layer table and drawing primitives (box, via stack, guard ring tied by a via row on every side, pin label) in `layout/draw.py`, and `layout/outlim.py` places the six leaf layouts around the limiter, the pin diodes along the bottom edge. The rectifier's NMOS rows sit in a ptap ring inside an ntap ring and its PMOS well in an ntap ring inside a ptap ring, with an n-well collector on VSTORE facing the limiter. The VSTORE and VSS pins are Metal5 boxes over the limiter's surge tracks, tied to them by via arrays across their width (about 0.01 Ohm from each pin to the shunt by hand, 0.12 Ohm at most, against 1 Ohm), and TAP, VREF, IBIAS and PGOOD run between VSS tracks, away from PGOODB. The bounding box is 1.65 times the leaves' own area. `make gds` draws them all into `build/gds/`. Each leaf has its own configuration of kind analog with one row on that block alone, and the top cell's configuration lists `outlim` alone, so that its layout is extracted whole against `cells/outlim_top.spice`. Every configuration gives zero DRC errors and an LVS match in the CI run.
 
 | Block | Script | Size | Extracted wiring | Own row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5537 V | 1.5573 V | 1.5507 V |
-| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF | step current, at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
-| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
-| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 251 fF | offset on a 1 mV/us ramp, within 30 mV | 10.82 mV | 11.85 mV | 10.99 mV |
-| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.1 mV | 36.7 mV | 24.5 mV |
+| rectifier | `layout/rectifier.py` | 110.9 um x 85.7 um | 547 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5543 V | 1.5581 V | 1.5510 V |
+| limiter | `layout/limiter.py` | 181.7 um x 118.5 um | 388 fF | step current, at most 1 uA | 0.622 uA | 0.604 uA | 0.718 uA |
+| pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2995 V |
+| pg_comparator | `layout/pg_comparator.py` | 173.6 um x 38.0 um | 252 fF | offset on a 1 mV/us ramp, within 30 mV | 10.96 mV | 11.96 mV | 11.08 mV |
+| pg_switch | `layout/pg_switch.py` | 31.7 um x 23.4 um | 49 fF | drop at 100 uA from 1.1 V, at most 50 mV | 31.5 mV | 38.7 mV | 27.1 mV |
 | pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF | lowest LA with 10 mA drawn out, at least -1.0 V | -0.945 V | -0.977 V | -0.902 V |
-| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3118 fF | surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| outlim | `layout/outlim.py` | 350.9 um x 348.7 um | 3095 fF | surge settled, at most 3.6 V | 3.231 V | 3.336 V | 3.199 V |
 
 The limiter's R_det and R1 are one common-centroid array with dummies, its mirror is interdigitated, and its DRIVE and GATE stay two labelled ports, which the top cell joins. The rectifier's pairs are interdigitated about a common centroid, the divider's 31 units are one array with dummies whose three legs share one centroid, and the comparator's input pair is in common centroid between dummies. The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets (1002 fF of the divider's figure). The planted missing shunt-source contact (`tests/faults/shunt_source_contact.patch`) is caught by LVS in `signoff/limiter.toml`.
 
@@ -131,7 +131,7 @@ Run the tests, the benches' measurement tests and `signoff run` on every configu
 
     make test
 
-`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all eight configurations at once. On a clean clone of commit 6277cee with 8 cores and an empty HOME it took 1533 s of wall time and 183 CPU minutes (10867 s user and 83 s system). Seven configurations ended SIGNOFF PASS and `signoff/outlim.toml` SIGNOFF OPEN, its one failing row being listed in `signoff/pending`. Most of the time goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell, the start-up, late-reference start-up, system and negative-surge runs through the coil (about 3 to 8 minutes each), which signoff starts last.
+`.ci/run` installs what is missing, prints `signoff/pending` and runs `make test`, which runs the measurement tests and then `signoff run` on all eight configurations at once. On a clean clone of commit f1f8b6c with 8 cores and an empty HOME it took 1717 s of wall time and 207 CPU minutes (12344 s user and 100 s system). Seven configurations ended SIGNOFF PASS and `signoff/outlim.toml` SIGNOFF OPEN, its one failing row being listed in `signoff/pending`. Most of the time goes to the 300 mismatch runs of the thresholds bench on the whole extracted top cell, the start-up, late-reference start-up, system and negative-surge runs through the coil (about 3 to 8 minutes each), which signoff starts last.
 
 ## Tree
 

@@ -65,39 +65,39 @@ The ranges of the storage capacitor, VREF and IBIAS and the pin figures come fro
 
 ## Electrical characteristics
 
-Every row below is judged by `signoff run signoff/outlim.toml` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures come from the sign-off run of commit 6277cee (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on extracted layouts with their wiring capacitance: the whole top cell for the benches that instantiate it, and the limiter alone for the leakage, step, stability and model benches. The model rows compare the SystemVerilog model with the extracted limiter or the extracted top cell. Rows marked "own row" are the project's, beyond the specification, and the row marked open misses its limit.
+Every row below is judged by `signoff run signoff/outlim.toml` at three corners: tt (27 C, typical passives), slow (ss, 0 C, wcs passives) and fast (ff, 70 C, bcs passives). The figures come from the sign-off run of commit f1f8b6c (`make test` in `.ci/run` on a clean clone). Transistor figures are simulated on extracted layouts with their wiring capacitance: the whole top cell for the benches that instantiate it, and the limiter alone for the leakage, step, stability and model benches. The model rows compare the SystemVerilog model with the extracted limiter or the extracted top cell. Rows marked "own row" are the project's, beyond the specification, and the row marked open misses its limit.
 
 | Row | Bench | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| Rail peak, 10 mA surge with 10 ns rise for 2 us from 2.5 V | surge | extracted top cell | at most 3.8 V | 3.204 V | 3.317 V | 3.161 V |
-| Rail settled at the end of that surge | surge | extracted top cell | at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
-| Rail peak, 20 mA surge with 10 ns rise for 2 us from 2.5 V (own row) | surge20 | extracted top cell | at most 3.8 V | 3.247 V | 3.350 V | 3.231 V |
-| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted limiter | at most 1 uA | 0.191 uA | 0.135 uA | 0.345 uA |
-| Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted limiter | at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
-| Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted top cell | at most 20 us | 7.06 us | 9.20 us | 5.47 us |
-| Rail with the 100 uA load on after power-good | startup | extracted top cell | at least 1.5 V | 1.551 V | 1.554 V | 1.548 V |
-| Power-good rise threshold on a 5 mV/us ramp, 100 samples | thresholds | extracted top cell | 1.2 V to 1.4 V | 1.328 V to 1.362 V | 1.335 V to 1.369 V | 1.325 V to 1.358 V |
-| Power-good fall threshold on that ramp, 100 samples | thresholds | extracted top cell | 1.0 V to 1.2 V | 1.036 V to 1.061 V | 1.027 V to 1.053 V | 1.041 V to 1.066 V |
-| Quiescent current at 2.5 V, power-good high, no load | quiescent | extracted top cell | at most 500 nA (tt only) | 412.0 nA | not a row | |
-| Same, stretch row | quiescent | extracted top cell | at most 1000 nA (fast only) | | not a row | 559.9 nA |
-| Rail settled under a 10 mA surge through the coil, loaded | system | extracted top cell | at most 3.6 V | 3.205 V | 3.319 V | 3.161 V |
-| Rail peak during that surge (own row) | system | extracted top cell | at most 3.8 V | 3.424 V | 3.528 V | 3.393 V |
-| Limiter loop phase margin, worst of 1 mA and 10 mA | stability | extracted limiter | at least 45 deg | 56.4 deg | 55.0 deg | 62.1 deg |
-| Model against transistors, settled rail at 10 mA | model | model and extracted limiter | at most 50 mV | 1.7 mV | 2.1 mV | 0.3 mV |
-| Model against transistors, settled rail at 20 mA (own row) | model | model and extracted limiter | at most 50 mV | 20.3 mV | 15.8 mV | 30.2 mV |
-| Model's own settled rail at 10 mA (own row) | model | model | at most 3.6 V | 3.203 V | 3.315 V | 3.161 V |
-| Model against transistors, power-good rise threshold on the thresholds bench's ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 0.1 mV | 4.8 mV | 5.4 mV |
-| Model against transistors, power-good fall threshold on that ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 8.0 mV | 14.2 mV | 2.1 mV |
-| Rail at the first rise of power-good, bias 6 us before the reference (own row) | startup_late | extracted top cell | at least 1.2 V | 1.563 V | 1.568 V | 1.553 V |
+| Rail peak, 10 mA surge with 10 ns rise for 2 us from 2.5 V | surge | extracted top cell | at most 3.8 V | 3.231 V | 3.336 V | 3.199 V |
+| Rail settled at the end of that surge | surge | extracted top cell | at most 3.6 V | 3.231 V | 3.336 V | 3.199 V |
+| Rail peak, 20 mA surge with 10 ns rise for 2 us from 2.5 V (own row) | surge20 | extracted top cell | at most 3.8 V | 3.270 V | 3.366 V | 3.264 V |
+| Limiter current at 2.6 V, untrimmed, worst of 100 samples | leakage | extracted limiter | at most 1 uA | 0.191 uA | 0.136 uA | 0.328 uA |
+| Limiter current 200 ns after a 1.0 V to 2.6 V step in 5 ns | step | extracted limiter | at most 1 uA | 0.622 uA | 0.604 uA | 0.718 uA |
+| Power-good rise from a discharged rail, 2.0 V open-circuit peak | startup | extracted top cell | at most 20 us | 7.10 us | 9.22 us | 5.49 us |
+| Rail with the 100 uA load on after power-good | startup | extracted top cell | at least 1.5 V | 1.552 V | 1.555 V | 1.549 V |
+| Power-good rise threshold on a 5 mV/us ramp, 100 samples | thresholds | extracted top cell | 1.2 V to 1.4 V | 1.334 V to 1.363 V | 1.341 V to 1.371 V | 1.330 V to 1.359 V |
+| Power-good fall threshold on that ramp, 100 samples | thresholds | extracted top cell | 1.0 V to 1.2 V | 1.039 V to 1.064 V | 1.031 V to 1.056 V | 1.044 V to 1.069 V |
+| Quiescent current at 2.5 V, power-good high, no load | quiescent | extracted top cell | at most 500 nA (tt only) | 411.1 nA | not a row | |
+| Same, stretch row | quiescent | extracted top cell | at most 1000 nA (fast only) | | not a row | 552.0 nA |
+| Rail settled under a 10 mA surge through the coil, loaded | system | extracted top cell | at most 3.6 V | 3.233 V | 3.338 V | 3.202 V |
+| Rail peak during that surge (own row) | system | extracted top cell | at most 3.8 V | 3.458 V | 3.557 V | 3.436 V |
+| Limiter loop phase margin, worst of 1 mA and 10 mA | stability | extracted limiter | at least 45 deg | 51.8 deg | 50.2 deg | 57.8 deg |
+| Model against transistors, settled rail at 10 mA | model | model and extracted limiter | at most 50 mV | 0.4 mV | 0.6 mV | 0.2 mV |
+| Model against transistors, settled rail at 20 mA (own row) | model | model and extracted limiter | at most 50 mV | 16.1 mV | 11.9 mV | 25.6 mV |
+| Model's own settled rail at 10 mA (own row) | model | model | at most 3.6 V | 3.230 V | 3.335 V | 3.200 V |
+| Model against transistors, power-good rise threshold on the thresholds bench's ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 0.1 mV | 4.9 mV | 5.5 mV |
+| Model against transistors, power-good fall threshold on that ramp (own row) | model_power_good | model and extracted top cell | at most 50 mV | 7.8 mV | 14.2 mV | 1.8 mV |
+| Rail at the first rise of power-good, bias 6 us before the reference (own row) | startup_late | extracted top cell | at least 1.2 V | 1.564 V | 1.563 V | 1.559 V |
 | VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
-| Rail at the first rise of power-good, reference 6 us first (own row) | startup_late | extracted top cell | at least 1.2 V | 1.555 V | 1.565 V | 1.551 V |
+| Rail at the first rise of power-good, reference 6 us first (own row) | startup_late | extracted top cell | at least 1.2 V | 1.568 V | 1.563 V | 1.554 V |
 | VREF at that rise (own row) | startup_late | extracted top cell | at least 0.3 V | 0.600 V | 0.600 V | 0.600 V |
-| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (own row) | negative_surge | extracted top cell | at least -1.0 V | -0.042 V | -0.204 V | +0.084 V |
-| Rectifier's junction current over the pin diodes' in that surge (own row, open) | negative_surge | extracted top cell | at most 0.1 | **1.97** | **3.26** | **2.19** |
+| Lowest VSTORE, 10 mA for 2 us drawn out of it, running loaded (own row) | negative_surge | extracted top cell | at least -1.0 V | -0.040 V | -0.164 V | +0.051 V |
+| Rectifier's junction current over the pin diodes' in that surge (own row, open) | negative_surge | extracted top cell | at most 0.1 | **2.56** | **3.43** | **3.23** |
 | Limiter shunt current after that surge (own row) | negative_surge | extracted top cell | at most 1 uA | 0.5 pA | 0.02 pA | 45 pA |
-| Power-good high again after that surge (own row) | negative_surge | extracted top cell | at most 20 us | 5.03 us | 6.19 us | 4.40 us |
-| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (stretch) | hbm | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.7 V |
-| The same, -1 kV (stretch) | hbm | extracted top cell | at most 5.3 V | 4.75 V | 4.84 V | 4.69 V |
+| Power-good high again after that surge (own row) | negative_surge | extracted top cell | at most 20 us | 5.03 us | 5.93 us | 4.44 us |
+| Largest MOS drain-source voltage, +1 kV HBM-style into VSTORE, unpowered (stretch) | hbm | extracted top cell | at most 5.3 V | 15.6 V | 16.5 V | 14.6 V |
+| The same, -1 kV (stretch) | hbm | extracted top cell | at most 5.3 V | 4.68 V | 4.78 V | 4.62 V |
 
 The row in bold misses its limit and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record (section ESD and the pad ring).
 
@@ -105,8 +105,8 @@ Unjudged figures of the same sign-off run:
 
 | Figure | Bench | tt | slow | fast |
 |---|---|---|---|---|
-| Rail ripple at the end of the surge through the coil, peak to peak | system | 332 mV | 324 mV | 343 mV |
-| Speed of the model against the transistor surge, simulated time per CPU second | model | 1709 | 1718 | 1675 |
+| Rail ripple at the end of the surge through the coil, peak to peak | system | 343 mV | 337 mV | 350 mV |
+| Speed of the model against the transistor surge, simulated time per CPU second | model | 2521 | 3094 | 1808 |
 
 ## Trim
 
@@ -140,7 +140,7 @@ Each miss is listed in `signoff/pending`. If your product can see ff transistors
 
 ![Limiter current against rail](limiter-iv.png)
 
-The limiter draws under 1 uA up to 3.03 V at tt, 3.19 V at slow and 2.86 V at fast, reaches 10 mA at 3.205 V, 3.317 V and 3.161 V and 20 mA at 3.247 V, 3.350 V and 3.231 V. Above about 25 mA the shunt runs out of gate drive, so the curve flattens: a forced rail of 3.6 V draws 27.9 mA, 26.7 mA and 27.5 mA, and 3.8 V draws 30.6 mA, 29.1 mA and 30.3 mA. A surge above about 26 mA is therefore not held at 3.6 V, and one above about 29 mA not within 3.8 V (knee bench of the `make plots` run at commit 9d11860, extracted limiter).
+The limiter draws under 1 uA up to 3.06 V at tt, 3.21 V at slow and 2.89 V at fast, reaches 10 mA at 3.231 V, 3.336 V and 3.199 V and 20 mA at 3.270 V, 3.366 V and 3.264 V (knee bench at commit 83b99b4; the curve plotted below is from commit 9d11860, before the rated lengths). Above about 25 mA the shunt runs out of gate drive, so the curve flattens: a forced rail of 3.6 V draws 27.9 mA, 26.7 mA and 27.5 mA, and 3.8 V draws 30.6 mA, 29.1 mA and 30.3 mA. A surge above about 26 mA is therefore not held at 3.6 V, and one above about 29 mA not within 3.8 V (knee bench of the `make plots` run at commit 9d11860, extracted limiter).
 
 ![Surge transient](surge.png)
 
@@ -168,7 +168,7 @@ With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 u
 
 The bridge is fully cross-coupled, so with no load the rail settles just below pi/4 of the coil's open-circuit peak: 1.562 V, 1.566 V and 1.559 V at a 2.0 V peak at tt, slow and fast, against 1.571 V. A cross-coupled bridge also conducts backwards while the coil voltage is below the rail. When the field fades from 2.0 V to 1.5 V with no load, the rail follows it down by 56 mV at tt, 168 mV at slow and 235 mV at fast within 5 us (fade bench of the `make plots` run at commit 9d11860, whole top cell extracted). How far and how fast it falls depends on how the bridge's latch settles in the weaker field, so the figure moves from corner to corner. If your load must ride through a fading field, size the storage for that droop, not for the load current alone.
 
-In a weak field (2.0 V peak) the tank current keeps flowing through the bridge while the limiter sinks a 10 mA surge, and the rail sits above the coil's voltage, so the bridge conducts back into the coil. Its latch then flips once per coil cycle instead of twice, and the rail is charged on every second coil cycle only. The settled rail therefore ripples mostly at 6.78 MHz, half the carrier: {HALF} peak at 6.78 MHz against {CARRIER} at 13.56 MHz and {DOUBLE} at 27.12 MHz, {PP} peak to peak, with peaks of {PEAK} (tt, slow and fast, system bench of the sign-off run of commit {CI}). The limiter's gate follows it, fully on every second coil cycle. Both the settled average and the peak are judged. A stiff clamp in place of the limiter still leaves 34 mV to 49 mV at 6.78 MHz, so the bridge sets the frequency and the limiter about doubles the amplitude (`make ripple`, design notes). The half-carrier part appears only while the rail is more than about 1.3 times the coil's open-circuit peak, so a field strong enough to drive the limiter by itself ripples at 27.12 MHz. If a circuit on VLOAD is sensitive near 6.78 MHz, filter it for that frequency as well as for the carrier.
+In a weak field (2.0 V peak) the tank current keeps flowing through the bridge while the limiter sinks a 10 mA surge, and the rail sits above the coil's voltage, so the bridge conducts back into the coil. Its latch then flips once per coil cycle instead of twice, and the rail is charged on every second coil cycle only. The settled rail therefore ripples mostly at 6.78 MHz, half the carrier: 114 mV, 105 mV and 118 mV peak at 6.78 MHz against 61 mV, 61 mV and 64 mV at 13.56 MHz and 4 mV, 9 mV and 6 mV at 27.12 MHz, 343 mV, 337 mV and 350 mV peak to peak, with peaks of 3.458 V, 3.557 V and 3.436 V (tt, slow and fast, system bench of the sign-off run of commit f1f8b6c). The limiter's gate follows it, fully on every second coil cycle. Both the settled average and the peak are judged. A stiff clamp in place of the limiter still leaves 34 mV to 49 mV at 6.78 MHz, so the bridge sets the frequency and the limiter about doubles the amplitude (`make ripple`, design notes). The half-carrier part appears only while the rail is more than about 1.3 times the coil's open-circuit peak, so a field strong enough to drive the limiter by itself ripples at 27.12 MHz. If a circuit on VLOAD is sensitive near 6.78 MHz, filter it for that frequency as well as for the carrier.
 
 ### Field strength
 
@@ -243,31 +243,31 @@ The model steps every T_STEP (1 ns by default) by backward Euler on the rail and
 | i_limit | output real | A | Limiter current |
 | pgood | output logic | | PGOOD |
 
-The model bench simulates its parameters at each corner: the limiter's parameters on the extracted limiter (`signoff sim signoff/outlim.toml model --corner CORNER`) and the power-good parameters on the whole extracted top cell (`model_power_good`). None of them is taken at the 10 mA or 20 mA points or from the thresholds bench's ramp, where the model is compared. The figures below come from the sign-off run of commit 6277cee.
+The model bench simulates its parameters at each corner: the limiter's parameters on the extracted limiter (`signoff sim signoff/outlim.toml model --corner CORNER`) and the power-good parameters on the whole extracted top cell (`model_power_good`). None of them is taken at the 10 mA or 20 mA points or from the thresholds bench's ramp, where the model is compared. The figures below come from the sign-off run of commit f1f8b6c.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-| V_10UA | Rail at 10 uA of limiter current | 3.0716 V | 3.2188 V | 2.9457 V |
-| V_1MA | Rail at 1 mA | 3.1551 V | 3.2800 V | 3.0825 V |
-| I_IDLE | Limiter current at a 2.5 V rail | 0.162 uA | 0.114 uA | 0.258 uA |
-| I_CEILING | Limiter current at a forced 3.8 V rail, less the idle term | 30.59 mA | 29.13 mA | 30.26 mA |
-| V_TRIM_STEP | Knee fall for each step of the trim code, at 10 uA | 37.5 mV | 43.4 mV | 30.3 mV |
-| T_LAG | From f_c and PM at 1 mA (10.09 MHz and 62.4 deg, 10.85 MHz and 55.1 deg, 7.98 MHz and 79.3 deg) | 8.25 ns | 10.25 ns | 3.75 ns |
+| V_10UA | Rail at 10 uA of limiter current | 3.1011 V | 3.2383 V | 2.9931 V |
+| V_1MA | Rail at 1 mA | 3.1832 V | 3.2995 V | 3.1243 V |
+| I_IDLE | Limiter current at a 2.5 V rail | 0.161 uA | 0.114 uA | 0.251 uA |
+| I_CEILING | Limiter current at a forced 3.8 V rail, less the idle term | 30.48 mA | 29.11 mA | 29.98 mA |
+| V_TRIM_STEP | Knee fall for each step of the trim code, at 10 uA | 38.5 mV | 44.2 mV | 31.6 mV |
+| T_LAG | From f_c and PM at 1 mA (9.71 MHz and 59.2 deg, 10.36 MHz and 51.6 deg, 7.78 MHz and 76.3 deg) | 9.78 ns | 12.19 ns | 5.00 ns |
 | V_PG_RISE | Static rise threshold | 1.3005 V | 1.3005 V | 1.2995 V |
 | V_PG_FALL | Static fall threshold | 1.0945 V | 1.0945 V | 1.0945 V |
-| T_PG_RISE | Flag delay, rail stepped 50 mV past V_PG_RISE | 9.38 us | 11.79 us | 7.85 us |
-| T_PG_FALL | Flag delay, rail stepped 50 mV past V_PG_FALL | 10.12 us | 13.03 us | 8.00 us |
-| R_SWITCH | Switch drop at 100 uA from a 1.5 V rail, over 100 uA | 163 Ohm | 183 Ohm | 149 Ohm |
-| I_QUIESCENT | Quiescent row less I_IDLE | 250 nA | | 302 nA |
+| T_PG_RISE | Flag delay, rail stepped 50 mV past V_PG_RISE | 9.46 us | 11.86 us | 7.89 us |
+| T_PG_FALL | Flag delay, rail stepped 50 mV past V_PG_FALL | 10.23 us | 13.07 us | 8.13 us |
+| R_SWITCH | Switch drop at 100 uA from a 1.5 V rail, over 100 uA | 172 Ohm | 188 Ohm | 162 Ohm |
+| I_QUIESCENT | Quiescent row less I_IDLE | 250 nA | | 301 nA |
 | C_STORE | Storage capacitor | 1 nF | 1 nF | 1 nF |
 
 Instantiate it with the parameters of the corner you want, for example tt:
 
 ```systemverilog
 outlim_rail #(
-  .V_10UA(3.0716), .V_1MA(3.1551), .I_IDLE(0.162e-6), .I_CEILING(30.59e-3), .V_TRIM_STEP(0.0375),
-  .T_LAG(8.25e-9), .I_QUIESCENT(250e-9), .V_PG_RISE(1.3005), .V_PG_FALL(1.0945),
-  .T_PG_RISE(9.38e-6), .T_PG_FALL(10.12e-6), .R_SWITCH(163.0), .V_START(0.0), .T_STEP(1.0e-9)
+  .V_10UA(3.1011), .V_1MA(3.1832), .I_IDLE(0.161e-6), .I_CEILING(30.48e-3), .V_TRIM_STEP(0.0385),
+  .T_LAG(9.78e-9), .I_QUIESCENT(250e-9), .V_PG_RISE(1.3005), .V_PG_FALL(1.0945),
+  .T_PG_RISE(9.46e-6), .T_PG_FALL(10.23e-6), .R_SWITCH(172.0), .V_START(0.0), .T_STEP(1.0e-9)
 ) rail (.i_in(i_rectifier), .i_load(i_load), .trim(2'b10), .v_rail(vstore), .v_load(vload),
         .i_limit(i_limit), .pgood(pgood));
 ```
@@ -284,28 +284,28 @@ Every block is drawn by one KLayout Python script under `layout/` from the kit's
 
 | Block | Script | Size | Extracted wiring |
 |---|---|---|---|
-| outlim | `layout/outlim.py` | 339.3 um x 345.7 um | 3118 fF |
-| rectifier | `layout/rectifier.py` | 107.8 um x 79.2 um | 577 fF |
-| limiter | `layout/limiter.py` | 180.0 um x 118.5 um | 386 fF |
+| outlim | `layout/outlim.py` | 350.9 um x 348.7 um | 3095 fF |
+| rectifier | `layout/rectifier.py` | 110.9 um x 85.7 um | 547 fF |
+| limiter | `layout/limiter.py` | 181.7 um x 118.5 um | 388 fF |
 | pg_divider | `layout/pg_divider.py` | 75.9 um x 264.3 um | 1042 fF |
-| pg_comparator | `layout/pg_comparator.py` | 173.0 um x 34.6 um | 251 fF |
-| pg_switch | `layout/pg_switch.py` | 30.3 um x 22.0 um | 50 fF |
+| pg_comparator | `layout/pg_comparator.py` | 173.6 um x 38.0 um | 252 fF |
+| pg_switch | `layout/pg_switch.py` | 31.7 um x 23.4 um | 49 fF |
 | pin_diodes | `layout/pin_diodes.py` | 234.0 um x 67.7 um | 470 fF |
 
-Every block and the top cell give zero DRC errors in the kit's KLayout deck and an LVS match in their own configurations, and the top cell's LEF passes the lef check of `signoff/outlim_top.toml` (sign-off run of commit 6277cee, which also gives the extracted wiring). The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets that load nothing.
+Every block and the top cell give zero DRC errors in the kit's KLayout deck and an LVS match in their own configurations, and the top cell's LEF passes the lef check of `signoff/outlim_top.toml` (sign-off run of commit f1f8b6c; the extracted wiring is from the block runs at commit f4795e9). The extracted wiring includes the rhigh bodies, which Magic extracts as floating nets that load nothing.
 
-The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um and 9.4 um wide, that lie over the limiter's shunt inside the cell, centred at x = 152.3 um and y = 150.9 um and 139.2 um. Connect your rail and ground to them from above, on TopMetal1 through TopVia1, and place the storage capacitor's connection there, because the shunt's current flows through them. The drawn resistance from each pin to the shunt is about 0.01 Ohm. The other pins start at the bottom edge. Their centres, from the cell's lower left corner:
+The top cell's VSTORE and VSS pins are Metal5 boxes, 54.9 um long and 11.4 um and 9.4 um wide, that lie over the limiter's shunt inside the cell, centred at x = 154.0 um and y = 154.0 um and 142.3 um. Connect your rail and ground to them from above, on TopMetal1 through TopVia1, and place the storage capacitor's connection there, because the shunt's current flows through them. The drawn resistance from each pin to the shunt is about 0.01 Ohm. The other pins start at the bottom edge. Their centres, from the cell's lower left corner:
 
 | Pin | Layer | Width | Centre x |
 |---|---|---|---|
-| TRIM0 | Metal4 | 0.6 um | 82.4 um |
-| TRIM1 | Metal4 | 0.6 um | 85.0 um |
-| LB | Metal5 | 10 um | 192.0 um |
-| LA | Metal5 | 10 um | 204.0 um |
-| VLOAD | Metal3 | 1 um | 269.7 um |
-| VREF | Metal3 | 1 um | 281.7 um |
-| IBIAS | Metal3 | 1 um | 287.7 um |
-| PGOOD | Metal3 | 1 um | 293.7 um |
+| TRIM0 | Metal4 | 0.6 um | 83.6 um |
+| TRIM1 | Metal4 | 0.6 um | 86.3 um |
+| LB | Metal5 | 10 um | 193.7 um |
+| LA | Metal5 | 10 um | 205.7 um |
+| VLOAD | Metal3 | 1 um | 277.9 um |
+| VREF | Metal3 | 1 um | 289.9 um |
+| IBIAS | Metal3 | 1 um | 295.9 um |
+| PGOOD | Metal3 | 1 um | 301.9 um |
 
 VREF, IBIAS and PGOOD have a VSS track between each pair. Route your own fast signals away from VREF and IBIAS, and keep Metal4 and Metal5 free over the power-good channel, where PGOODB crosses it. TopMetal1 and TopMetal2 are free over the whole cell. The pictures below are rendered by KLayout with the kit's layer properties from `build/gds` (`python3 doc/plots.py layouts`).
 

@@ -209,13 +209,13 @@ From `make knee-mismatch RUN=final` (knee bench, 100 samples, extracted, 32 um s
 |---|---|---|---|
 | Rail at 10 mA (slow) minus rail at 1 uA (fast, worst sample) | at most 0.9 V | 0.515 V (0.527 V with the 32 um shunt, less the 12 mV that the 10 mA point fell at slow) | `make knee-mismatch` and the knee bench |
 | The same over the three corners and six crossings, nominal | at most 1.0 V | 1.112 V, missed | `make crossings` and the knee bench |
-| Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.176 V, 0.124 V and 0.304 V at tt, slow and fast, missed at fast | knee bench |
+| Rail rise from 1 uA to 10 mA | at most 0.3 V | 0.175 V, 0.123 V and 0.305 V at tt, slow and fast, missed at fast | knee bench at commit 83b99b4 |
 | Knee (10 uA), fast, worst of 100 samples | at least 2.9 V | 2.914 V | `make knee-mismatch` |
-| Knee, slow | at most 3.35 V | 3.219 V | knee bench |
-| Rail rise from knee to 10 mA | at most 0.15 V | 0.133 V, 0.099 V and 0.215 V at tt, slow and fast, missed at fast | knee bench |
-| Limiter current at 2.6 V, fast, worst sample | at most 0.6 uA | 0.346 uA | sign-off run |
-| Limiter current at 2.5 V, typical | at most 150 nA | 162 nA, missed | knee bench curve at tt, 60 um shunt |
-| Phase margin | at least 45 deg, 60 targeted | 55.0 deg at slow, missed (60.2 deg with the 32 um shunt) | sign-off run |
+| Knee, slow | at most 3.35 V | 3.238 V | knee bench at commit 83b99b4 |
+| Rail rise from knee to 10 mA | at most 0.15 V | 0.130 V, 0.097 V and 0.206 V at tt, slow and fast, missed at fast | knee bench at commit 83b99b4 |
+| Limiter current at 2.6 V, fast, worst sample | at most 0.6 uA | 0.328 uA | sign-off run of commit f1f8b6c |
+| Limiter current at 2.5 V, typical | at most 150 nA | 162 nA, missed | knee bench curve at tt, 60 um shunt, before the rated lengths |
+| Phase margin | at least 45 deg, 60 targeted | 50.2 deg at slow, missed (55.0 deg before the rated lengths, 60.2 deg with the 32 um shunt) | sign-off run of commit f1f8b6c |
 
 The knee-current and R_det times C_DET budgets were replaced by the quiescent and step rows (review case C11).
 
@@ -229,12 +229,13 @@ Every trim code acts. `make trim` on the limiter with the 32 um shunt at tt gave
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Rail at 100 uA from a 2.0 V input | 1.554 V | 1.558 V | 1.551 V | CI run of commit c57709a, startup |
-| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | CI run of commit c57709a, startup |
-| Power-good rise from a discharged rail | 6.98 us | 8.66 us | 5.43 us | CI run of commit c57709a, startup |
-| Rail before and 5 us after the 10 mA surge | 1.5539 V, 1.5539 V | 1.5575 V, 1.5576 V | 1.5509 V, 1.5509 V | CI run of commit c57709a, system |
+| Rail at 100 uA from a 2.0 V input | 1.552 V | 1.555 V | 1.549 V | CI run of commit f1f8b6c, startup |
+| Zero crossings of LA to LB per coil cycle, last 10 cycles | 2 | 2 | 2 | CI run of commit f1f8b6c, startup |
+| Power-good rise from a discharged rail | 7.10 us | 9.22 us | 5.49 us | CI run of commit f1f8b6c, startup |
+| Rail before and 5 us after the 10 mA surge | 1.5519 V, 1.5520 V | 1.5551 V, 1.5552 V | 1.5487 V, 1.5487 V | CI run of commit f1f8b6c, system |
+| Rail's ripple in the surge at 6.78 / 13.56 / 27.12 MHz, peak | 114 / 61 / 4 mV | 105 / 61 / 9 mV | 118 / 64 / 6 mV | CI run of commit f1f8b6c, system |
 
-The whole top cell is extracted in these runs. With the leaves extracted one by one it rose at 6.96 us, 8.63 us and 5.41 us, and with only the limiter extracted at 5.96 us, 7.49 us and 4.44 us.
+The whole top cell is extracted in these runs. Before the rated lengths, with the leaves extracted one by one, it rose at 6.96 us, 8.63 us and 5.41 us, and with only the limiter extracted at 5.96 us, 7.49 us and 4.44 us.
 
 The bridge is 108/0.6 um NMOS and 250/0.5 um PMOS switches, wider than the planned 40 um to 80 um. They were sized as 80/0.45 um and 200/0.4 um, and were lengthened to the kit's rated lengths with W scaled by the same factor, which kept the loaded rail within 1 mV (section Device ratings). The sizing below was done at the shorter lengths. The fast loaded rail misses the 1.55 V budget by about 1 mV. A fully cross-coupled bridge cannot give much more, because the clean rail is capped just below pi/4 times 2.0 V (1.571 V) and the rest is lost to harmonic current through the switch resistance. Loaded-rail attempts at the fast corner, from a rectifier-only deck with a 100 uA current load while sizing:
 1. The planned 40 um to 80 um: 1.62 V to 1.84 V, but only by chattering at 6 to 10 crossings per cycle, so counted as failed.
@@ -562,13 +563,13 @@ Each block is drawn by its own script under `layout/` and signed off alone by it
 
 | Block | Size | Extracted wiring | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| limiter | 180.0 um x 118.5 um | 386.1 fF | step current, at most 1 uA | 0.592 uA | 0.567 uA | 0.717 uA |
-| rectifier | 107.8 um x 79.2 um | 576.8 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5537 V | 1.5573 V | 1.5507 V |
-| pg_divider | 75.9 um x 264.3 um | 1041.8 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2996 V |
-| pg_comparator | 169.2 um x 33.6 um | 236.2 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.69 mV | 10.78 mV | 10.93 mV |
-| pg_switch | 30.3 um x 22.0 um | 49.9 fF | drop at 100 uA from 1.1 V, at most 50 mV | 29.13 mV | 36.65 mV | 24.49 mV |
+| limiter | 181.7 um x 118.5 um | 388.4 fF | step current, at most 1 uA | 0.622 uA | 0.604 uA | 0.718 uA |
+| rectifier | 110.9 um x 85.7 um | 547.1 fF | rail at 100 uA, 2.0 V input, at least 1.5 V | 1.5543 V | 1.5581 V | 1.5510 V |
+| pg_divider | 75.9 um x 264.3 um | 1041.8 fF | rise threshold 0.6 V / k, 1.2 V to 1.4 V | 1.2997 V | 1.2998 V | 1.2995 V |
+| pg_comparator | 173.6 um x 38.0 um | 252.1 fF | offset on a 1 mV/us tap ramp, within 30 mV | 10.96 mV | 11.96 mV | 11.08 mV |
+| pg_switch | 31.7 um x 23.4 um | 48.5 fF | drop at 100 uA from 1.1 V, at most 50 mV | 31.47 mV | 38.66 mV | 27.15 mV |
 | pin_diodes | 234.0 um x 67.7 um | 469.7 fF | lowest LA with 10 mA drawn out, at least -1.0 V | -0.945 V | -0.977 V | -0.902 V |
-| outlim | 338.3 um x 345.7 um | 3103.4 fF | 10 mA surge settled, at most 3.6 V | 3.204 V | 3.317 V | 3.161 V |
+| outlim | 350.9 um x 348.7 um | 3094.7 fF | 10 mA surge settled, at most 3.6 V | 3.231 V | 3.336 V | 3.199 V |
 
 With xmr the comparator is 173.0 um x 34.6 um, and its own row read 11.83 mV at its worst corner (`signoff run signoff/pg_comparator.toml`). The pin diodes lie along the bottom edge of the top cell, mirrored so that their Metal3 tracks face the blocks above. The Metal5 coil straps drop onto their LA and LB tracks through via stacks of 228 cuts, a 9 um Metal4 feed joins VSTORE to the bottom of the rectifier's VSTORE column, and five 10 um Metal3 straps join their VSS track to the shunt's VSS surge track. One wide plate failed the Metal3 slit rule, so the straps stay 10 um. Placing them lifts every other block by 72.7 um, and the limiter is lifted further to keep its VSS surge track level with the rectifier's taller VSS pin, which leaves about 61 um of empty height between the pin diodes and the limiter.
 
