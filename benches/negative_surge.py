@@ -68,7 +68,6 @@ end
 * hold 2 us more for the limiter's release, unless the run has ended
 let stopped_at = time[length(time) - 1]
 if stopped_at < {last_guard:.6g} & stalled = 0
-  let previous = stopped_at
   let hold_until = stopped_at + {hold:.6g}
   delete all
   stop when time > $&hold_until

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -60,6 +61,25 @@ def run_bench(tmp_path, deck, case, params=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return BenchRun(figures, log, result.returncode)
+
+
+def run_command_bench(script, tmp_path, header, netlist, **settings):
+    """Run benches/SCRIPT as signoff runs a command bench, with SIGNOFF_<NAME> from SETTINGS.
+
+    Gives the result and the figures that it printed as "name = number".
+    """
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update({"HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                "SIGNOFF_NETLIST": str(netlist)})
+    env.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in settings.items() if value})
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    found = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return result, found
 
 
 @pytest.fixture

@@ -1,12 +1,11 @@
 # HBM-style bench
 
 import os
-import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_command_bench
 
 sys.path.insert(0, str(ROOT / "benches"))
 import devices  # noqa: E402
@@ -89,18 +88,8 @@ def run_bench(tmp_path, case, level):
     header = tmp_path / "header.spice"
     models = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models"
     header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.temp 27\n.param pin=VSTORE\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CASES / case / "outlim.spice"), "SIGNOFF_PIN": "VSTORE",
-           "SIGNOFF_LEVEL": str(level)}
     print(f"running the HBM bench on case {case} at {level} V")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "hbm.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    found = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            found[words[0]] = float(words[2])
-    return result, found
+    return run_command_bench("hbm.py", tmp_path, header, CASES / case / "outlim.spice", pin="VSTORE", level=level)
 
 
 def test_bench_on_a_known_resistor(tmp_path):

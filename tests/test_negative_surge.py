@@ -1,12 +1,11 @@
 # Negative-surge bench and its device classification
 
 import os
-import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_command_bench
 
 sys.path.insert(0, str(ROOT / "benches"))
 import devices  # noqa: E402
@@ -221,11 +220,8 @@ def test_run_too_short_after_the_surge_gives_no_limiter_figure():
 def test_bench_fails_on_a_missing_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(tmp_path / "missing.spice")}
     print("running the negative-surge bench on a missing netlist")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "negative_surge.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
+    result, _ = run_command_bench("negative_surge.py", tmp_path, header, tmp_path / "missing.spice")
     assert result.returncode != 0
     assert "=" not in result.stdout
 
@@ -233,10 +229,8 @@ def test_bench_fails_on_a_missing_netlist(tmp_path):
 def test_bench_fails_on_a_garbled_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CASES / "pins_garbled" / "outlim.spice"), "SIGNOFF_PIN": "LA"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "negative_surge.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
+    result, _ = run_command_bench("negative_surge.py", tmp_path, header, CASES / "pins_garbled" / "outlim.spice",
+                                  pin="LA")
     assert result.returncode != 0
 
 
@@ -259,12 +253,10 @@ def test_bench_fails_when_the_transient_is_aborted(tmp_path):
     models = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models"
     header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerDIO.lib dio_tt\n"
                       f".include {models}/diodes.lib\n.temp 27\n.param vref=0.6 ibias=50n\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CASES / "pins_hierarchical" / "outlim.spice"), "SIGNOFF_PIN": "VSTORE"}
     print("running the negative-surge bench on a stand-in whose transient stops early")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "negative_surge.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=600)
+    result, found = run_command_bench("negative_surge.py", tmp_path, header,
+                                      CASES / "pins_hierarchical" / "outlim.spice", pin="VSTORE")
     assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert found == {}
     assert "no data written" in (tmp_path / "negative_surge.log").read_text()
     assert not (tmp_path / "negative_surge.txt").exists()

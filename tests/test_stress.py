@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_command_bench
 
 sys.path.insert(0, str(ROOT / "benches"))
 import devices  # noqa: E402
@@ -32,22 +32,9 @@ def run_bench(tmp_path, case, bench="surge", pin="", polarity=""):
     models = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models"
     header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.lib {models}/cornerDIO.lib dio_tt\n.temp 27\n"
                       f".param vdd=2.5 vref=0.6 ibias=5e-08\n.param bench={bench}\n")
-    env = {**os.environ, "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(CASES / case / "outlim.spice"), "SIGNOFF_BENCH": bench,
-           "SIGNOFF_CORNER": "tt"}
-    for name, value in (("SIGNOFF_PIN", pin), ("SIGNOFF_POLARITY", polarity)):
-        env.pop(name, None)
-        if value:
-            env[name] = value
     print(f"running the stress bench on case {case}, {bench} {pin} {polarity}")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "stress.py")], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    found = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            found[words[0]] = float(words[2])
-    return result, found
+    return run_command_bench("stress.py", tmp_path, header, CASES / case / "outlim.spice", bench=bench, corner="tt",
+                             pin=pin, polarity=polarity)
 
 
 def rows_by_device(tmp_path):
