@@ -51,7 +51,7 @@ Every block and the top cell are drawn, and every transistor figure below comes 
 
 The rows marked "own row" are the project's, unlocked, and are judged like the others. The figure in bold misses its row and is listed in `signoff/pending`, so `signoff/outlim.toml` ends SIGNOFF OPEN. The HBM rows are stretch rows, printed for the record: the IP is not an ESD protection on its own. The limiter's shunt is sized for twice the rated surge: at 20 mA on the slow corner its gate sits 0.583 V below the rail, and the rail settles at 3.270 V, 3.366 V and 3.264 V at tt, slow and fast (knee bench at commit 83b99b4, extracted limiter). Above about 26 mA the shunt saturates (26.7 mA at a forced 3.6 V rail on the slow corner), so a larger surge is not held at 3.6 V. Without a surge, an unloaded rail fed through the coil stays at or below 3.6 V on average up to an open-circuit coil peak of 6.43 V at tt, 6.51 V at slow and 6.32 V at fast, which is 6.78, 6.87 and 6.67 A/m on the datasheet's 1.5 uH reference coil, and a coil pin reaches the 5.3 V breakdown at 8.10 A/m to 8.18 A/m (`make field` at commit 29f9201).
 
-At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (2.27 uA), the surge row at ss, 0 C with bcs passives (3.672 V settled), and the idle and step rows at ff, 70 C with wcs passives (`make crossings` at commit b5a08f6, whole top cell extracted, before the rated lengths raised the knee by 20 mV to 38 mV). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
+At three crossings of the corner ranges, where rhigh's corner adds to the MOS corner instead of opposing it, the limiter misses a row: the step row at typical transistors with wcs passives (1.977 uA), the surge row at ss, 0 C with bcs passives (3.694 V settled), and the step row at ff, 70 C with wcs passives (3271 uA), where the idle row is now met at 0.940 uA (leakage, step and surge rerun with `signoff sim crossings/outlim.toml` at commit 33bd290; the whole `make crossings` last ran at commit b5a08f6, before the rated lengths). These and five missed budgets of the plan are listed in `signoff/pending`. The design notes in `doc/design-notes.md` give the knee at every corner, its sensitivity to process, temperature, resistor corner and mismatch, every attempt on the span, the headroom and the model, and the analysis of the crossings that stay out of reach.
 
 ## Ports
 

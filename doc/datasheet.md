@@ -134,7 +134,7 @@ The three corners above pair the slow MOS corner with wcs passives and the fast 
 | ss, 0 C, bcs passives | 0.168 uA | 0.327 uA | **3.672 V** | 3.709 V | 1.348 V, 1.051 V | 1.554 V, 6.89 us |
 | ff, 70 C, wcs passives | **6.12 uA** | **4473 uA** | 2.772 V | 2.980 V | 1.350 V, 1.050 V | 1.548 V, 7.55 us |
 
-Each miss is listed in `signoff/pending`. If your product can see ff transistors with wcs rhigh at 70 C, the limiter conducts at 2.6 V, so trim it towards code 2'b00 or keep the rail lower. If it can see ss transistors with bcs rhigh at 0 C, the surge rail settles up to 3.672 V, which is within the 3.8 V peak but above 3.6 V. The rail steps with typical transistors and wcs passives leave 2.3 uA in the limiter 200 ns after the step.
+The table is from `make crossings` at commit b5a08f6, before the rated lengths raised the knee. Rerun at commit 33bd290 (`signoff sim crossings/outlim.toml` with the leakage, step and surge benches), the step current is 1.977 uA at tt with wcs passives, the surge settles at 3.694 V at ss, 0 C with bcs passives, and at ff, 70 C with wcs passives the idle current is 0.940 uA, now within 1 uA, and the step current 3271 uA. Each miss is listed in `signoff/pending`. If your product can see ff transistors with wcs rhigh at 70 C, the limiter conducts at 2.6 V, so trim it towards code 2'b00 or keep the rail lower. If it can see ss transistors with bcs rhigh at 0 C, the surge rail settles up to 3.672 V, which is within the 3.8 V peak but above 3.6 V. The rail steps with typical transistors and wcs passives leave 2.3 uA in the limiter 200 ns after the step.
 
 ## Typical curves
 

@@ -682,6 +682,8 @@ These come from `make crossings` at commit b5a08f6 (the circuit of this release)
 | ss, 0 C, bcs passives | 0.168 uA | 0.327 uA | **3.672 V** (peak the same, within 3.8 V) | 3.709 V | 1.348 V, 1.051 V | 1.554 V, 6.89 us |
 | ff, 70 C, wcs passives | **6.12 uA** | **4473 uA** | 2.772 V | 2.980 V | 1.350 V, 1.050 V | 1.548 V, 7.55 us |
 
+With the rated lengths (section Device ratings), `signoff sim crossings/outlim.toml` with the leakage, step and surge benches at commit 33bd290 gave 1.977 uA of step current at tt with wcs, 3.694 V of surge at ss, 0 C with bcs, and 0.940 uA of idle and 3271 uA of step current at ff, 70 C with wcs, so the idle row there is now met by 60 nA. The other benches of `make crossings` were not rerun.
+
 The run before the pin diodes and the comparator's xmr (the drawn top cell of the previous release) gave 2.152 uA and 4386 uA for the two step misses, and the other figures within 5 mV, 15 nA and 0.6 us of these.
 
 With the 32 um shunt and only the limiter extracted, the same crossings gave 1.558 uA of step current at tt with wcs, 3.685 V of surge at ss, 0 C with bcs, and 6.04 uA of idle and 3350 uA of step current at ff, 70 C with wcs. The wider shunt raised the step current at tt with wcs, because the shunt holds the rail down harder through the bench's 10 Ohm source during the step, so DET starts its recovery later.
