@@ -1,6 +1,6 @@
 # OUTLIM
 
-OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter shunts a surge into the rail to ground and draws no more than 1 uA at 2.6 V. In a 10 mA surge from a 2.5 V rail the rail settles at 3.16 V to 3.32 V over the three corners with no overshoot, and twice that surge peaks at 3.35 V at most. With the coil running in a weak field the tank current rides on top of the surge, so the rail averages 3.16 V to 3.32 V and peaks at 3.39 V to 3.53 V at the top of each coil cycle. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V. Every device is an sg13_hv device, because the rail can approach 3.8 V in a surge. For chip integration, OUTLIM comes with a SystemVerilog real-number model of the rail with its power-good flag, a LEF abstract and an xschem symbol (section Views).
+OUTLIM is the rectifier and overvoltage limiter for the storage rail of a 13.56 MHz-powered wearable patch chip on IHP SG13G2. A cross-coupled bridge rectifies the coil voltage onto the storage rail VSTORE (external 1 nF). A static-triggered, non-latching limiter shunts a surge into the rail to ground and draws no more than 1 uA at 2.6 V. In a 10 mA surge from a 2.5 V rail the rail settles at 3.16 V to 3.32 V over the three corners with no overshoot, and twice that surge peaks at 3.35 V at most. With the coil running in a weak field the tank current rides on top of the surge, so the rail averages 3.16 V to 3.32 V and peaks at 3.39 V to 3.53 V at the top of each coil cycle. A hysteretic power-good switch connects the load pin VLOAD once the rail has crossed 1.3 V and disconnects it below 1.1 V on a slowly falling rail (datasheet, Power-good behaviour, for a rail that falls fast or is forced up from 0 V). Every device is an sg13_hv device, because the rail can approach 3.8 V in a surge. For chip integration, OUTLIM comes with a SystemVerilog real-number model of the rail with its power-good flag, a LEF abstract and an xschem symbol (section Views).
 
 ```
         LA ──┐                                   ┌── VLOAD (to load)
@@ -94,7 +94,7 @@ The limiter's R_det and R1 are one common-centroid array with dummies, its mirro
 
 `make lef` reads `build/gds/outlim.gds` into Magic with the kit's set-up and runs `layout/lef.tcl`, which writes the abstract to `build/lef/outlim.lef`. The LEF is built from the GDS every time and never committed. `make test` writes it before sign-off, and the lef check of `signoff/outlim_top.toml` compares it with the layout.
 
-The macro `outlim` is of class BLOCK, 339.29 um by 345.68 um, with its origin at the GDS origin. The script takes this outline from the GDS, because Magic grows a p-well 0.1 um beyond the diffusion at the cell's edges and would otherwise write a larger macro with a shifted origin. Each pin is the labelled metal of its net on the pin's layer:
+The macro `outlim` is of class BLOCK, 350.85 um by 348.74 um, with its origin at the GDS origin. The script takes this outline from the GDS, because Magic grows a p-well 0.1 um beyond the diffusion at the cell's edges and would otherwise write a larger macro with a shifted origin. Each pin is the labelled metal of its net on the pin's layer:
 
 | Pin | Direction | Use | Layer | Shape |
 |---|---|---|---|---|

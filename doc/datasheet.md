@@ -20,7 +20,7 @@ The cross-coupled bridge charges VSTORE from the coil. Its four switches are dri
 
 The limiter is a static-triggered clamp. A detector made of a 2.0 MOhm rhigh resistor over a stack of two diode-connected devices draws under 0.4 uA below its knee. Above the knee, a two-stage amplifier drives the gate of a 60 um NMOS shunt, which sinks the surge current from VSTORE to VSS. The limiter has no latch, so the shunt turns off as soon as the rail falls back below the knee. The trim pins move the knee in steps of about 40 mV.
 
-The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises when the rail crosses about 1.3 V, and then a hysteresis section of the divider is switched in, so PGOOD falls only when the rail drops below about 1.1 V. While PGOOD is high, the power-good switch connects VLOAD to VSTORE. The comparator's tail current flows only while VREF is present, so PGOOD stays low until the reference has come up, whether the bias arrives before it or after it.
+The power-good path compares a tap of an rhigh divider with VREF. PGOOD rises when the rail crosses about 1.3 V, and then a hysteresis section of the divider is switched in, so PGOOD falls only when the rail drops below about 1.1 V. A rail that falls fast or is forced back up from 0 V is covered in section Power-good behaviour. While PGOOD is high, the power-good switch connects VLOAD to VSTORE. The comparator's tail current flows only while VREF is present, so PGOOD stays low until the reference has come up, whether the bias arrives before it or after it.
 
 The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin has a grounded-gate NMOS clamp and a junction diode to VSS, and each coil pin a junction diode to VSTORE.
 
@@ -29,7 +29,7 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 | Pin | Direction | Range | Drive or load | Description |
 |---|---|---|---|---|
 | LA, LB | inout | VSS to VSTORE in operation, down to -0.68 V with 10 mA drawn out for 2 us | Series-tuned coil, 1.5 uH with Q of 20 and 91.8 pF | Coil terminals |
-| VSTORE | inout | 1.0 V to 2.5 V in operation, held at or below 3.6 V under a 10 mA surge | 0.68 nF to 2.2 nF, ESR up to 1 Ohm, to VSS | Storage rail |
+| VSTORE | inout | 1.0 V to 2.5 V in operation, held at or below 3.6 V under a 10 mA surge | 1 nF to 2.2 nF, ESR up to 1 Ohm, to VSS | Storage rail |
 | VLOAD | output | VSTORE less the switch's drop while PGOOD is high, open while it is low | Up to 100 uA, 8.5 mV to 11.3 mV of drop at 100 uA from a 2.5 V rail and 22.5 mV to 32.0 mV from a 1.15 V rail | Switched rail for the load |
 | PGOOD | output | CMOS level between VSS and VSTORE | A CMOS input of up to 1 pF, 4.2 kOhm to 5.2 kOhm of output resistance | Power-good flag, low until VREF is present |
 | VREF | input | 0.588 V to 0.612 V | Source resistance of 10 kOhm or less, draws 4.2 pA or less | Reference of the power-good comparator |
@@ -45,7 +45,7 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 | Field at 13.56 MHz on the reference coil (section Field strength), rms | 2.1 | | 6.67 | A/m | startup rows; `make field` |
 | Rail VSTORE in operation | 1.0 | | 2.5 | V | |
 | Temperature | 0 | 27 | 70 | C | the three corners |
-| Storage capacitor | 0.68 | 1 | 2.2 | nF | `make conditions` |
+| Storage capacitor | 1 | 1 | 2.2 | nF | stability rows; `make conditions` |
 | Its ESR | 0.01 | 0.1 | 1 | Ohm | `make conditions` |
 | VREF | 0.588 | 0.6 | 0.612 | V | `make conditions` |
 | IBIAS | 40 | 50 | 60 | nA | `make conditions` |
@@ -55,9 +55,11 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 | Current drawn out of LA, LB or VSTORE below VSS, for 2 us | | | 10 | mA | negative-surge rows |
 | VREF and IBIAS | after the rail, in either order | | | | startup_late rows |
 
-The ranges of the storage capacitor, VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, whose circuits are those of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
+Above an open-circuit coil peak of about 3.6 V (3.8 A/m) the rectifier's gates pass the kit's 3.3 V gate rating on every carrier cycle (section Field strength).
 
-- **Storage capacitor.** With 0.68 nF and 0.01 Ohm of ESR the limiter loop keeps 47.4 degrees of phase margin at slow, against the 45 degrees of the stability row, and with 0.47 nF it fell to 38.7 degrees at tt and 38.9 degrees at slow (the first run of the target, at commit 0a55474). More ESR adds margin, 58.7 degrees at slow with 1 nF and 1 Ohm. With 0.68 nF and with 2.2 nF the 10 mA surge settles as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rises within 9.40 us and the rail with the 100 uA load stays at 1.548 V or more. By calculation, a 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
+The smallest storage capacitor is the 1 nF of the stability rows. The storage capacitor's largest value and its ESR, the ranges of VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, before the rated gate lengths of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
+
+- **Storage capacitor.** On this release's extracted limiter with 0.68 nF, the loop's phase margin at 10 mA falls below the 45 degrees of the stability row at tt and slow. With 0.47 nF it fell to 38.7 degrees at tt and 38.9 degrees at slow (the first run of the target, at commit 0a55474). At commit 4ab9833 more ESR added margin, 58.7 degrees at slow with 1 nF and 1 Ohm, and with 0.68 nF and with 2.2 nF the 10 mA surge settled as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rose within 9.40 us and the rail with the 100 uA load stayed at 1.548 V or more. By calculation, a 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
 - **VREF.** The thresholds scale with VREF. At 0.588 V and 0.612 V the nominal sample rises at 1.318 V to 1.380 V and falls at 1.020 V to 1.078 V over the three corners. Added to the mismatch spread of the thresholds rows at slow (up to 15 mV above and 16 mV below the nominal sample, sign-off run of commit 6277cee), that leaves 1.394 V and 1.004 V, just inside the specification's windows, so treat 2% as the largest error of your reference.
 - **IBIAS.** At 40 nA and 60 nA the nominal sample rises at 1.341 V to 1.359 V and falls at 1.040 V to 1.059 V. A lower bias slows the comparator, which moves both thresholds outward on a ramp.
 - **PGOOD load.** The flag is a CMOS output with 4.2 kOhm to 5.2 kOhm of output resistance (1 uA drawn out of a high flag at a 1.5 V rail, and pushed into a low one at 1.2 V). A 1 pF load therefore adds about 10 ns to its edges, against a delay of about 9 us from the rail's crossing.
@@ -158,9 +160,11 @@ The dashed lines are the model's flag on the same ramp.
 
 ## Power-good behaviour
 
-The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. On a 0.5 mV/us ramp PGOOD rises at 1.3101 V to 1.3117 V and falls at 1.0843 V to 1.0858 V over the three corners, and on a rail falling at 0.1 V/us it falls 5.72 us (tt), 7.50 us (slow) and 4.46 us (fast) after the rail crosses the fall threshold (`make pg-figures` at commit b5a08f6, whole top cell extracted, nominal sample).
+The thresholds in the table above are taken on a 5 mV/us ramp, so they include the comparator's delay. On a 0.5 mV/us ramp PGOOD rises at 1.3101 V to 1.3117 V and falls at 1.0843 V to 1.0858 V over the three corners, and on a rail falling at 0.1 V/us to 0.98 V and held there it falls 5.72 us (tt), 7.50 us (slow) and 4.46 us (fast) after the rail crosses the fall threshold (`make pg-figures` at commit b5a08f6, whole top cell extracted, nominal sample).
 
-The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us to 0.5 V, PGOOD fell only at a 0.68 V rail at tt and 0.78 V at fast, and at slow it stayed high and followed the rail down (schematic, a variant of `benches/pg_static.sp` with the rail taken to 0.5 V, run while the comparator was designed). If your load can pull the rail down that fast, do not rely on PGOOD to disconnect it.
+The comparator runs on 50 nA, so it cannot follow a rail that collapses quickly below its operating range. On a rail falling at 0.1 V/us, which is what the rated 100 uA load does to 1 nF once the field is lost, PGOOD stays high until the rail is well below 1.0 V at every corner. Do not rely on PGOOD to disconnect the load when the field is lost.
+
+After a power-down to 0 V, a rail forced back up within microseconds, for example by a supply in test, can pulse PGOOD high and turn the switch on briefly below the rise threshold at the slow corner.
 
 With VREF and IBIAS absent until the rail reaches 1.0 V and each rising over 1 us after it, PGOOD rises only once VREF is present, in either order (startup_late rows). VREF and IBIAS may therefore come from circuits powered by the rail itself.
 
