@@ -57,7 +57,7 @@ The pin diodes hold LA, LB and VSTORE when they are pulled below VSS. Each pin h
 
 Above an open-circuit coil peak of about 3.6 V (3.8 A/m) the rectifier's gates pass the kit's 3.3 V gate rating on every carrier cycle (section Field strength).
 
-The smallest storage capacitor is the 1 nF of the stability rows. The storage capacitor's largest value and its ESR, the ranges of VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, before the rated gate lengths of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
+The storage capacitor's largest value and its ESR, the ranges of VREF and IBIAS and the pin figures come from `make conditions` at commit 4ab9833, before the rated gate lengths of this release, on the nominal sample at tt, slow and fast, whole top cell extracted except for the loop, which is the extracted limiter alone.
 
 - **Storage capacitor.** On this release's extracted limiter with 0.68 nF, the loop's phase margin at 10 mA falls below the 45 degrees of the stability row at tt and slow. With 0.47 nF it fell to 38.7 degrees at tt and 38.9 degrees at slow (the first run of the target, at commit 0a55474). At commit 4ab9833 more ESR added margin, 58.7 degrees at slow with 1 nF and 1 Ohm, and with 0.68 nF and with 2.2 nF the 10 mA surge settled as with 1 nF (3.205 V, 3.317 V and 3.161 V), power-good rose within 9.40 us and the rail with the 100 uA load stayed at 1.548 V or more. By calculation, a 1 Ohm ESR adds 10 mV to the rail at the onset of a 10 mA surge, while the capacitor takes the current.
 - **VREF.** The thresholds scale with VREF. At 0.588 V and 0.612 V the nominal sample rises at 1.318 V to 1.380 V and falls at 1.020 V to 1.078 V over the three corners. Added to the mismatch spread of the thresholds rows at slow (up to 15 mV above and 16 mV below the nominal sample, sign-off run of commit 6277cee), that leaves 1.394 V and 1.004 V, just inside the specification's windows, so treat 2% as the largest error of your reference.
